@@ -1,0 +1,40 @@
+* supply: mean supply current in a settled 0 dBm transient at full scale
+.include netlist/canceller.spice
+.include bench/fixture.spice
+
+xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
++ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
+vsupply vdd 0 {vdd}
+
+* 0 dBm TX source, 632 mV peak open circuit, 1 ns ramp
+btx txsrc 0 v = 0.632456*min(time/1n, 1)*sin(2*pi*2.44e9*time)
+rtx txsrc tap 50
+
+* codes, I and Q at +63
+vc_i_sign c_i_sign 0 0
+rc_i_sign c_i_sign i_sign 1k
+vc_q_sign c_q_sign 0 0
+rc_q_sign c_q_sign q_sign 1k
+vc_mag c_mag 0 {vdd}
+rc_i_mag5 c_mag i_mag5 1k
+rc_i_mag4 c_mag i_mag4 1k
+rc_i_mag3 c_mag i_mag3 1k
+rc_i_mag2 c_mag i_mag2 1k
+rc_i_mag1 c_mag i_mag1 1k
+rc_i_mag0 c_mag i_mag0 1k
+rc_q_mag5 c_mag q_mag5 1k
+rc_q_mag4 c_mag q_mag4 1k
+rc_q_mag3 c_mag q_mag3 1k
+rc_q_mag2 c_mag q_mag2 1k
+rc_q_mag1 c_mag q_mag1 1k
+rc_q_mag0 c_mag q_mag0 1k
+
+* 20 whole periods after a 7 ns settle, tank feed included through vsupply
+.tran 2.04918p 15.1967n 0 2.04918p
+.control
+run
+meas tran supply_a avg i(vsupply) from=7n to=15.1967n
+let supply_ma = -supply_a * 1e3
+echo "supply_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, calibration and fixture tools for the transmit-leakage canceller."""

@@ -1,0 +1,96 @@
+"""Deck pieces shared by the canceller's Python benches."""
+
+import os
+from pathlib import Path
+
+from . import spice
+from .measure import FREQUENCY
+
+PERIOD = 1.0 / FREQUENCY
+POINTS_PER_PERIOD = 200
+RAMP = 1e-9
+SETTLE = 6e-9
+PERIODS = 20
+STOP = RAMP + SETTLE + PERIODS * PERIOD
+
+DUT = (
+    "xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 "
+    "q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller"
+)
+
+# sense sources straight to vdd: no tank and no leakage path
+HELD_OUTPUTS = "vsense_p vdd outp 0\nvsense_n vdd outn 0\n"
+
+AXES = ("i", "q")
+
+
+def code_sources(i_code=0, q_code=0):
+    """Code pins driven through 1 kohm; a code is signed, -63 to +63."""
+    lines = []
+    for axis, code in zip(AXES, (i_code, q_code)):
+        for pin, level in pin_levels(code).items():
+            lines.append(f"vc_{axis}_{pin} c_{axis}_{pin} 0 dc {{vdd*{level}}}")
+            lines.append(f"rc_{axis}_{pin} c_{axis}_{pin} {axis}_{pin} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def pin_levels(code):
+    """Sign and magnitude pin levels (0 or 1) for a signed code."""
+    code = int(code)
+    if not -63 <= code <= 63:
+        raise ValueError(f"code {code} is outside -63 to +63")
+    levels = {"sign": 1 if code < 0 else 0}
+    for bit in range(6):
+        levels[f"mag{bit}"] = (abs(code) >> bit) & 1
+    return levels
+
+
+def alter_lines(i_code, q_code, vdd):
+    """Control-block lines that set the code sources to a new signed code pair."""
+    lines = []
+    for axis, code in zip(AXES, (i_code, q_code)):
+        for pin, level in pin_levels(code).items():
+            lines.append(f"alter vc_{axis}_{pin} dc = {level * vdd:g}")
+    return "\n".join(lines) + "\n"
+
+
+def tx_source(dbm=None, ac=False):
+    """The 50 ohm TX source: AC 1 V, or a sine of available power `dbm` with a 1 ns ramp."""
+    if ac:
+        return "vtx txsrc 0 dc 0 ac 1\nrtx txsrc tap 50\n"
+    from .measure import tap_peak_volts
+
+    amplitude = tap_peak_volts(dbm)
+    return (
+        f"btx txsrc 0 v = {amplitude:.6g}*min(time/{RAMP:g}, 1)*sin({2 * 3.141592653589793 * FREQUENCY:.8g}*time)\n"
+        "rtx txsrc tap 50\n"
+    )
+
+
+def transient_lines(reltol="1e-5"):
+    step = PERIOD / POINTS_PER_PERIOD
+    return f".options reltol={reltol}\n.tran {step:.6g} {STOP:.6g} 0 {step:.6g}\n"
+
+
+def cells_and_header():
+    """Models and cells: signoff's when run under it, the kit's and our own otherwise."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if header_path or netlist_path:
+        if not (header_path and netlist_path):
+            raise spice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
+        header = Path(header_path).read_text()
+        cells = Path(netlist_path).read_text()
+    else:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+        header = spice.header(corner)
+        cells = spice.leaf_netlist()
+    cells += (spice.ROOT / "netlist" / "canceller.spice").read_text()
+    return header, cells
+
+
+def vdd_value(header):
+    for line in header.splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise spice.SimulationError("the model header sets no vdd")

@@ -1,0 +1,89 @@
+"""Full scale and compression of the canceller current, both signs of each axis."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import bench, spice
+from .calibrate import read_fundamental
+from .measure import MeasurementError, db, tap_peak_volts
+
+CASES = {"i_pos": (63, 0), "i_neg": (-63, 0), "q_pos": (0, 63), "q_neg": (0, -63), "both": (63, 63)}
+LEVELS_DBM = {"m30": -30.0, "p0": 0.0}
+PHASE_TOLERANCE_DEG = 5.0
+
+
+def canceller_current(header, cells, workdir, name, i_code, q_code, dbm):
+    """Fundamental of i(vsense_p) - i(vsense_n), outputs held at vdd, no leakage path."""
+    deck = (
+        f"* linearity {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
+        + bench.tx_source(dbm) + bench.HELD_OUTPUTS + bench.code_sources(i_code, q_code)
+        + bench.transient_lines("1e-5")
+        + ".control\nrun\nlet current = i(vsense_p) - i(vsense_n)\nlinearize current\n"
+        + f"wrdata {name}.txt current\n.endc\n.end\n"
+    )
+    spice.run(deck, workdir, name)
+    return read_fundamental(Path(workdir) / f"{name}.txt")
+
+
+def sign_reversal_deg(positive, negative):
+    """How far the negative weight's phase lies from the positive one's plus 180 degrees."""
+    difference = math.degrees(cmath.phase(complex(negative) / complex(positive)))
+    return abs(180.0 - abs(difference))
+
+
+def figures(currents):
+    """full_scale_ma and compression_db from fundamentals keyed by (case, level)."""
+    expected = {(case, level) for case in CASES for level in LEVELS_DBM}
+    missing = expected - set(currents)
+    if missing:
+        raise MeasurementError(f"missing runs: {', '.join(sorted(f'{c}@{l}' for c, l in missing))}")
+    for key, value in currents.items():
+        if not cmath.isfinite(complex(value)) or value == 0:
+            raise MeasurementError(f"run {key} has no usable fundamental ({value})")
+
+    for axis in ("i", "q"):
+        for level in LEVELS_DBM:
+            error = sign_reversal_deg(currents[f"{axis}_pos", level], currents[f"{axis}_neg", level])
+            if error > PHASE_TOLERANCE_DEG:
+                raise MeasurementError(
+                    f"the {axis.upper()} sign bit turns the current by {180 - error:.1f} deg at {level}, "
+                    f"not 180 within {PHASE_TOLERANCE_DEG:g}"
+                )
+
+    full_scale = min(abs(currents[case, "p0"]) for case in ("i_pos", "i_neg", "q_pos", "q_neg"))
+    scale = tap_peak_volts(LEVELS_DBM["m30"]) / tap_peak_volts(LEVELS_DBM["p0"])
+    compression = max(
+        abs(db(abs(currents[case, "p0"]) * scale / abs(currents[case, "m30"]))) for case in CASES
+    )
+    return {"full_scale_ma": full_scale * 1e3, "compression_db": compression}
+
+
+def measure(workdir):
+    header, cells = bench.cells_and_header()
+    currents = {}
+    for case, codes in CASES.items():
+        for level, dbm in LEVELS_DBM.items():
+            currents[case, level] = canceller_current(header, cells, workdir, f"{case}_{level}", *codes, dbm)
+    return figures(currents)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/linearity"))
+    args = parser.parse_args(argv)
+    try:
+        results = measure(args.workdir)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

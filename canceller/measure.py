@@ -1,0 +1,49 @@
+"""Waveform measurements: DFT fundamental, decibels and tap levels."""
+
+import math
+
+import numpy as np
+
+FREQUENCY = 2.44e9
+SOURCE_OHMS = 50.0
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def tap_peak_volts(dbm, source_ohms=SOURCE_OHMS):
+    """Open-circuit peak voltage of a source whose available power is `dbm`."""
+    return math.sqrt(8.0 * source_ohms * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def fundamental(samples, periods):
+    """Complex peak amplitude of the fundamental of uniformly sampled whole periods."""
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasurementError("expected a one-dimensional, non-empty record")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("record holds NaN or infinite values")
+    if periods < 1 or values.size % periods or values.size // periods < 4:
+        raise MeasurementError(f"{values.size} samples are not whole periods of {periods} cycles")
+    phase = np.exp(-2j * np.pi * periods * np.arange(values.size) / values.size)
+    return 2.0 * np.sum(values * phase) / values.size
+
+
+def db(ratio):
+    """20 log10 of a magnitude ratio; refuses zero, negative and non-finite ratios."""
+    value = float(abs(ratio)) if isinstance(ratio, complex) else float(ratio)
+    if not math.isfinite(value) or value <= 0.0:
+        raise MeasurementError(f"cannot take dB of {ratio!r}")
+    return 20.0 * math.log10(value)
+
+
+def rejection_db(before, after):
+    """Cancellation: the residual before over the residual after, in dB."""
+    return db(abs(before) / _nonzero(abs(after)))
+
+
+def _nonzero(value):
+    if value == 0.0:
+        raise MeasurementError("residual is exactly zero, which no simulation gives")
+    return value

@@ -1,0 +1,56 @@
+import cmath
+
+import pytest
+
+from canceller.linearity import CASES, LEVELS_DBM, figures
+from canceller.measure import MeasurementError, tap_peak_volts
+
+RATIO = tap_peak_volts(-30.0) / tap_peak_volts(0.0)
+
+
+def currents(i_amp=0.9e-3, q_amp=0.8e-3, q_neg_turn=180.0, gains=None):
+    gains = gains or {}
+    phasors = {
+        "i_pos": i_amp * cmath.exp(-1.2j),
+        "i_neg": i_amp * cmath.exp(-1.2j + 1j * cmath.pi),
+        "q_pos": q_amp * cmath.exp(0.3j),
+        "q_neg": q_amp * cmath.exp(0.3j + 1j * cmath.pi * q_neg_turn / 180.0),
+        "both": 1.2e-3 + 0j,
+    }
+    result = {}
+    for case in CASES:
+        result[case, "p0"] = phasors[case] * gains.get(case, 1.0)
+        result[case, "m30"] = phasors[case] * RATIO
+    return result
+
+
+def test_full_scale_is_the_weaker_axis():
+    assert figures(currents(0.9e-3, 0.7e-3))["full_scale_ma"] == pytest.approx(0.7)
+    assert figures(currents(0.7e-3, 0.9e-3))["full_scale_ma"] == pytest.approx(0.7)
+
+
+def test_compression_takes_largest_absolute_change():
+    squeezed = figures(currents(gains={"both": 10 ** (-0.3 / 20), "i_pos": 10 ** (0.1 / 20)}))
+    expanded = figures(currents(gains={"both": 10 ** (0.3 / 20), "i_pos": 10 ** (-0.1 / 20)}))
+    assert squeezed["compression_db"] == pytest.approx(0.3, abs=1e-9)
+    assert expanded["compression_db"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_weak_negative_weight_sets_full_scale():
+    assert figures(currents(gains={"i_neg": 0.5}))["full_scale_ma"] == pytest.approx(0.45)
+
+
+def test_dead_sign_bit_gives_no_figure():
+    with pytest.raises(MeasurementError, match="sign bit"):
+        figures(currents(q_neg_turn=0.0))
+
+
+def test_missing_run_gives_no_figure():
+    data = currents()
+    del data["both", "m30"]
+    with pytest.raises(MeasurementError, match="missing"):
+        figures(data)
+
+
+def test_levels_are_thirty_db_apart():
+    assert LEVELS_DBM["p0"] - LEVELS_DBM["m30"] == 30.0
