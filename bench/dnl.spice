@@ -5,6 +5,10 @@ Weight DAC DNL and INL, I and Q DACs through the output cascodes
 
 vsupply vdd 0 {vdd}
 
+* TX source, idle
+vtx txsrc 0 dc 0
+rtx txsrc tap 50
+
 * code drivers
 vi5 i_mag5_drive 0 0
 vi4 i_mag4_drive 0 0

@@ -1,0 +1,62 @@
+Canceller reference start-up from a supply ramp and from the zero-current state
+.include netlist/canceller.spice
+.include bench/fixture.spice
+
+* TX source, idle
+vtx txsrc 0 dc 0
+rtx txsrc tap 50
+
+* Supply
+* The ramp run uses this waveform. The zero-current run replaces it with a flat line.
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+
+* Codes at full scale
+* The code level follows the supply, so no pin is driven above vdd during the ramp.
+ecode one 0 vdd 0 1
+vcode zero 0 0
+ri_sign zero i_sign 1k
+ri_mag5 one i_mag5 1k
+ri_mag4 one i_mag4 1k
+ri_mag3 one i_mag3 1k
+ri_mag2 one i_mag2 1k
+ri_mag1 one i_mag1 1k
+ri_mag0 one i_mag0 1k
+rq_sign zero q_sign 1k
+rq_mag5 one q_mag5 1k
+rq_mag4 one q_mag4 1k
+rq_mag3 one q_mag3 1k
+rq_mag2 one q_mag2 1k
+rq_mag1 one q_mag1 1k
+rq_mag0 one q_mag0 1k
+
+xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
++ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
+
+* Zero-current state
+* kick is held low as well, or the start-up device would already draw current
+* in the operating point. All three nets sit at 0 V at the start of the ramp
+* anyway, so one .ic serves both runs. Without uic they are released at t = 0.
+.ic v(xdut.xbias.ngate)=0 v(xdut.xbias.rref)=0 v(xdut.xbias.kick)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Ramp run
+let ramp = @vsupply[pwl]
+let flat = ramp[3]
+let tstop = ramp[2] + 6u
+set flat = "$&flat"
+set tstop = "$&tstop"
+tran 2n $tstop 0 2n
+* rref is the reference resistor, 6208 ohm at tt_27C_1v80
+let iref = v(xdut.xbias.rref)/6208
+wrdata startup_ramp.txt v(vdd) iref
+
+* Zero-current run
+alter @vsupply[pwl] = [ 0 $flat 1 $flat ]
+tran 2n 6u 0 2n
+let iref = v(xdut.xbias.rref)/6208
+wrdata startup_zero.txt v(vdd) iref
+.endc
+.end

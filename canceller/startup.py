@@ -1,0 +1,175 @@
+"""Start-up time of the bias reference from the transient records of bench/startup.spice."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# reference current at tt_27C_1v80
+REFERENCE_TYPICAL = 12.2e-6
+FLAT_SETTLE = 5e-6
+RUNS = ("startup_ramp.txt", "startup_zero.txt")
+COLUMNS = ("time", "v(vdd)", "iref")
+
+
+class StartupError(ValueError):
+    pass
+
+
+class NotStarted(StartupError):
+    """The reference never started; `bound_us` is how long the record waited for it."""
+
+    def __init__(self, message, bound_us):
+        super().__init__(message)
+        self.bound_us = bound_us
+
+
+def startup_time(time, supply, current, supply_final, current_typical, flat_settle=FLAT_SETTLE):
+    """Start-up time in us from 90 % of the supply to the last rise through 90 % of the settled current."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    current = np.asarray(current, dtype=float)
+
+    # record checks
+    if time.ndim != 1 or supply.shape != time.shape or current.shape != time.shape:
+        raise StartupError(
+            f"time, supply and current differ in length ({time.size}, {supply.size}, {current.size})"
+        )
+    if time.size < 2:
+        raise StartupError("the record has fewer than two samples")
+    for name, values in (("time", time), ("supply", supply), ("current", current)):
+        if not np.all(np.isfinite(values)):
+            raise StartupError(f"the {name} record holds NaN or infinite samples")
+    if np.any(np.diff(time) < 0):
+        raise StartupError("time runs backwards in the record")
+    if not (math.isfinite(supply_final) and supply_final > 0):
+        raise StartupError(f"final supply {supply_final!r} is not a positive number")
+    if not (math.isfinite(current_typical) and current_typical > 0):
+        raise StartupError(f"typical reference current {current_typical!r} is not a positive number")
+
+    # supply at 90 %
+    supply_start = _first_rise(time, supply, 0.9 * supply_final)
+    if supply_start is None:
+        raise StartupError(f"the supply never reaches 90 % of {supply_final:g} V")
+
+    # settled current after the flat-supply time
+    outside = np.flatnonzero(np.abs(supply - supply_final) > 0.01 * supply_final)
+    if outside.size == 0:
+        flat_start = time[0]
+    elif outside[-1] == time.size - 1:
+        raise StartupError(f"the supply ends away from its final {supply_final:g} V")
+    else:
+        flat_start = time[outside[-1] + 1]
+    settle_time = flat_start + flat_settle
+    if settle_time > time[-1]:
+        raise StartupError(
+            f"the record ends {(time[-1] - flat_start) * 1e6:.3g} us after the supply is flat, "
+            f"short of {flat_settle * 1e6:.3g} us"
+        )
+    settled = float(np.interp(settle_time, time, current))
+    if settled < 0.1 * current_typical:
+        raise NotStarted(
+            f"the reference settles at {settled * 1e6:.4g} uA, under 10 % of the typical "
+            f"{current_typical * 1e6:.4g} uA, so it did not start",
+            (time[-1] - supply_start) * 1e6,
+        )
+
+    # last rise of the current through 90 %
+    current_start = _last_rise(time, current, 0.9 * settled)
+    return max(0.0, (current_start - supply_start) * 1e6)
+
+
+def _first_rise(time, values, level):
+    if values[0] >= level:
+        return float(time[0])
+    rises = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    if rises.size == 0:
+        return None
+    return _cross(time, values, level, rises[0])
+
+
+def _last_rise(time, values, level):
+    rises = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    if rises.size == 0:
+        return float(time[0])
+    return _cross(time, values, level, rises[-1])
+
+
+def _cross(time, values, level, index):
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def read_record(path):
+    """Columns time, v(vdd) and iref of one wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise StartupError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise StartupError(f"{path} is empty")
+    names = lines[0].split()
+    if tuple(name.lower() for name in names) != COLUMNS:
+        raise StartupError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(names)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise StartupError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise StartupError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise StartupError(f"{path} holds fewer than two samples")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def run_startup(path):
+    time, supply, current = read_record(path)
+    try:
+        return startup_time(time, supply, current, float(supply[-1]), REFERENCE_TYPICAL)
+    except NotStarted as error:
+        raise NotStarted(f"{path}: {error}", error.bound_us) from None
+    except StartupError as error:
+        raise StartupError(f"{path}: {error}") from None
+
+
+def worst(values):
+    """The larger of the start-up times of the runs."""
+    if not values:
+        raise StartupError("no start-up run to judge")
+    return max(values)
+
+
+def main(folder=None):
+    """Print the start-up time, the larger of both runs.
+
+    A reference that never starts has no start-up time. We then print how long the record
+    waited for it, which is a lower bound and fails the limit, so that a dead reference reads
+    as a failed figure rather than as a run that could not be judged.
+    """
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    times = []
+    try:
+        for name in RUNS:
+            try:
+                times.append(run_startup(Path(folder) / name))
+            except NotStarted as error:
+                print(f"startup: {error}; at least {error.bound_us:.4g} us", file=sys.stderr)
+                times.append(error.bound_us)
+    except StartupError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    print(f"startup_us = {worst(times):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

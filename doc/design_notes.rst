@@ -1,0 +1,68 @@
+Design notes
+============
+
+Short notes on what went wrong during the design, why, and what we changed. Figures name
+the run that made them and whether they come from the schematic, an extracted layout or
+the model. So far every figure here is from the schematic.
+
+Lower pair too weak in ``nfet_01v8``
+------------------------------------
+
+The first lower pair was ``nfet_01v8``, 32 fingers of 6 um at L = 0.15 um. An operating
+point of one device at 1.5 mA gave 21.9 mS, but inside the cell the drain node and the
+quad's input impedance take about 9 % of that. With the stand-in reference the full-scale
+current was 0.59 mA on I and 0.52 mA on Q with about 30 mV at the gates (AC probe at
+tt_27C_1v80, schematic). We moved the pair to ``nfet_01v8_lvt`` of the same size
+(26.6 mS at 1.5 mA, 8 % less gate capacitance) and raised the attenuator shunt leg from
+30 to 45 ohm, which puts 40 mV on the I gate at 0 dBm. The lower Vgs also gives the
+stack about 0.1 V more room. The ``vcm`` replica finger in ``bias`` follows the pair and is
+``nfet_01v8_lvt`` too.
+
+Axis maps do not add exactly
+----------------------------
+
+The calibration maps each axis with the other at zero and predicts a pair by adding the
+two effects. The first calibration run picked I +27 and Q +24 with a predicted 44 dB, but
+the transient gave 25.9 dB, only just above the 25 dB row (stand-in bias and DAC, schematic,
+tt_27C_1v80). An AC run of that very pair showed 26.2 dB, so the prediction was at fault,
+not the transient. The lower-pair gate capacitance changes as its tail current turns on,
+which changes the load on the attenuator and so the drive of the other arm. The error was
+4.6 % of the leakage vector. We keep the map search for the first pick and then search a
+7 x 7 window of code pairs around it by direct AC runs, recentring up to four times. The
+same run then gave 37.0 dB on the transient against 38.9 dB predicted.
+
+Leakage network drew DC from the tank
+-------------------------------------
+
+The first generated fixture joined the tap to the tank through R and L only. The tank
+sits at ``vdd`` and the tap at 0 V DC, so 3.2 mA flowed through the leakage resistor and
+the supply bench read 8.5 mA. A real coupling path carries no DC, so the generator now
+puts a 100 pF block in series and sizes the reactive element around it.
+
+DAC unit headroom at ss_85C_1v62
+--------------------------------
+
+With a W = 16 um, L = 1 um unit and the bias 1.7 times high, Vdsat of the unit reached
+0.21 V and left about 20 mV for each of the unit and the cascode under a 0.4 V tail (DAC
+harness, schematic). Doubling the width to 32 um brings Vdsat to 0.16 V at that corner and
+0.11 V at tt. The MSB gate line grows to about 6 pF, which settles in about 80 ns after a
+code step. That is harmless because codes only change between calibration steps.
+
+Start-up too slow at ss_n40C_1v62
+---------------------------------
+
+The first start-up circuit fed ``ngate`` from a weak kick device. At ss_n40C_1v62 the
+pfet threshold is about 1.05 V, so ``pgate`` slewed slowly through the mirror's turn-on
+region and the reference took 0.62 us to start (bias harness, schematic). The start-up
+device now pulls ``pgate`` down directly, and the mirror pfets are shorter (L = 0.5 um)
+and lighter. Start-up is now 17 ns or less at every corner on the harness.
+
+Bench and script faults
+-----------------------
+
+* The start-up post script read its waveforms from the project root instead of the run
+  folder, so it found no file. It now reads ``$SIGNOFF_DIR``.
+* ``onoise_spectrum`` of a one-point ``.noise`` run is a scalar in ngspice, so indexing
+  it is an error that voids the run.
+* ngspice only warns when ``print`` names a vector that does not exist. The run helper
+  treats that warning as an error, so a misspelt probe can never read as a figure.

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan
+followed. Each finding below gives the case that breaks the plan, how serious it is, what
+we changed and which test or run now covers it. Severity is *serious* when a good circuit
+would fail a row or a bad one would pass, and *minor* when a budget or a number in the plan
+was off.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Full scale and cancellation both taken as ``i(outp) - i(outn)`` at the pins. The
+       leakage joins outside the pins, so the zero-code run sees only feedthrough and
+       cancellation reads about 0 dB on a working circuit, while a full scale read at the
+       tank depends on the leakage phase.
+     - serious
+     - Two quantities. The canceller current through the sense sources serves full scale,
+       compression, noise and the fixture generator. The residual across the tank serves
+       the AC map, the leakage and every cancellation figure.
+     - ``tests/test_measure.py`` (equal residuals read 0 dB) and the calibrate bench,
+       which prints ``leak_fs_pct`` near 70 and ``leak_angle_deg`` near 30 at
+       tt_27C_1v80.
+   * - DR2
+     - The I arm's capacitor returned to ``vss`` while the other shunt elements returned
+       to ``vcm``. About 2 mA of RF return current ripples ``vcm`` and the I pair loses 11
+       to 15 % of its drive.
+     - serious
+     - Every shunt element of the attenuator and of both RC-CR arms returns to ``vcm``.
+     - ``full_scale_ma`` of the weaker axis at every corner (linearity bench).
+   * - DR3
+     - At ss_n40C_1v62 the reference resistor is high, so the beta-multiplier gm and the
+       RC-CR I arm both drop. From 0.8 mA at tt the I axis lands near 0.6 mA, and
+       ``res_xhigh_po`` would take it to 0.46 mA.
+     - serious
+     - Full scale of about 0.9 mA at tt with 3 mA tails, and ``res_high_po`` or
+       ``res_generic_po`` only.
+     - ``full_scale_ma`` at every corner (linearity bench).
+   * - DR4
+     - On a 10 us ramp the reference settles before the supply reaches 90 %, so a signed
+       time is negative, and a ramp never tests the zero-current state at full supply.
+     - serious
+     - The figure is the larger of zero and the time from 90 % of the supply to the last
+       upward crossing of 90 % of the settled current, and a second transient starts the
+       reference from its zero-current state by ``.ic``.
+     - The startup bench at both ramps and the planted fault
+       ``tests/faults/no_startup.patch``, which must fail the startup row.
+   * - DR5
+     - A signed compression (gain expansion in moderate inversion) or a signed worst DNL
+       can fail a good circuit or pass a bad one.
+     - serious
+     - ``compression_db``, ``dnl_lsb`` and ``inl_lsb`` are largest absolute values.
+     - ``tests/test_linearity.py`` and ``tests/test_dnl.py``, each with values of both
+       signs in both orders.
+   * - DR6
+     - Device operating-point probes in signed-off benches break once ``vm_core`` is
+       extracted and its devices are renumbered.
+     - serious
+     - Signed-off benches probe labelled nets only. Stack headroom is the schematic target
+       ``make headroom``. The startup bench reads the reference current from the
+       labelled net ``xdut.xbias.rref``.
+     - Every deck in ``bench/`` and the two Python benches read only labelled nets and
+       sense sources.
+   * - DR7
+     - In moderate inversion the gain is nearly linear in code at low codes, so the bench
+       leakage needs codes near I 31 and Q 16, and compression there is near 0.3 dB.
+     - minor
+     - Quantisation and compression targets corrected, 0.4 dB at any corner.
+     - The calibrate bench prints the chosen codes and ``cancel_p0_db``.
+   * - DR8
+     - At ss_85C_1v62 the tails rise with the reference current and every saturation
+       voltage grows, leaving the lower pair about 13 mV.
+     - minor
+     - Stack budget of 0.30 V for the lower pair, upper quad Vgs at most 0.8 V, cascode
+       plus DAC unit at most 0.35 V.
+     - ``make headroom`` at both slow corners, recorded in the design notes.
+   * - DR9
+     - 250 ohm across a matched 50 ohm line costs 0.83 dB.
+     - minor
+     - The attenuator input is at least 270 ohm and the tap node carries only the
+       attenuator and the leakage network.
+     - The attenuator schematic (250 ohm series leg plus the loaded shunt leg, about
+       280 ohm).
+   * - DR10
+     - The 20 dB row at -30 dBm is a 1.8 uA residual, while reltol 1e-3 allows about 1 uA
+       of error on 1 mA branches.
+     - minor
+     - The calibrate and linearity transients run at reltol 1e-5, and the calibrate bench
+       prints ``prediction_error_db``, the difference between the -10 dBm transient and
+       the AC prediction.
+     - The calibrate bench.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No row judges an axis with its sign bit high. A sign driver that turns both halves of
+       a quad on gives no current with the sign high, the bench leakage needs positive codes
+       on both axes, and every row still passes.
+     - serious
+     - The linearity bench runs both signs of each axis. ``full_scale_ma`` is the smallest
+       of the four single-axis currents, ``compression_db`` the largest change of all five
+       cases, and no figure is printed unless reversing the sign turns the current by 180
+       degrees within 5 degrees.
+     - ``tests/test_linearity.py`` (a dead sign bit and a weak negative weight) and the
+       linearity bench at every corner.
+   * - 2
+     - The sense sources also carry the current that the tank voltage drives into the
+       canceller's output capacitance, so a weak axis can read above 0.6 mA at a corner
+       with the leakage in the figure.
+     - serious
+     - Full scale, compression and the fixture generator use the canceller current with
+       the leakage path disconnected and the outputs held at ``vdd`` by the sense sources,
+       as the noise bench does. Compression is taken from the same held-output current.
+     - The linearity bench and ``make fixture``.
