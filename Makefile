@@ -4,7 +4,7 @@ CORNER ?= tt_27C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all fixture check-fixture test unit signoff calibrate headroom clean
+.PHONY: all fixture check-fixture test unit signoff calibrate headroom sense clean
 
 all: check-fixture
 
@@ -30,6 +30,9 @@ calibrate:
 
 headroom:
 	$(PYTHON) -m canceller.headroom
+
+sense:
+	$(PYTHON) -m canceller.sense
 
 clean:
 	rm -rf build

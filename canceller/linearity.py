@@ -13,7 +13,6 @@ from .measure import MeasurementError, db, tap_peak_volts
 
 CASES = {"i_pos": (63, 0), "i_neg": (-63, 0), "q_pos": (0, 63), "q_neg": (0, -63), "both": (63, 63)}
 LEVELS_DBM = {"m30": -30.0, "p0": 0.0}
-PHASE_TOLERANCE_DEG = 5.0
 
 
 def canceller_current(header, cells, workdir, name, i_code, q_code, dbm):
@@ -35,8 +34,19 @@ def sign_reversal_deg(positive, negative):
     return abs(180.0 - abs(difference))
 
 
+def axis_full_scale(positive, negative):
+    """The weaker of the positive weight and the part of the negative one opposite to it.
+
+    A sign bit that kills the negative weight, or turns it away from 180 degrees, shrinks
+    this figure, so a dead sign fails full scale instead of hiding behind a good positive code.
+    """
+    positive, negative = complex(positive), complex(negative)
+    opposite = -(negative * positive.conjugate()).real / abs(positive)
+    return min(abs(positive), max(opposite, 0.0))
+
+
 def figures(currents):
-    """full_scale_ma and compression_db from fundamentals keyed by (case, level)."""
+    """full_scale_ma, compression_db and sign_error_deg from fundamentals keyed by (case, level)."""
     expected = {(case, level) for case in CASES for level in LEVELS_DBM}
     missing = expected - set(currents)
     if missing:
@@ -45,21 +55,19 @@ def figures(currents):
         if not cmath.isfinite(complex(value)) or value == 0:
             raise MeasurementError(f"run {key} has no usable fundamental ({value})")
 
-    for axis in ("i", "q"):
-        for level in LEVELS_DBM:
-            error = sign_reversal_deg(currents[f"{axis}_pos", level], currents[f"{axis}_neg", level])
-            if error > PHASE_TOLERANCE_DEG:
-                raise MeasurementError(
-                    f"the {axis.upper()} sign bit turns the current by {180 - error:.1f} deg at {level}, "
-                    f"not 180 within {PHASE_TOLERANCE_DEG:g}"
-                )
-
-    full_scale = min(abs(currents[case, "p0"]) for case in ("i_pos", "i_neg", "q_pos", "q_neg"))
+    full_scale = min(
+        axis_full_scale(currents[f"{axis}_pos", "p0"], currents[f"{axis}_neg", "p0"]) for axis in ("i", "q")
+    )
+    sign_error = max(
+        sign_reversal_deg(currents[f"{axis}_pos", level], currents[f"{axis}_neg", level])
+        for axis in ("i", "q")
+        for level in LEVELS_DBM
+    )
     scale = tap_peak_volts(LEVELS_DBM["m30"]) / tap_peak_volts(LEVELS_DBM["p0"])
     compression = max(
         abs(db(abs(currents[case, "p0"]) * scale / abs(currents[case, "m30"]))) for case in CASES
     )
-    return {"full_scale_ma": full_scale * 1e3, "compression_db": compression}
+    return {"full_scale_ma": full_scale * 1e3, "compression_db": compression, "sign_error_deg": sign_error}
 
 
 def measure(workdir):

@@ -117,12 +117,15 @@ Cases of the second review
        a quad on gives no current with the sign high, the bench leakage needs positive codes
        on both axes, and every row still passes.
      - serious
-     - The linearity bench runs both signs of each axis. ``full_scale_ma`` is the smallest
-       of the four single-axis currents, ``compression_db`` the largest change of all five
-       cases, and no figure is printed unless reversing the sign turns the current by 180
-       degrees within 5 degrees.
-     - ``tests/test_linearity.py`` (a dead sign bit and a weak negative weight) and the
-       linearity bench at every corner.
+     - The linearity bench runs both signs of each axis. The full scale of an axis is the
+       smaller of the positive weight and the part of the negative weight that lies
+       opposite to it, so a dead or turned sign shrinks ``full_scale_ma``. The bench also
+       prints ``sign_error_deg``, how far the negative weight lies from 180 degrees.
+       ``compression_db`` is the largest change over all five cases.
+     - ``tests/test_linearity.py`` (a dead, a turned and a weak negative weight), the
+       linearity bench at every corner and the planted fault
+       ``tests/faults/sign_driver_stuck.patch``, which holds the I quad's positive gate
+       high and must fail the full-scale row.
    * - 2
      - The sense sources also carry the current that the tank voltage drives into the
        canceller's output capacitance, so a weak axis can read above 0.6 mA at a corner
@@ -131,4 +134,7 @@ Cases of the second review
      - Full scale, compression and the fixture generator use the canceller current with
        the leakage path disconnected and the outputs held at ``vdd`` by the sense sources,
        as the noise bench does. Compression is taken from the same held-output current.
-     - The linearity bench and ``make fixture``.
+     - The linearity bench and ``make fixture``. ``make sense`` shows the size of the
+       effect: read through the fixture, the full-scale current of Q alone is 48 to 58 %
+       high and that of I 8 to 47 % low, against the held outputs (AC at 2.44 GHz,
+       schematic, all four corners).

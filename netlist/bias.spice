@@ -28,14 +28,14 @@ xmub unitd vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58
 * drain sits near that drop. The drop follows the unit Vdsat across corners.
 xmpc vcasc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one DAC unit current
 xmcc vcasc vcasc cascs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one output cascode finger
-xrcasc cascs vss vss sky130_fd_pr__res_high_po w=1.41 l=23.8 ; DAC drain level
+xrcasc cascs vss vss sky130_fd_pr__res_high_po w=1.41 l=22.5 ; DAC drain level
 
 * Lower-pair gate
 * One finger Vgs on top of a resistor drop for the tail. The drop rises with
 * the reference current, as the cascode and DAC unit headroom does.
 xmpm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one DAC unit current
 xmlm vcm vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one lower-pair finger
-xrtail tail vss vss sky130_fd_pr__res_high_po w=1.41 l=37.3 ; tail level
+xrtail tail vss vss sky130_fd_pr__res_high_po w=1.41 l=40 ; tail level
 
 * Decoupling
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12 mult=12 ; about 22 pF, the lower-pair gates are RF grounded through this line

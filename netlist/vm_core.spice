@@ -2,12 +2,12 @@
 .subckt vm_core i q vcm i_sign q_sign i_dac q_dac vcasc outp outn vdd vss
 
 * I cell lower pair
-* 32 x 6 um puts 1.5 mA in moderate inversion (about 22 mS)
+* lvt, 32 x 6 um: 1.5 mA per device in moderate inversion, about 26 mS
 XMIP i_dp i i_tail vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.15 nf=32 ad=55.7 as=55.7 pd=220 ps=220
 XMIN i_dn vcm i_tail vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.15 nf=32 ad=55.7 as=55.7 pd=220 ps=220
 
 * I cell upper quad
-* lvt keeps Vgs under 0.8 V at 1.7 times the typical current
+* lvt, 20 x 6 um: Vgs under 0.8 V at the hot slow corner, little output capacitance
 XQI1 outp i_pos i_dp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=34.8 as=34.8 pd=140 ps=140
 XQI2 outn i_neg i_dp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=34.8 as=34.8 pd=140 ps=140
 XQI3 outn i_pos i_dn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=34.8 as=34.8 pd=140 ps=140
@@ -30,8 +30,9 @@ XQQ4 outp q_neg q_dn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=20 ad=34.8 
 * Q cell cascode
 XMCQ q_tail vcasc q_dac vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.1 as=73.1 pd=300 ps=300
 
-* sign drivers
-* a low sign pin raises i_pos, which steers i_dp to outp
+* I sign driver
+* A low sign pin raises i_pos, which steers i_dp to outp. Two small inverters make both
+* phases, then 8/4 um stages hold the quad gates with about 1 kohm at DC.
 XDI1N i_sign_b i_sign vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDI1P i_sign_b i_sign vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDI2N i_sign_d i_sign_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,6 +42,7 @@ XDI3P i_pos i_sign_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 XDI4N i_neg i_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDI4P i_neg i_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
+* Q sign driver
 XDQ1N q_sign_b q_sign vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDQ1P q_sign_b q_sign vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDQ2N q_sign_d q_sign_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,7 +53,8 @@ XDQ4N q_neg q_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 XDQ4P q_neg q_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * quad gate decoupling
-* The on-quad gates must be RF ground, because the driver alone is about 1 kohm at 2.44 GHz.
+* 0.5 pF is about 130 ohm at 2.44 GHz. The driver alone would let the on-quad gates follow
+* the RF on their sources through Cgs.
 XCIP i_pos vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCIN i_neg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCQP q_pos vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

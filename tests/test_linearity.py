@@ -40,9 +40,19 @@ def test_weak_negative_weight_sets_full_scale():
     assert figures(currents(gains={"i_neg": 0.5}))["full_scale_ma"] == pytest.approx(0.45)
 
 
-def test_dead_sign_bit_gives_no_figure():
-    with pytest.raises(MeasurementError, match="sign bit"):
-        figures(currents(q_neg_turn=0.0))
+def test_sign_error_takes_the_worse_axis():
+    assert figures(currents(q_neg_turn=175.0))["sign_error_deg"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_dead_sign_bit_fails_full_scale():
+    assert figures(currents(gains={"q_neg": 1e-3}))["full_scale_ma"] == pytest.approx(0.8e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("turn, share", [(0.0, 0.0), (90.0, 0.0), (170.0, 0.98481)])
+def test_turned_negative_weight_counts_only_its_opposite_part(turn, share):
+    result = figures(currents(i_amp=0.9e-3, q_amp=1.0e-3, q_neg_turn=turn))
+    assert result["full_scale_ma"] == pytest.approx(min(0.9, share), rel=1e-4)
+    assert result["sign_error_deg"] == pytest.approx(180.0 - turn, abs=1e-9)
 
 
 def test_missing_run_gives_no_figure():
