@@ -145,7 +145,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = calibrate(args.workdir)
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -46,7 +46,7 @@ def axis_full_scale(positive, negative):
 
 
 def figures(currents):
-    """full_scale_ma, compression_db and sign_error_deg from fundamentals keyed by (case, level)."""
+    """Full scale (weaker axis and each axis), compression and sign error from fundamentals keyed by (case, level)."""
     expected = {(case, level) for case in CASES for level in LEVELS_DBM}
     missing = expected - set(currents)
     if missing:
@@ -55,9 +55,9 @@ def figures(currents):
         if not cmath.isfinite(complex(value)) or value == 0:
             raise MeasurementError(f"run {key} has no usable fundamental ({value})")
 
-    full_scale = min(
-        axis_full_scale(currents[f"{axis}_pos", "p0"], currents[f"{axis}_neg", "p0"]) for axis in ("i", "q")
-    )
+    axes = {
+        axis: axis_full_scale(currents[f"{axis}_pos", "p0"], currents[f"{axis}_neg", "p0"]) for axis in ("i", "q")
+    }
     sign_error = max(
         sign_reversal_deg(currents[f"{axis}_pos", level], currents[f"{axis}_neg", level])
         for axis in ("i", "q")
@@ -67,7 +67,13 @@ def figures(currents):
     compression = max(
         abs(db(abs(currents[case, "p0"]) * scale / abs(currents[case, "m30"]))) for case in CASES
     )
-    return {"full_scale_ma": full_scale * 1e3, "compression_db": compression, "sign_error_deg": sign_error}
+    return {
+        "full_scale_ma": min(axes.values()) * 1e3,
+        "full_scale_i_ma": axes["i"] * 1e3,
+        "full_scale_q_ma": axes["q"] * 1e3,
+        "compression_db": compression,
+        "sign_error_deg": sign_error,
+    }
 
 
 def measure(workdir):
@@ -85,7 +91,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = measure(args.workdir)
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

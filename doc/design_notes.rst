@@ -64,5 +64,67 @@ Bench and script faults
   folder, so it found no file. It now reads ``$SIGNOFF_DIR``.
 * ``onoise_spectrum`` of a one-point ``.noise`` run is a scalar in ngspice, so indexing
   it is an error that voids the run.
-* ngspice only warns when ``print`` names a vector that does not exist. The run helper
+* ngspice only warns when ``print`` names a vector that does not exist. The runner
   treats that warning as an error, so a misspelt probe can never read as a figure.
+
+Cascode squeezed at the slow corners
+------------------------------------
+
+The first ``make headroom`` with the real reference left the output cascodes 21 mV of
+Vds - Vdsat at ss_85C_1v62 and 35 mV at ss_n40C_1v62, while the DAC units had 82 to
+137 mV. We moved the split between them: the tail level resistor in ``bias`` went from
+l = 37.3 um to 40 um (tail up by about 7 %) and the DAC drain level resistor from 23.8 um
+to 22.5 um. The least margin is now 62 mV (target 50 mV). ``make headroom`` gives, in mV
+over the settled 0 dBm transient with both weights at +63 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_n40C_1v62
+     - ss_85C_1v62
+   * - I quad, on half (QI1, QI3)
+     - 686
+     - 569
+   * - I lower pair (MIP, MIN)
+     - 395
+     - 115
+   * - I cascode (MCI)
+     - 62
+     - 63
+   * - Q quad, on half (QQ1, QQ3)
+     - 690
+     - 570
+   * - Q lower pair (MQP, MQN)
+     - 399
+     - 137
+   * - Q cascode (MCQ)
+     - 65
+     - 72
+   * - I DAC units
+     - 75
+     - 126
+   * - Q DAC units
+     - 76
+     - 127
+
+The quads keep more than half a volt, so a later pass can lower ``vcm`` and the tail a little
+and give the lower pair more room at ss_85C_1v62.
+
+A dead reference gave no figure
+-------------------------------
+
+With the start-up device removed the reference settles near zero, and the start-up script
+printed nothing, as the plan's definition asks. ``signoff`` counts a run that prints no
+figure as one that could not be judged, not as a caught fault, so the planted fault did not
+count. The script now prints how long the record waited after the supply reached 90 %
+(6 to 7 us) for a reference that never starts. That is a lower bound of the start-up time
+and fails the 1 us limit, so a dead reference is still never a pass.
+
+DNL bench with a floating tap
+-----------------------------
+
+The first DNL deck had no TX source, so the tap node hung on the DC block and the leakage
+network alone. Every operating point then needed gmin stepping after a singular matrix at
+``tap``. The deck now ties the tap to ground through the 50 ohm source, like every other
+bench.

@@ -28,16 +28,17 @@ Findings of the first review
      - Two quantities. The canceller current through the sense sources serves full scale,
        compression, noise and the fixture generator. The residual across the tank serves
        the AC map, the leakage and every cancellation figure.
-     - ``tests/test_measure.py`` (equal residuals read 0 dB) and the calibrate bench,
-       which prints ``leak_fs_pct`` near 70 and ``leak_angle_deg`` near 30 at
-       tt_27C_1v80.
+     - ``tests/test_measure.py`` (equal residuals read 0 dB) and the project's rows
+       ``leak_share_typical`` (65 to 75 %) and ``leak_angle_typical`` (25 to 35 degrees)
+       on the calibrate bench at tt_27C_1v80.
    * - DR2
      - The I arm's capacitor returned to ``vss`` while the other shunt elements returned
        to ``vcm``. About 2 mA of RF return current ripples ``vcm`` and the I pair loses 11
        to 15 % of its drive.
      - serious
      - Every shunt element of the attenuator and of both RC-CR arms returns to ``vcm``.
-     - ``full_scale_ma`` of the weaker axis at every corner (linearity bench).
+     - ``full_scale_i_ma`` and ``full_scale_q_ma``, printed by the linearity bench at
+       every corner, and the full-scale row on the weaker of the two.
    * - DR3
      - At ss_n40C_1v62 the reference resistor is high, so the beta-multiplier gm and the
        RC-CR I arm both drop. From 0.8 mA at tt the I axis lands near 0.6 mA, and
@@ -45,7 +46,8 @@ Findings of the first review
      - serious
      - Full scale of about 0.9 mA at tt with 3 mA tails, and ``res_high_po`` or
        ``res_generic_po`` only.
-     - ``full_scale_ma`` at every corner (linearity bench).
+     - ``full_scale_i_ma`` at ss_n40C_1v62 (linearity bench), 0.695 mA on the
+       schematic, and the full-scale row at every corner.
    * - DR4
      - On a 10 us ramp the reference settles before the supply reaches 90 %, so a signed
        time is negative, and a ramp never tests the zero-current state at full supply.

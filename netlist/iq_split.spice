@@ -2,11 +2,14 @@
 .subckt iq_split att i q vcm
 
 * I arm, R in series and C to vcm
-* The MIM is the arm capacitance less the lower-pair gate, which the arm absorbs.
+* 100 ohm and 650 fF give omega RC = 1 at 2.44 GHz. The MIM is 450 fF because the I
+* lower-pair gate adds about 150 fF. A low R keeps the arm's noise near 20 pA/rtHz.
 XRI att i sky130_fd_pr__res_generic_po w=4 l=8.3
 XCI i vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Q arm, C in series and R to vcm
+* 650 fF and 100 ohm. The Q gate load sits across the resistor and turns the arm by about
+* 15 degrees, which the calibration map absorbs.
 XCQ att q sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XRQ q vcm sky130_fd_pr__res_generic_po w=4 l=8.3
 .ends iq_split

@@ -1,13 +1,17 @@
 * tap_attenuator: DC block and poly divider from the TX tap
 .subckt tap_attenuator tap att vcm vss
 
-* DC block, 3.2 pF is about 20 ohm at 2.44 GHz
+* DC block
+* 3.2 pF, about 20 ohm at 2.44 GHz against a 280 ohm input
 XCDC tap tap_dc sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* series leg, sets most of the 270 ohm input
+* series leg
+* 250 ohm, most of the input resistance, so the tap costs a 50 ohm line under 0.8 dB
 XRS tap_dc att sky130_fd_pr__res_generic_po w=2 l=10.4
 
-* shunt leg to vcm, so its RF return moves both lower-pair gates together
+* shunt leg to vcm
+* 45 ohm: with the RC-CR load it puts 40 mV on the lower-pair gates at 0 dBm and keeps the
+* output near 38 ohm. Its RF return goes to vcm, so both gates of each pair move together.
 XRP att vcm sky130_fd_pr__res_generic_po w=8 l=7.5
 
 * wire-load estimates

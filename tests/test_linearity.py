@@ -25,8 +25,10 @@ def currents(i_amp=0.9e-3, q_amp=0.8e-3, q_neg_turn=180.0, gains=None):
 
 
 def test_full_scale_is_the_weaker_axis():
-    assert figures(currents(0.9e-3, 0.7e-3))["full_scale_ma"] == pytest.approx(0.7)
-    assert figures(currents(0.7e-3, 0.9e-3))["full_scale_ma"] == pytest.approx(0.7)
+    first, second = figures(currents(0.9e-3, 0.7e-3)), figures(currents(0.7e-3, 0.9e-3))
+    assert first["full_scale_ma"] == pytest.approx(0.7) and second["full_scale_ma"] == pytest.approx(0.7)
+    assert first["full_scale_i_ma"] == pytest.approx(0.9) and first["full_scale_q_ma"] == pytest.approx(0.7)
+    assert second["full_scale_i_ma"] == pytest.approx(0.7) and second["full_scale_q_ma"] == pytest.approx(0.9)
 
 
 def test_compression_takes_largest_absolute_change():
