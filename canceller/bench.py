@@ -1,6 +1,8 @@
 """Deck pieces shared by the canceller's Python benches."""
 
+import argparse
 import os
+import sys
 from pathlib import Path
 
 from . import spice
@@ -94,3 +96,21 @@ def vdd_value(header):
         if line.startswith(".param vdd="):
             return float(line.split("=", 1)[1])
     raise spice.SimulationError("the model header sets no vdd")
+
+
+def command(name, description, measure, argv=None):
+    """Entry point of a Python bench: run `measure(workdir)` and print its figures.
+
+    Any failed simulation or unusable record prints the reason and returns 1, never a figure.
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m canceller.{name}", description=description)
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", f"build/{name}"))
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.workdir)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0

@@ -1,8 +1,5 @@
 """Calibration at one corner: AC map, code search and confirming transients."""
 
-import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, spice
-from .measure import FREQUENCY, db, fundamental, rejection_db
+from .measure import FREQUENCY, fundamental, rejection_db
 from .search import best_pair, code_value, leak_share, signed_codes
 
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
@@ -140,17 +137,7 @@ def calibrate(workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/calibrate"))
-    args = parser.parse_args(argv)
-    try:
-        figures = calibrate(args.workdir)
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"calibrate: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return bench.command("calibrate", __doc__, calibrate, argv)
 
 
 if __name__ == "__main__":

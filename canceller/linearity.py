@@ -1,9 +1,7 @@
 """Full scale and compression of the canceller current, both signs of each axis."""
 
-import argparse
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -86,17 +84,7 @@ def measure(workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/linearity"))
-    args = parser.parse_args(argv)
-    try:
-        results = measure(args.workdir)
-    except (spice.SimulationError, ValueError, OSError) as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.command("linearity", __doc__, measure, argv)
 
 
 if __name__ == "__main__":

@@ -108,16 +108,20 @@ def test_main_reports_the_slower_run(tmp_path, capsys, ramp_delay, zero_delay):
     assert float(value) == pytest.approx(0.59, abs=0.002)
 
 
-def test_command_line(tmp_path):
-    write_run(tmp_path, "startup_ramp.txt", 0.1e-6)
-    write_run(tmp_path, "startup_zero.txt", 0.3e-6)
-    result = subprocess.run(
+def run_command(folder):
+    return subprocess.run(
         [sys.executable, "-m", "canceller.startup"],
-        cwd=tmp_path,
+        cwd=folder,
         capture_output=True,
         text=True,
         env=dict(os.environ, PYTHONPATH=str(ROOT)),
     )
+
+
+def test_command_line(tmp_path):
+    write_run(tmp_path, "startup_ramp.txt", 0.1e-6)
+    write_run(tmp_path, "startup_zero.txt", 0.3e-6)
+    result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "startup_us = 0.39"
 
@@ -133,13 +137,7 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_missing_file_fails_on_command_line(tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "canceller.startup"],
-        cwd=tmp_path,
-        capture_output=True,
-        text=True,
-        env=dict(os.environ, PYTHONPATH=str(ROOT)),
-    )
+    result = run_command(tmp_path)
     assert result.returncode != 0
     assert "startup_us" not in result.stdout
     assert "missing" in result.stderr
