@@ -128,3 +128,17 @@ The first DNL deck had no TX source, so the tap node hung on the DC block and th
 network alone. Every operating point then needed gmin stepping after a singular matrix at
 ``tap``. The deck now ties the tap to ground through the 50 ohm source, like every other
 bench.
+
+Open points
+-----------
+
+These are not failures, but the next passes over the blocks should know them.
+
+* The noise row is met with 1 pA/rtHz to spare at ff_85C_1v98 (79.0 pA/rtHz, CI run of
+  2026-12-19, schematic). Extraction will add capacitance and may push it over.
+* The reference starts in under 20 ns, but ``vcm`` behind its 22 pF takes up to 1.7 us to
+  come within 1 % at ss_n40C_1v62 (bias harness, schematic). The start-up row judges the
+  reference current only, so the canceller as a whole is ready later than the figure says.
+* The DACs show an INL bow of up to 0.56 LSB (30 mismatch samples at tt_27C_1v80, CI run,
+  schematic). At low codes the cascode's Vgs falls, the DAC output rises and each unit gives
+  a few percent more current. INL has no row, and DNL stays under 0.16 LSB.

@@ -29,12 +29,23 @@ codes are chosen off chip by a Python calibration.
 | i_mag5 to i_mag0, q_mag5 to q_mag0 | in | unsigned magnitude, bit 5 is the MSB |
 | vdd, vss | supply | 1.8 V within 10 %, -40 to 85 C |
 
+## Calibration
+
+`python3 -m canceller.calibrate` calibrates at one corner. It maps the residual across the
+LNA-output tank at 2.44 GHz for all 128 signed codes of each axis with the other at zero
+(256 AC points in one ngspice session), takes the leakage from the zero code and picks the
+pair whose summed effects leave the least residual. The lower-pair gate load of one axis
+changes the drive of the other, so the sum is off by a few percent of the leakage, and we
+settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
+-30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
+At tt_27C_1v80 it picks I +28 and Q +25.
+
 ## Results
 
 Every figure below is from the schematic (no layout is extracted yet), taken from
-`build/signoff/canceller/spec/table.md` of the `signoff run signoff/canceller.toml` of 2026-12-19 on the commit that
-added this README. That run ended in SIGNOFF OPEN, because the rows and parts in
-`signoff/pending` are not built yet.
+`build/signoff/canceller/spec/table.md` of the `signoff run signoff/canceller.toml` that
+`.ci/run` made on a clean clone on 2026-12-19. That run ended in SIGNOFF OPEN, because the
+rows and parts in `signoff/pending` are not built yet.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
