@@ -1,12 +1,13 @@
 """Deck pieces shared by the canceller's Python benches."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 from . import spice
-from .measure import FREQUENCY
+from .measure import FREQUENCY, tap_peak_volts
 
 PERIOD = 1.0 / FREQUENCY
 POINTS_PER_PERIOD = 200
@@ -47,24 +48,13 @@ def pin_levels(code):
     return levels
 
 
-def alter_lines(i_code, q_code, vdd):
-    """Control-block lines that set the code sources to a new signed code pair."""
-    lines = []
-    for axis, code in zip(AXES, (i_code, q_code)):
-        for pin, level in pin_levels(code).items():
-            lines.append(f"alter vc_{axis}_{pin} dc = {level * vdd:g}")
-    return "\n".join(lines) + "\n"
-
-
 def tx_source(dbm=None, ac=False):
     """The 50 ohm TX source: AC 1 V, or a sine of available power `dbm` with a 1 ns ramp."""
     if ac:
         return "vtx txsrc 0 dc 0 ac 1\nrtx txsrc tap 50\n"
-    from .measure import tap_peak_volts
-
     amplitude = tap_peak_volts(dbm)
     return (
-        f"btx txsrc 0 v = {amplitude:.6g}*min(time/{RAMP:g}, 1)*sin({2 * 3.141592653589793 * FREQUENCY:.8g}*time)\n"
+        f"btx txsrc 0 v = {amplitude:.6g}*min(time/{RAMP:g}, 1)*sin({2 * math.pi * FREQUENCY:.8g}*time)\n"
         "rtx txsrc tap 50\n"
     )
 
