@@ -77,8 +77,12 @@ def cells_and_header():
         corner = os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
         header = spice.header(corner)
         cells = spice.leaf_netlist()
-    cells += (spice.ROOT / "netlist" / "canceller.spice").read_text()
-    return header, cells
+    return header, cells + spice.top_netlist()
+
+
+def fixture():
+    """The generated bench load: sense sources, tank and leakage network."""
+    return (spice.ROOT / "bench" / "fixture.spice").read_text()
 
 
 def vdd_value(header):

@@ -13,10 +13,6 @@ from .search import best_pair, code_value, leak_share, signed_codes
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
 
 
-def _fixture():
-    return (spice.ROOT / "bench" / "fixture.spice").read_text()
-
-
 def ac_residuals(header, cells, workdir, name, pairs):
     """Residual at 2.44 GHz per volt of source for each ((sign, magnitude), (sign, magnitude)) pair."""
     vdd = bench.vdd_value(header)
@@ -35,7 +31,7 @@ def ac_residuals(header, cells, workdir, name, pairs):
         )
     deck = (
         f"* calibration AC {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(ac=True) + _fixture() + bench.code_sources(0, 0)
+        + bench.tx_source(ac=True) + bench.fixture() + bench.code_sources(0, 0)
         + ".control\n" + "".join(steps) + ".endc\n.end\n"
     )
     log = spice.run(deck, workdir, name)
@@ -90,7 +86,7 @@ def transient_residual(header, cells, workdir, name, i_code, q_code, dbm):
     """Complex fundamental of the tank's differential voltage in a settled transient."""
     deck = (
         f"* calibration transient {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(dbm) + _fixture() + bench.code_sources(i_code, q_code)
+        + bench.tx_source(dbm) + bench.fixture() + bench.code_sources(i_code, q_code)
         + bench.transient_lines("1e-5")
         + ".control\nrun\nlinearize v(tank_p) v(tank_n)\n"
         + f"wrdata {name}.txt v(tank_p)-v(tank_n)\n.endc\n.end\n"

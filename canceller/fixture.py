@@ -124,7 +124,7 @@ def tank_capacitance(header, cells, workdir, leak_lines, inductance):
 
 def generate(workdir):
     header = spice.header(CORNER)
-    cells = spice.leaf_netlist() + (spice.ROOT / "netlist" / "canceller.spice").read_text()
+    cells = spice.full_netlist()
     gains = full_scale_gains(header, cells, workdir)
     angle = math.radians(LEAK_ANGLE_DEG)
     target = LEAK_SHARE * (math.cos(angle) * gains["i"] + math.sin(angle) * gains["q"])

@@ -45,7 +45,7 @@ def probe(path, model, quantity):
 def run_corner(corner, workdir):
     header = spice.header(corner)
     leaves = spice.leaf_netlist()
-    cells = leaves + (spice.ROOT / "netlist" / "canceller.spice").read_text()
+    cells = leaves + spice.top_netlist()
     devices = dict(DEVICES, **dac_devices(leaves))
     saves = " ".join(
         probe(path, model, quantity) for path, model in devices.values() for quantity in ("vds", "vdsat")
@@ -59,7 +59,7 @@ def run_corner(corner, workdir):
         )
     deck = (
         f"* headroom {corner}\n" + header + cells + bench.DUT + "\nvsupply vdd 0 {vdd}\n"
-        + bench.tx_source(0.0) + (spice.ROOT / "bench" / "fixture.spice").read_text()
+        + bench.tx_source(0.0) + bench.fixture()
         + bench.code_sources(63, 63) + bench.transient_lines("1e-4")
         + f".save {saves}\n.control\nrun\n" + "".join(lets) + ".endc\n.end\n"
     )

@@ -11,12 +11,13 @@ import sys
 
 from . import bench, spice
 from .fixture import _ac_deck, _parse
+from .measure import tap_peak_volts
 
 
 def sensed(corner, workdir):
     header = spice.header(corner)
-    cells = spice.leaf_netlist() + (spice.ROOT / "netlist" / "canceller.spice").read_text()
-    fixture = (spice.ROOT / "bench" / "fixture.spice").read_text()
+    cells = spice.full_netlist()
+    fixture = bench.fixture()
     probes = {"g": "i(vsense_p) - i(vsense_n)"}
     results = {}
     for axis, codes in (("i", (63, 0)), ("q", (0, 63))):
@@ -31,7 +32,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workdir", default="build/sense")
     args = parser.parse_args(argv)
-    volts = 0.632456
+    volts = tap_peak_volts(0.0)
     print("Full-scale canceller current at 0 dBm (AC, schematic), mA peak")
     print(f"{'corner':<14}{'axis':>5}{'held':>9}{'fixture':>9}{'change %':>10}")
     try:

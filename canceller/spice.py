@@ -73,6 +73,15 @@ def leaf_netlist():
     return "".join((ROOT / "netlist" / f"{cell}.spice").read_text() + "\n" for cell in LEAF_CELLS)
 
 
+def top_netlist():
+    """The top cell, which only wires the leaves and is included by every bench."""
+    return (ROOT / "netlist" / "canceller.spice").read_text()
+
+
+def full_netlist():
+    return leaf_netlist() + top_netlist()
+
+
 def run(deck, workdir, name="run", timeout=3600):
     """Run one deck in batch mode; return the log text, raising on any ngspice error."""
     if shutil.which("ngspice") is None:

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import MeasurementError
+
 # reference current at tt_27C_1v80
 REFERENCE_TYPICAL = 12.2e-6
 FLAT_SETTLE = 5e-6
@@ -14,7 +16,7 @@ RUNS = ("startup_ramp.txt", "startup_zero.txt")
 COLUMNS = ("time", "v(vdd)", "iref")
 
 
-class StartupError(ValueError):
+class StartupError(MeasurementError):
     pass
 
 
