@@ -6,8 +6,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
-from .measure import FREQUENCY, tap_peak_volts
+from .measure import FREQUENCY, fundamental, tap_peak_volts
 
 PERIOD = 1.0 / FREQUENCY
 POINTS_PER_PERIOD = 200
@@ -83,6 +85,20 @@ def cells_and_header():
 def fixture():
     """The generated bench load: sense sources, tank and leakage network."""
     return (spice.ROOT / "bench" / "fixture.spice").read_text()
+
+
+def read_fundamental(path):
+    """Fundamental over the last 20 whole periods of a wrdata record of one signal."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing waveform {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2:
+        raise spice.SimulationError(f"{path} has no signal column")
+    count = PERIODS * POINTS_PER_PERIOD
+    if data.shape[0] < count:
+        raise spice.SimulationError(f"{path} holds {data.shape[0]} points, fewer than {count}")
+    return fundamental(data[-count:, 1], PERIODS)
 
 
 def vdd_value(header):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, spice
-from .measure import FREQUENCY, fundamental, rejection_db
+from .measure import FREQUENCY, rejection_db
 from .search import best_pair, code_value, leak_share, signed_codes
 
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
@@ -92,21 +92,7 @@ def transient_residual(header, cells, workdir, name, i_code, q_code, dbm):
         + f"wrdata {name}.txt v(tank_p)-v(tank_n)\n.endc\n.end\n"
     )
     spice.run(deck, workdir, name)
-    return read_fundamental(Path(workdir) / f"{name}.txt")
-
-
-def read_fundamental(path):
-    """Fundamental over the last 20 whole periods of a wrdata record of one signal."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"missing waveform {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2:
-        raise spice.SimulationError(f"{path} has no signal column")
-    count = bench.PERIODS * bench.POINTS_PER_PERIOD
-    if data.shape[0] < count:
-        raise spice.SimulationError(f"{path} holds {data.shape[0]} points, fewer than {count}")
-    return fundamental(data[-count:, 1], bench.PERIODS)
+    return bench.read_fundamental(Path(workdir) / f"{name}.txt")
 
 
 def calibrate(workdir):

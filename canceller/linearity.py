@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 from . import bench, spice
-from .calibrate import read_fundamental
 from .measure import MeasurementError, db, tap_peak_volts
 
 CASES = {"i_pos": (63, 0), "i_neg": (-63, 0), "q_pos": (0, 63), "q_neg": (0, -63), "both": (63, 63)}
@@ -23,7 +22,7 @@ def canceller_current(header, cells, workdir, name, i_code, q_code, dbm):
         + f"wrdata {name}.txt current\n.endc\n.end\n"
     )
     spice.run(deck, workdir, name)
-    return read_fundamental(Path(workdir) / f"{name}.txt")
+    return bench.read_fundamental(Path(workdir) / f"{name}.txt")
 
 
 def sign_reversal_deg(positive, negative):

@@ -33,17 +33,17 @@ def test_read_fundamental_known_answer(tmp_path):
     count = bench.PERIODS * bench.POINTS_PER_PERIOD
     n = np.arange(count + 500)
     write_record(tmp_path / "wave.txt", 0.02 * np.sin(2 * np.pi * n / bench.POINTS_PER_PERIOD))
-    assert abs(calibrate.read_fundamental(tmp_path / "wave.txt")) == pytest.approx(0.02, rel=1e-9)
+    assert abs(bench.read_fundamental(tmp_path / "wave.txt")) == pytest.approx(0.02, rel=1e-9)
 
 
 def test_read_fundamental_refuses_missing_short_and_nan(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
-        calibrate.read_fundamental(tmp_path / "absent.txt")
+        bench.read_fundamental(tmp_path / "absent.txt")
     write_record(tmp_path / "short.txt", np.zeros(bench.PERIODS * bench.POINTS_PER_PERIOD - 1))
     with pytest.raises(spice.SimulationError, match="fewer"):
-        calibrate.read_fundamental(tmp_path / "short.txt")
+        bench.read_fundamental(tmp_path / "short.txt")
     values = np.zeros(bench.PERIODS * bench.POINTS_PER_PERIOD)
     values[7] = np.nan
     write_record(tmp_path / "nan.txt", values)
     with pytest.raises(MeasurementError, match="NaN"):
-        calibrate.read_fundamental(tmp_path / "nan.txt")
+        bench.read_fundamental(tmp_path / "nan.txt")
