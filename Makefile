@@ -4,17 +4,24 @@ CORNER ?= tt_27C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all fixture check-fixture test unit signoff calibrate headroom sense clean
+EXTRACTED := build/extracted/vm_core.spice
+
+.PHONY: all extract fixture check-fixture test unit signoff calibrate headroom sense clean
 
 all: check-fixture
 
-# The committed fixture must be the generator's output for the committed netlists.
-check-fixture:
-	$(PYTHON) -m canceller.fixture --out build/fixture.spice --workdir build/fixture
+# The tank is tuned with the drawn core attached, so the fixture is sized on its extraction.
+extract: layout
+	signoff extract signoff/vm_core.toml vm_core
+	test -s $(EXTRACTED)
+
+# The committed fixture must be the generator's output for the committed netlists and layout.
+check-fixture: extract
+	$(PYTHON) -m canceller.fixture --core $(EXTRACTED) --out build/fixture.spice --workdir build/fixture
 	cmp build/fixture.spice bench/fixture.spice
 
-fixture:
-	$(PYTHON) -m canceller.fixture
+fixture: extract
+	$(PYTHON) -m canceller.fixture --core $(EXTRACTED)
 
 test: unit signoff
 
@@ -36,3 +43,34 @@ sense:
 
 clean:
 	rm -rf build
+
+# Mismatch sweep, recorded outside CI
+MISMATCH := build/mismatch
+MISMATCH_JOBS ?= 2
+SWEEP = signoff sim signoff/canceller.toml
+
+.PHONY: mismatch
+mismatch:
+	@status=0; \
+	$(SWEEP) dnl --corner ss_n40C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_n40C_1v62 || status=1; \
+	$(SWEEP) dnl --corner ss_85C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_85C_1v62 || status=1; \
+	$(SWEEP) linearity --corner ss_n40C_1v62 --samples 10 -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ss_n40C_1v62 || status=1; \
+	$(SWEEP) calibrate --corner ss_n40C_1v62 --samples 3 -j $(MISMATCH_JOBS) --out $(MISMATCH)/calibrate_ss_n40C_1v62 || status=1; \
+	$(PYTHON) -m canceller.mismatch $(MISMATCH)/dnl_ss_n40C_1v62:dnl:30 $(MISMATCH)/dnl_ss_85C_1v62:dnl:30 \
+	  $(MISMATCH)/linearity_ss_n40C_1v62:linearity:10 $(MISMATCH)/calibrate_ss_n40C_1v62:calibrate:3 || status=1; \
+	exit $$status
+
+# Core layout, drawn by Magic from the kit's device generators
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: layout layout-picture
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vm_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vm_core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s build/layout/vm_core.gds || { tail -20 build/layout.log; exit 1; }
+
+# doc/vm_core_layout.png is generated from the layout by layout/plot.py
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/plot.py

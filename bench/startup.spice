@@ -34,29 +34,34 @@ xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 
 * Zero-current state
 * kick is held low as well, or the start-up device would already draw current
-* in the operating point. All three nets sit at 0 V at the start of the ramp
+* in the operating point. The filter timer is held discharged, as kick keeps it
+* while the reference is off. All four nets sit at 0 V at the start of the ramp
 * anyway, so one .ic serves both runs. Without uic they are released at t = 0.
-.ic v(xdut.xbias.ngate)=0 v(xdut.xbias.rref)=0 v(xdut.xbias.kick)=0
+.ic v(xdut.xbias.ngate)=0 v(xdut.xbias.rref)=0 v(xdut.xbias.kick)=0 v(xdut.xbias.timer)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
+save vdd xdut.xbias.rref xdut.vcm xdut.vcasc xdut.vbn
 
-* Ramp run
+* The record runs well past the filter timer, so the bias lines reach their
+* settled values after the filter resistors are released.
 let ramp = @vsupply[pwl]
 let flat = ramp[3]
-let tstop = ramp[2] + 6u
+let tstop = ramp[2] + 30u
 set flat = "$&flat"
 set tstop = "$&tstop"
+
+* Ramp run
 tran 2n $tstop 0 2n
-* rref is the reference resistor, 6208 ohm at tt_27C_1v80
-let iref = v(xdut.xbias.rref)/6208
-wrdata startup_ramp.txt v(vdd) iref
+* rref is the reference resistor, 6050 ohm at tt_27C_1v80
+let iref = v(xdut.xbias.rref)/6050
+wrdata startup_ramp.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
 
 * Zero-current run
 alter @vsupply[pwl] = [ 0 $flat 1 $flat ]
-tran 2n 6u 0 2n
-let iref = v(xdut.xbias.rref)/6208
-wrdata startup_zero.txt v(vdd) iref
+tran 2n 30u 0 2n
+let iref = v(xdut.xbias.rref)/6050
+wrdata startup_zero.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
 .endc
 .end

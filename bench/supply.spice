@@ -11,25 +11,10 @@ btx txsrc 0 v = 0.632456*min(time/1n, 1)*sin(2*pi*2.44e9*time)
 rtx txsrc tap 50
 
 * codes, I and Q at +63
-vc_i_sign c_i_sign 0 0
-rc_i_sign c_i_sign i_sign 1k
-vc_q_sign c_q_sign 0 0
-rc_q_sign c_q_sign q_sign 1k
-vc_mag c_mag 0 {vdd}
-rc_i_mag5 c_mag i_mag5 1k
-rc_i_mag4 c_mag i_mag4 1k
-rc_i_mag3 c_mag i_mag3 1k
-rc_i_mag2 c_mag i_mag2 1k
-rc_i_mag1 c_mag i_mag1 1k
-rc_i_mag0 c_mag i_mag0 1k
-rc_q_mag5 c_mag q_mag5 1k
-rc_q_mag4 c_mag q_mag4 1k
-rc_q_mag3 c_mag q_mag3 1k
-rc_q_mag2 c_mag q_mag2 1k
-rc_q_mag1 c_mag q_mag1 1k
-rc_q_mag0 c_mag q_mag0 1k
+.include bench/full_scale_codes.spice
 
 * 20 whole periods after a 7 ns settle, tank feed included through vsupply
+.options klu
 .tran 2.04918p 15.1967n 0 2.04918p
 .control
 run

@@ -28,6 +28,10 @@ HELD_OUTPUTS = "vsense_p vdd outp 0\nvsense_n vdd outn 0\n"
 
 AXES = ("i", "q")
 
+# KLU gave the same AC points and fundamentals as the default solver to 1e-7, and runs a
+# third faster on the extracted core. It breaks .noise, so noise decks keep the default.
+SOLVER = ".options klu\n"
+
 
 def code_sources(i_code=0, q_code=0):
     """Code pins driven through 1 kohm; a code is signed, -63 to +63."""
@@ -61,9 +65,9 @@ def tx_source(dbm=None, ac=False):
     )
 
 
-def transient_lines(reltol="1e-5"):
+def transient_lines(reltol="1e-5", stop=STOP):
     step = PERIOD / POINTS_PER_PERIOD
-    return f".options reltol={reltol}\n.tran {step:.6g} {STOP:.6g} 0 {step:.6g}\n"
+    return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
 
 
 def cells_and_header():

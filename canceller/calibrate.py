@@ -31,7 +31,7 @@ def ac_residuals(header, cells, workdir, name, pairs):
         )
     deck = (
         f"* calibration AC {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(ac=True) + bench.fixture() + bench.code_sources(0, 0)
+        + bench.tx_source(ac=True) + bench.fixture() + bench.code_sources(0, 0) + bench.SOLVER
         + ".control\n" + "".join(steps) + ".endc\n.end\n"
     )
     log = spice.run(deck, workdir, name)

@@ -68,9 +68,14 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def leaf_netlist():
-    """The five leaf cells as the project's schematics."""
-    return "".join((ROOT / "netlist" / f"{cell}.spice").read_text() + "\n" for cell in LEAF_CELLS)
+def leaf_netlist(core=None):
+    """The five leaf cells as the project's schematics, or with `core` as the vm_core netlist."""
+    paths = {cell: ROOT / "netlist" / f"{cell}.spice" for cell in LEAF_CELLS}
+    if core is not None:
+        paths["vm_core"] = Path(core)
+        if not paths["vm_core"].is_file():
+            raise SimulationError(f"no core netlist at {core}")
+    return "".join(paths[cell].read_text() + "\n" for cell in LEAF_CELLS)
 
 
 def top_netlist():
@@ -78,8 +83,8 @@ def top_netlist():
     return (ROOT / "netlist" / "canceller.spice").read_text()
 
 
-def full_netlist():
-    return leaf_netlist() + top_netlist()
+def full_netlist(core=None):
+    return leaf_netlist(core) + top_netlist()
 
 
 def run(deck, workdir, name="run", timeout=3600):

@@ -1,4 +1,4 @@
-"""Start-up time of the bias reference from the transient records of bench/startup.spice."""
+"""Start-up and ready times of the bias reference from the transient records of bench/startup.spice."""
 
 import math
 import os
@@ -10,10 +10,18 @@ import numpy as np
 from .measure import MeasurementError
 
 # reference current at tt_27C_1v80
-REFERENCE_TYPICAL = 12.2e-6
+REFERENCE_TYPICAL = 12.8e-6
 FLAT_SETTLE = 5e-6
 RUNS = ("startup_ramp.txt", "startup_zero.txt")
-COLUMNS = ("time", "v(vdd)", "iref")
+LINES = ("v(xdut.vcm)", "v(xdut.vcasc)", "v(xdut.vbn)")
+COLUMNS = ("time", "v(vdd)", "iref") + LINES
+
+# bias lines within 1 % of the value at the end of the record
+READY_BAND = 0.01
+# the last 2 us must stay within a tenth of that band, or the record is too short
+HOLD = 2e-6
+# a line under 10 mV at the end was never biased
+LINE_FLOOR = 0.01
 
 
 class StartupError(MeasurementError):
@@ -83,6 +91,67 @@ def startup_time(time, supply, current, supply_final, current_typical, flat_sett
     return max(0.0, (current_start - supply_start) * 1e6)
 
 
+def ready_time(time, supply, lines, supply_final, band=READY_BAND, hold=HOLD):
+    """Time in us from 90 % of the supply until every line stays within `band` of its final value.
+
+    `lines` maps a net name to its record. The final value is the last sample, and the last
+    `hold` of the record must stay within a tenth of the band around it.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+
+    # record checks
+    if time.ndim != 1 or supply.shape != time.shape:
+        raise StartupError(f"time and supply differ in length ({time.size}, {supply.size})")
+    if time.size < 2:
+        raise StartupError("the record has fewer than two samples")
+    if not lines:
+        raise StartupError("no bias line to judge")
+    for name, values in [("time", time), ("supply", supply)]:
+        if not np.all(np.isfinite(values)):
+            raise StartupError(f"the {name} record holds NaN or infinite samples")
+    if np.any(np.diff(time) < 0):
+        raise StartupError("time runs backwards in the record")
+    if not (math.isfinite(supply_final) and supply_final > 0):
+        raise StartupError(f"final supply {supply_final!r} is not a positive number")
+    if abs(supply[-1] - supply_final) > 0.01 * supply_final:
+        raise StartupError(f"the supply ends away from its final {supply_final:g} V")
+    supply_start = _first_rise(time, supply, 0.9 * supply_final)
+    if supply_start is None:
+        raise StartupError(f"the supply never reaches 90 % of {supply_final:g} V")
+    if time[-1] - hold < supply_start:
+        raise StartupError(f"the record ends less than {hold * 1e6:.3g} us after the supply rises")
+
+    latest = supply_start
+    for name, values in lines.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise StartupError(f"{name} differs in length from time ({values.size}, {time.size})")
+        if not np.all(np.isfinite(values)):
+            raise StartupError(f"the {name} record holds NaN or infinite samples")
+        final = float(values[-1])
+        if abs(final) < LINE_FLOOR:
+            raise StartupError(f"{name} ends at {final * 1e3:.3g} mV, so the bias never came up")
+
+        # settled by the end of the record
+        tail = values[time >= time[-1] - hold]
+        drift = float(np.max(np.abs(tail - final)))
+        if drift > 0.1 * band * abs(final):
+            raise StartupError(
+                f"{name} still moves by {drift * 1e3:.3g} mV in the last {hold * 1e6:.3g} us, "
+                "so the record ends before it settles"
+            )
+
+        # last exit from the band
+        error = np.abs(values - final) - band * abs(final)
+        outside = np.flatnonzero(error > 0)
+        if outside.size:
+            index = outside[-1]
+            entry = _cross(time, error, 0.0, index)
+            latest = max(latest, entry)
+    return (latest - supply_start) * 1e6
+
+
 def _first_rise(time, values, level):
     if values[0] >= level:
         return float(time[0])
@@ -106,7 +175,7 @@ def _cross(time, values, level, index):
 
 
 def read_record(path):
-    """Columns time, v(vdd) and iref of one wrdata file."""
+    """The columns of one wrdata file, in COLUMNS order."""
     path = Path(path)
     if not path.is_file():
         raise StartupError(f"{path} is missing")
@@ -129,47 +198,54 @@ def read_record(path):
             raise StartupError(f"{path}:{number}: {error}") from None
     if len(rows) < 2:
         raise StartupError(f"{path} holds fewer than two samples")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1], data[:, 2]
+    return np.array(rows).T
 
 
 def run_startup(path):
-    time, supply, current = read_record(path)
+    """Start-up and ready times of one record."""
+    time, supply, current, *lines = read_record(path)
+    supply_final = float(supply[-1])
     try:
-        return startup_time(time, supply, current, float(supply[-1]), REFERENCE_TYPICAL)
+        start = startup_time(time, supply, current, supply_final, REFERENCE_TYPICAL)
+        ready = ready_time(time, supply, dict(zip(LINES, lines)), supply_final)
     except NotStarted as error:
         raise NotStarted(f"{path}: {error}", error.bound_us) from None
     except StartupError as error:
         raise StartupError(f"{path}: {error}") from None
+    return start, ready
 
 
 def worst(values):
-    """The larger of the start-up times of the runs."""
+    """The largest of the times of the runs."""
     if not values:
         raise StartupError("no start-up run to judge")
     return max(values)
 
 
 def main(folder=None):
-    """Print the start-up time, the larger of both runs.
+    """Print the start-up and ready times, each the larger of both runs.
 
-    A reference that never starts has no start-up time. We then print how long the record
+    A reference that never starts has neither time. We then print how long the record
     waited for it, which is a lower bound and fails the limit, so that a dead reference reads
     as a failed figure rather than as a run that could not be judged.
     """
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
-    times = []
+    starts = []
+    readies = []
     try:
         for name in RUNS:
             try:
-                times.append(run_startup(Path(folder) / name))
+                start, ready = run_startup(Path(folder) / name)
             except NotStarted as error:
                 print(f"startup: {error}; at least {error.bound_us:.4g} us", file=sys.stderr)
-                times.append(error.bound_us)
+                start = ready = error.bound_us
+            starts.append(start)
+            readies.append(ready)
     except StartupError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"startup_us = {worst(times):.4g}")
+    print(f"startup_us = {worst(starts):.4g}")
+    print(f"ready_us = {worst(readies):.4g}")
     return 0
 
 

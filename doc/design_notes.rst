@@ -3,7 +3,7 @@ Design notes
 
 Short notes on what went wrong during the design, why, and what we changed. Figures name
 the run that made them and whether they come from the schematic, an extracted layout or
-the model. So far every figure here is from the schematic.
+the model. Figures before the section on the drawn core are from the schematic.
 
 Lower pair too weak in ``nfet_01v8``
 ------------------------------------
@@ -128,6 +128,154 @@ The first DNL deck had no TX source, so the tap node hung on the DC block and th
 network alone. Every operating point then needed gmin stepping after a singular matrix at
 ``tap``. The deck now ties the tap to ground through the 50 ohm source, like every other
 bench.
+
+Reference noise beside the carrier
+----------------------------------
+
+Each tail is the reference current mirrored up 252 times, and the first cut had no filter
+on the way. With the TX on, the Gilbert cell mixes the tail's noise current into sidebands
+around 2.44 GHz, where ``.noise`` without a carrier cannot see it. We put a 200 kohm
+``res_high_po`` in series with ``vbn`` and with ``vcasc``, into their existing MIM
+capacitors, which places the ``vbn`` corner near 90 kHz with the DAC gates at full scale.
+The reference resistor moved to ``res_generic_po`` and the PMOS mirrors to W/L = 16/1 um.
+The I tail's noise current, from ``.noise`` with a sense source spliced into the tail
+(harness of the whole canceller, I at +63, schematic), in nA/rtHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias and corner
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+   * - First cut, tt_27C_1v80
+     - 4.21
+     - 2.04
+     - 0.66
+   * - Filtered, tt_27C_1v80
+     - 2.20
+     - 0.30
+     - 0.10
+   * - Filtered, ss_n40C_1v62
+     - 1.88
+     - 0.30
+     - 0.05
+   * - Filtered, ss_85C_1v62
+     - 2.73
+     - 0.45
+     - 0.12
+   * - Filtered, ff_85C_1v98
+     - 2.78
+     - 0.40
+     - 0.12
+
+The ``carrier_noise`` bench turns these into output noise with a conversion that it
+measures at each corner. Its figures are in the README. At 100 kHz the filter does little,
+because its corner is close, so that offset stays far above 80 pA/rtHz.
+
+A filter makes the bias lines slow to come up, so a timer shorts both filter resistors
+with transmission gates for about 10 us after the reference starts (long enough to outlast
+a 10 us supply ramp). The gates are ``lvt`` and 5 um wide, because standard devices barely
+conduct with the body effect at ss_n40C_1v62. The ``vcm`` generator now runs at three DAC
+unit currents, so ``vcm`` settles behind its 22 pF in well under a microsecond. Note that a
+weight-code step now recovers through the filter with a time constant of about 2 us on
+``vbn``, where the first cut settled in about 80 ns.
+
+Corner spread and noise margin
+------------------------------
+
+The first cut met the noise row by 1 pA/rtHz at ff_85C_1v98, and full scale spread from
+0.695 mA (I, ss_n40C_1v62) to 1.277 mA (I, ff_85C_1v98). We aimed at a weaker-axis full
+scale of at least 0.75 mA and a noise of at most 72 pA/rtHz at every corner, with
+compression at most 0.3 dB, ``cancel_p0_db`` at least 29 dB and supply current at most
+7 mA. The attempts, each with the runs that gave its figures:
+
+1. Reference resistor in ``res_generic_po``, whose larger temperature coefficient should
+   lower the hot corners' current. Noise 62.9, 46.9, 71.5 and 77.8 pA/rtHz at tt, ss_n40,
+   ss_85 and ff (noise bench, schematic). The tail at ss_n40C_1v62 did not move (1.985
+   against 1.993 mA, operating point of a bias harness), because the resistor's process
+   spread at that corner cancels its temperature gain. Full scale missed.
+2. Attempt 1 with the PMOS mirrors at L = 1 um, which removes their supply sensitivity at
+   1.98 V. Full scale 0.722 mA (I, ss_n40C_1v62), compression 0.262 dB, noise 76.4 pA/rtHz
+   at ff_85C_1v98 (linearity and noise benches, schematic). Both missed.
+3. Attempt 2 with the reference resistor 2.5 % lower. Full scale 0.743 mA at ss_n40C_1v62,
+   compression at most 0.255 dB, noise 77.8 pA/rtHz at ff_85C_1v98, supply 6.63 mA at tt
+   (schematic). The resistor and mirror levers moved the ratio of hot fast to cold slow
+   tail current by only about 10 %, where both aims need about a third.
+4. The lower pairs gave 64 % of the noise power, and they make the same noise whatever the
+   gate signal. The attenuator went from 250 and 45 ohm to 270 and 60 ohm, which put about
+   11 % more signal on the gates at an unchanged noise (AC run of the whole canceller at
+   +63, outputs held, schematic). It also lifts the input resistance at ff_85C_1v98 from
+   261 ohm to 285 ohm (AC, schematic), above the 270 ohm the tap loss needs. Full scale
+   0.811 mA at ss_n40C_1v62 with compression 0.308 dB (linearity bench, schematic), noise
+   78.2 pA/rtHz at ff_85C_1v98 (AC run, schematic).
+5. The shunt leg to 70 ohm and the DAC unit current from 48 to 42 uA, trading the new range
+   for less gm. Noise 72.7 pA/rtHz at ff_85C_1v98, full scale 0.750 mA at ss_n40C_1v62 with
+   compression 0.382 dB, and ``cancel_p0_db`` 27.7 dB at tt_27C_1v80 (noise, linearity and
+   calibrate benches, extracted core).
+6. The I arm's MIM from 450 to 420 fF, so ``omega RC`` sits a little under 1 at tt and the I
+   axis gains about 3 % at ss_n40C_1v62, where it is the weaker one, for about 0.4 pA/rtHz
+   more noise (AC run, schematic). This is the design now signed off.
+
+The noise and range aims pull against compression. A larger gate signal with less gm
+helps noise for a given range, but compression grows as the square of the gate amplitude
+over the pair's overdrive, and the cold slow corner has the least overdrive. A reference
+whose current falls with temperature by a third more than now would serve all the aims at
+once (a CTAT branch in the beta multiplier, for example). It is not tried. The figures of
+the signed-off design at every corner are in the README, and the aims that they miss are
+listed under open points below.
+
+Input resistance at the low-resistance corners
+----------------------------------------------
+
+The first cut's attenuator gave 285 ohm at tt_27C_1v80 but 261 ohm at ff_85C_1v98 (AC,
+schematic), under the 270 ohm that keeps the tap's loss on a matched 50 ohm line under
+0.8 dB. The series leg's poly is at its low corner there. The series leg is now 270 ohm.
+With the 70 ohm shunt leg of the signed-off design the input resistance is 287 ohm at
+ff_85C_1v98, the lowest of the four corners, and 313 ohm at tt_27C_1v80 (AC, schematic).
+
+The drawn core
+--------------
+
+``layout/vm_core.tcl`` draws ``vm_core`` from the kit's device generators. The two Gilbert
+cells are the same tile, side by side in the same orientation. Each lower pair is one strip
+of 64 fingers in two-finger units around shared drains, ordered ABBA eight times, with a
+dummy finger on ``vss`` at each end. Each quad device is split into two halves of 10
+fingers, placed Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1, so the two devices on ``outp`` and the two on
+``outn`` share one centroid. The outputs run as 3 um of met3 each across both cells, with a
+``vss`` shield outside each, and every drain strap crosses both buses. A p+ guard ring
+surrounds the core, with two tap rows between the device rows.
+
+The failures met on the way to a clean ``signoff run signoff/vm_core.toml``:
+
+* LVS: the sign drivers' NMOS reached ``vss`` only through the substrate, because their
+  p-tap had no metal path. They are now tied to the guard ring on met2, and the MIM bottom
+  plates reach the ring on met3.
+* DRC m2.3ab: the 3 um tail track stood 0.2 um from the ``i_dn`` track, under the wide-metal
+  spacing. The gap is now 0.4 um.
+* DRC m3.6: via pads under the minimum area. Met3 and met4 pads are now at least 0.5 um
+  square.
+* DRC m3.2: a via pad too close to a shield line. The shields moved.
+* DRC capm.8, capm.11 and via3.1_b: Magic had reloaded an earlier run's ``vm_core.mag`` and
+  drawn over it. The script now deletes stale ``.mag`` files first. Two real faults showed
+  up with it: a via2 under a MIM (removed, the bottom plates now reach ``vss`` outside the
+  capacitor) and the two tiles' capacitors 1.24 um apart (moved apart).
+* DRC licon.9 and psdm.5a: the tap row's p+ came 0.23 um from a poly contact. The tap
+  diffusion now overhangs its contacts at the row ends only.
+* Latch-up LU.2: the quads and cascodes stood more than 15 um from a p-tap, which the two
+  tap rows fixed.
+
+The core is 7536 um2, with 1125 fF of extracted wiring capacitance. The outputs carry about
+163 fF each against the 12 fF that the schematic estimated, of which about 100 fF couples to
+``i_dp`` and ``i_dn`` inside the quads. The bench's LNA-output tank is now tuned with the
+extracted core attached (``make fixture`` takes ``build/extracted/vm_core.spice``), which
+moved its capacitor from 1.171 to 1.108 pF.
+
+Magic extracts every finger as its own transistor, about 420 in the core, and the transient
+benches ran about nine times slower on the extracted core than on the schematic. KLU gave
+the same AC points and fundamentals as the default solver to 1e-7 and ran about a third
+faster, so the AC and transient decks now use it. It breaks ``.noise``, so the noise decks
+keep the default solver.
 
 Open points
 -----------

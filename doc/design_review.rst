@@ -140,3 +140,65 @@ Cases of the second review
        effect: read through the fixture, the full-scale current of Q alone is 48 to 58 %
        high and that of I 8 to 47 % low, against the held outputs (AC at 2.44 GHz,
        schematic, all four corners).
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first landed circuit was read as a whole and simulated at single corners (schematic),
+including a per-device ``.noise`` breakdown at ff_85C_1v98 and a transient with a modulated
+tail current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The noise row had 1 pA/rtHz of margin, 79.0 against 80 pA/rtHz at ff_85C_1v98,
+       before any layout parasitics. The four lower-pair devices gave 64 % of the noise
+       power, the RC-CR resistors 27 % and the attenuator's shunt leg 5 %.
+     - serious
+     - The lower pairs make the same noise whatever their gate signal, so the attenuator
+       now puts about 20 % more signal on the gates and the DAC unit current is 12.5 %
+       lower. The tails follow temperature less (reference resistor in
+       ``res_generic_po``, longer mirror devices).
+     - The noise row on the extracted core at every corner, in both sign-off
+       configurations.
+   * - R2
+     - Full scale spread nearly 2 to 1 over the corners (I from 0.695 mA at ss_n40C_1v62
+       to 1.277 mA at ff_85C_1v98), so the cold slow corner was short of range while the
+       hot fast corner carried more gm, and noise, than it needed.
+     - serious
+     - As R1. The narrower spread is recorded with its three attempts in the design notes.
+     - ``full_scale_i_ma`` and ``full_scale_q_ma`` of the linearity bench at every corner
+       and the full-scale row.
+   * - R3
+     - The reference's noise reaches each tail with a gain of 252 and no filter, and the
+       Gilbert cell mixes it into sidebands beside the carrier, about 460, 230 and
+       92 pA/rtHz at 100 kHz, 1 MHz and 10 MHz (tt_27C_1v80, I at +63, 0 dBm). The noise
+       row, taken from ``.noise`` without a carrier, cannot see this.
+     - serious
+     - A 200 kohm RC filter on ``vbn`` and ``vcasc`` (about 90 kHz on ``vbn``), a quieter
+       reference core, and the command bench ``carrier_noise``, which multiplies the tail's
+       noise current from ``.noise`` by the conversion to one output sideband that it
+       measures in a transient at the same corner.
+     - The own row ``carrier_noise_1mhz`` at every corner.
+   * - R4
+     - The reference starts in 17 ns, but ``vcm`` behind its 22 pF needed up to 1.7 us to
+       settle at ss_n40C_1v62, so the canceller was not ready when the start-up row said.
+     - minor
+     - The ``vcm`` generator runs at three times the current, and the new line filters are
+       bypassed by a timer for about 10 us after start-up. The startup bench prints
+       ``ready_us``, the time from 90 % of the supply until ``vcm``, ``vcasc`` and ``vbn``
+       are all within 1 % of their settled values.
+     - ``ready_us`` of the startup bench at both ramps and every corner, stated in the
+       README.
+   * - R6
+     - The linearity bench read its records through the calibration script.
+     - minor
+     - The record reader is one of the shared bench pieces.
+     - ``tests/test_commands.py``.

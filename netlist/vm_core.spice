@@ -59,16 +59,4 @@ XCIP i_pos vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCIN i_neg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCQP q_pos vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCQN q_neg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* wire-load estimates
-CWOP outp vss 12f
-CWON outn vss 12f
-CWI i vss 8f
-CWQ q vss 8f
-CWIT i_tail vss 6f
-CWQT q_tail vss 6f
-CWIDP i_dp vss 4f
-CWIDN i_dn vss 4f
-CWQDP q_dp vss 4f
-CWQDN q_dn vss 4f
 .ends vm_core

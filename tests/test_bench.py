@@ -37,3 +37,17 @@ def test_run_reports_ngspice_errors(tmp_path):
     deck = "* broken\nr1 a 0 1k\n.control\nop\nprint v(nonexistent)\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_leaf_netlist_takes_the_given_core(tmp_path):
+    core = tmp_path / "vm_core.spice"
+    core.write_text(".subckt vm_core i q vcm i_sign q_sign i_dac q_dac vcasc outp outn vdd vss\n* drawn\n.ends\n")
+    text = spice.leaf_netlist(core)
+    assert "* drawn" in text
+    assert text.count(".subckt vm_core") == 1
+    assert ".subckt bias" in text
+
+
+def test_leaf_netlist_refuses_a_missing_core(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no core netlist"):
+        spice.leaf_netlist(tmp_path / "absent.spice")

@@ -15,6 +15,11 @@ from canceller import startup  # noqa: E402
 SUPPLY = 1.8
 TYPICAL = 12e-6
 STEP = 1e-9
+# bias line levels and their settling time constant
+LEVELS = {"v(xdut.vcm)": 1.1, "v(xdut.vcasc)": 1.05, "v(xdut.vbn)": 0.68}
+TAU = 0.1e-6
+# 1 % of an exponential step is reached after ln(100) time constants
+SETTLE_1PCT = TAU * math.log(100)
 
 
 def ramp_supply(time, ramp):
@@ -36,16 +41,32 @@ def measure(time, supply, current):
     return startup.startup_time(time, supply, current, SUPPLY, TYPICAL)
 
 
-def write_record(path, time, supply, current):
-    lines = [" time            v(vdd)          iref"]
-    lines += [f" {t:.8e}  {v:.8e}  {i:.8e}" for t, v, i in zip(time, supply, current)]
-    path.write_text("\n".join(lines) + "\n")
+def settling(time, start, final, tau=TAU):
+    return final * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
 
 
-def write_run(folder, name, delay):
-    # flat supply, current rising over 0.1 us from the given delay
+def bias_lines(time, start, tau=TAU):
+    return {name: settling(time, start, level, tau) for name, level in LEVELS.items()}
+
+
+def ready(time, supply, lines):
+    return startup.ready_time(time, supply, lines, SUPPLY)
+
+
+def write_record(path, time, supply, current, lines=None):
+    lines = bias_lines(time, 0.0) if lines is None else lines
+    columns = [time, supply, current] + [lines[name] for name in startup.LINES]
+    text = [" time            v(vdd)          iref " + " ".join(startup.LINES)]
+    text += [" " + "  ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(text) + "\n")
+
+
+def write_run(folder, name, delay, line_delay=None):
+    # flat supply, current rising over 0.1 us from the given delay, lines settling from line_delay
     time, supply = record(ramp=0)
-    write_record(folder / name, time, supply, linear_rise(time, delay, delay + 0.1e-6))
+    line_delay = delay if line_delay is None else line_delay
+    write_record(folder / name, time, supply, linear_rise(time, delay, delay + 0.1e-6),
+                 bias_lines(time, line_delay))
 
 
 # known answers
@@ -101,11 +122,21 @@ def test_main_reports_the_slower_run(tmp_path, capsys, ramp_delay, zero_delay):
     write_run(tmp_path, "startup_ramp.txt", ramp_delay)
     write_run(tmp_path, "startup_zero.txt", zero_delay)
     assert startup.main(tmp_path) == 0
-    line = capsys.readouterr().out.strip()
-    name, value = line.split(" = ")
-    assert name == "startup_us"
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # 90 % of a 0.1 us rise from 0.5 us
-    assert float(value) == pytest.approx(0.59, abs=0.002)
+    assert float(figures["startup_us"]) == pytest.approx(0.59, abs=0.002)
+    assert float(figures["ready_us"]) == pytest.approx(0.5e-6 * 1e6 + SETTLE_1PCT * 1e6, abs=0.002)
+
+
+@pytest.mark.parametrize("ramp_delay, zero_delay", [(0.3e-6, 1.2e-6), (1.2e-6, 0.3e-6)])
+def test_main_reports_the_slower_ready_run(tmp_path, capsys, ramp_delay, zero_delay):
+    # both references start at once, the lines of one run settle late
+    write_run(tmp_path, "startup_ramp.txt", 0.1e-6, ramp_delay)
+    write_run(tmp_path, "startup_zero.txt", 0.1e-6, zero_delay)
+    assert startup.main(tmp_path) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["startup_us"]) == pytest.approx(0.19, abs=0.002)
+    assert float(figures["ready_us"]) == pytest.approx(1.2 + SETTLE_1PCT * 1e6, abs=0.002)
 
 
 def run_command(folder):
@@ -123,7 +154,7 @@ def test_command_line(tmp_path):
     write_run(tmp_path, "startup_zero.txt", 0.3e-6)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "startup_us = 0.39"
+    assert result.stdout.splitlines() == ["startup_us = 0.39", "ready_us = 0.7605"]
 
 
 # garbled input
@@ -174,7 +205,7 @@ def test_short_row_fails(tmp_path):
     write_run(tmp_path, "startup_ramp.txt", 0.1e-6)
     path = tmp_path / "startup_ramp.txt"
     path.write_text(path.read_text() + " 7.1e-06  1.8\n")
-    with pytest.raises(startup.StartupError, match="expected 3 numbers"):
+    with pytest.raises(startup.StartupError, match="expected 6 numbers"):
         startup.read_record(path)
 
 
@@ -183,6 +214,116 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text(" time v(vdd)\n 0 0\n 1e-9 0.1\n")
     with pytest.raises(startup.StartupError, match="expected columns"):
         startup.read_record(path)
+
+
+def test_record_without_bias_lines_fails(tmp_path, capsys):
+    # a record in the old three-column form
+    time, supply = record(ramp=0)
+    current = linear_rise(time, 0.1e-6, 0.2e-6)
+    text = [" time            v(vdd)          iref"]
+    text += [f" {t:.8e}  {v:.8e}  {i:.8e}" for t, v, i in zip(time, supply, current)]
+    (tmp_path / "startup_ramp.txt").write_text("\n".join(text) + "\n")
+    write_run(tmp_path, "startup_zero.txt", 0.1e-6)
+    assert startup.main(tmp_path) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "expected columns" in captured.err
+
+
+# ready time, known answers
+
+def test_ready_after_flat_supply():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.2e-6)
+    assert ready(time, supply, lines) == pytest.approx((0.2e-6 + SETTLE_1PCT) * 1e6, abs=0.002)
+
+
+def test_ready_counts_from_90_percent_of_the_ramp():
+    # supply crosses 90 % at 0.9 us, lines start at 1.5 us
+    time, supply = record()
+    lines = bias_lines(time, 1.5e-6)
+    assert ready(time, supply, lines) == pytest.approx((0.6e-6 + SETTLE_1PCT) * 1e6, abs=0.002)
+
+
+def test_ready_of_a_falling_line():
+    # vbn comes down from twice its value, so it leaves the band from above
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.0)
+    lines["v(xdut.vbn)"] = 0.68 * (1 + np.exp(-time / TAU))
+    assert ready(time, supply, lines) == pytest.approx(SETTLE_1PCT * 1e6, abs=0.002)
+
+
+def test_ready_before_the_supply_gives_zero():
+    time, supply = record()
+    lines = bias_lines(time, 0.1e-6)
+    assert ready(time, supply, lines) == 0.0
+
+
+def test_ready_uses_the_last_exit_from_the_band():
+    # vcm settles, then a 3 % dip at 2 us recovers with the same time constant
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.0)
+    dip = np.where(time >= 2e-6, 0.03 * np.exp(-(time - 2e-6) / TAU), 0)
+    lines["v(xdut.vcm)"] = lines["v(xdut.vcm)"] - 1.1 * dip
+    expected = 2e-6 + TAU * math.log(3)
+    assert ready(time, supply, lines) == pytest.approx(expected * 1e6, abs=0.002)
+
+
+@pytest.mark.parametrize("slow", list(LEVELS))
+def test_ready_waits_for_the_slowest_line(slow):
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines[slow] = settling(time, 0.1e-6, LEVELS[slow], tau=3 * TAU)
+    expected = 0.1e-6 + 3 * SETTLE_1PCT
+    assert ready(time, supply, lines) == pytest.approx(expected * 1e6, abs=0.002)
+
+
+# ready time, garbled input
+
+def test_ready_fails_when_a_line_still_moves():
+    # a 3 us time constant has not settled to a tenth of the band in a 7 us record
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines["v(xdut.vcasc)"] = settling(time, 0.1e-6, 1.05, tau=3e-6)
+    with pytest.raises(startup.StartupError, match="v\\(xdut.vcasc\\) still moves"):
+        ready(time, supply, lines)
+
+
+def test_ready_fails_for_a_dead_line():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines["v(xdut.vbn)"] = np.full_like(time, 1e-4)
+    with pytest.raises(startup.StartupError, match="never came up"):
+        ready(time, supply, lines)
+
+
+def test_ready_fails_on_nan():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines["v(xdut.vcm)"][100] = math.nan
+    with pytest.raises(startup.StartupError, match="NaN"):
+        ready(time, supply, lines)
+
+
+def test_ready_fails_on_unequal_lengths():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines["v(xdut.vbn)"] = lines["v(xdut.vbn)"][:-1]
+    with pytest.raises(startup.StartupError, match="length"):
+        ready(time, supply, lines)
+
+
+def test_ready_fails_without_lines():
+    time, supply = record(ramp=0)
+    with pytest.raises(startup.StartupError, match="no bias line"):
+        ready(time, supply, {})
+
+
+def test_ready_fails_when_the_supply_ends_low():
+    time, supply = record()
+    lines = bias_lines(time, 1.0e-6)
+    with pytest.raises(startup.StartupError, match="ends away"):
+        ready(time, 0.95 * supply, lines)
 
 
 def test_current_that_never_starts_fails():
@@ -199,7 +340,7 @@ def test_dead_reference_prints_a_failing_bound(tmp_path, capsys):
     assert startup.main(tmp_path) == 0
     captured = capsys.readouterr()
     assert "did not start" in captured.err
-    assert captured.out.strip() == "startup_us = 7"
+    assert captured.out.splitlines() == ["startup_us = 7", "ready_us = 7"]
 
 
 def test_current_just_above_limit_is_measured():

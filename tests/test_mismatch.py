@@ -1,0 +1,69 @@
+import pytest
+
+from canceller import mismatch
+from canceller.measure import MeasurementError
+
+
+def make_sample(root, bench, index, figures, corner="ss_n40C_1v62", switch=1, seed=None, log="command.log"):
+    folder = root / "spec" / bench / f"{corner}_sample_{index}"
+    folder.mkdir(parents=True)
+    seed = index if seed is None else seed
+    (folder / "header.spice").write_text(f"* {corner}\n.param MC_MM_SWITCH={switch}\n.option seed={seed} \n")
+    (folder / log).write_text("note line\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return folder
+
+
+def linearity_figures(full_scale, sign_error):
+    return {"full_scale_ma": full_scale, "full_scale_i_ma": full_scale, "full_scale_q_ma": 0.75,
+            "compression_db": 0.2, "sign_error_deg": sign_error}
+
+
+@pytest.mark.parametrize("first, second", [((0.70, 0.1), (0.65, 0.3)), ((0.65, 0.3), (0.70, 0.1))])
+def test_worst_picks_the_right_sample_in_both_orders(tmp_path, first, second):
+    make_sample(tmp_path, "linearity", 1, linearity_figures(*first))
+    make_sample(tmp_path, "linearity", 2, linearity_figures(*second))
+    figures = mismatch.collect(tmp_path / "spec" / "linearity", "linearity", 2)
+    index = 1 if first[0] < second[0] else 2
+    assert mismatch.worst(figures, "full_scale_ma", min) == (0.65, ("ss_n40C_1v62", index))
+    assert mismatch.worst(figures, "sign_error_deg", max) == (0.3, ("ss_n40C_1v62", index))
+    lines = mismatch.report("linearity", figures)
+    assert f"worst linearity.full_scale_ma = 0.65 at ss_n40C_1v62 sample {index} of 2" in lines
+
+
+def test_deck_bench_figures_come_from_post_log(tmp_path):
+    for index, value in ((1, 0.12), (2, 0.31)):
+        folder = make_sample(tmp_path, "dnl", index, {"dnl_lsb": value, "inl_lsb": 0.5}, log="post.log")
+        (folder / "header.spice").rename(folder / "run.sp")
+    lines = mismatch.report("dnl", mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 2))
+    assert "worst dnl.dnl_lsb = 0.31 at ss_n40C_1v62 sample 2 of 2" in lines
+
+
+def test_missing_sample_fails(tmp_path):
+    make_sample(tmp_path, "dnl", 1, {"dnl_lsb": 0.1, "inl_lsb": 0.5})
+    with pytest.raises(MeasurementError, match="expected 1 to 2"):
+        mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 2)
+
+
+def test_missing_figure_fails(tmp_path):
+    make_sample(tmp_path, "dnl", 1, {"dnl_lsb": 0.1})
+    with pytest.raises(MeasurementError, match="no inl_lsb"):
+        mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 1)
+
+
+@pytest.mark.parametrize("value, message", [("0.1x", "garbled"), ("nan", "not finite")])
+def test_garbled_figure_fails(tmp_path, value, message):
+    make_sample(tmp_path, "dnl", 1, {"dnl_lsb": value, "inl_lsb": 0.5})
+    with pytest.raises(MeasurementError, match=message):
+        mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 1)
+
+
+@pytest.mark.parametrize("switch, seed, message", [(0, None, "not switched on"), (1, 7, "seed is not 1")])
+def test_sample_without_its_own_draw_fails(tmp_path, switch, seed, message):
+    make_sample(tmp_path, "dnl", 1, {"dnl_lsb": 0.1, "inl_lsb": 0.5}, switch=switch, seed=seed)
+    with pytest.raises(MeasurementError, match=message):
+        mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 1)
+
+
+def test_command_fails_on_missing_sweep(tmp_path, capsys):
+    assert mismatch.main([f"{tmp_path}/absent:dnl:30"]) == 1
+    assert "expected 1 to 30" in capsys.readouterr().err
