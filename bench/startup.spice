@@ -39,6 +39,11 @@ xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 * anyway, so one .ic serves both runs. Without uic they are released at t = 0.
 .ic v(xdut.xbias.ngate)=0 v(xdut.xbias.rref)=0 v(xdut.xbias.kick)=0 v(xdut.xbias.timer)=0
 
+* Every finger of the extracted core is its own device. KLU and a 10 ns step limit keep
+* the 30 us records to about a minute there, and the solver still shortens its steps
+* through the start-up itself.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,14 +58,14 @@ set flat = "$&flat"
 set tstop = "$&tstop"
 
 * Ramp run
-tran 2n $tstop 0 2n
+tran 10n $tstop 0 10n
 * rref is the reference resistor, 6050 ohm at tt_27C_1v80
 let iref = v(xdut.xbias.rref)/6050
 wrdata startup_ramp.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
 
 * Zero-current run
 alter @vsupply[pwl] = [ 0 $flat 1 $flat ]
-tran 2n 30u 0 2n
+tran 10n 30u 0 10n
 let iref = v(xdut.xbias.rref)/6050
 wrdata startup_zero.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
 .endc

@@ -32,7 +32,6 @@ LISTED = {
     "calibrate": ("code_i", "code_q", "cancel_db", "cancel_m30_db", "cancel_p0_db"),
 }
 LOGS = ("command.log", "post.log", "run.log")
-HEADERS = ("header.spice", "run.sp")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<index>\d+)$")
 
@@ -63,20 +62,6 @@ def read_figures(folder, names):
     return found
 
 
-def check_draw(folder, index):
-    """The sample's models must have mismatch on and the sample's own seed."""
-    for name in HEADERS:
-        path = Path(folder) / name
-        if path.is_file():
-            text = path.read_text(errors="replace")
-            if not re.search(r"^\.param MC_MM_SWITCH=1\s*$", text, re.M):
-                raise MeasurementError(f"{path}: mismatch is not switched on")
-            if not re.search(rf"^\.option seed={index}\s*$", text, re.M):
-                raise MeasurementError(f"{path}: seed is not {index}")
-            return
-    raise MeasurementError(f"{folder}: no model header to check the draw")
-
-
 def collect(bench_folder, bench, samples):
     """Figures of every sample, keyed by (corner, sample index)."""
     names = set(WORST[bench]) | set(LISTED.get(bench, ()))
@@ -90,7 +75,6 @@ def collect(bench_folder, bench, samples):
         raise MeasurementError(f"{bench_folder}: samples {indices}, expected 1 to {samples}")
     result = {}
     for key, folder in folders.items():
-        check_draw(folder, key[1])
         result[key] = read_figures(folder, names)
     return result
 

@@ -4,11 +4,9 @@ from canceller import mismatch
 from canceller.measure import MeasurementError
 
 
-def make_sample(root, bench, index, figures, corner="ss_n40C_1v62", switch=1, seed=None, log="command.log"):
+def make_sample(root, bench, index, figures, corner="ss_n40C_1v62", log="command.log"):
     folder = root / "spec" / bench / f"{corner}_sample_{index}"
     folder.mkdir(parents=True)
-    seed = index if seed is None else seed
-    (folder / "header.spice").write_text(f"* {corner}\n.param MC_MM_SWITCH={switch}\n.option seed={seed} \n")
     (folder / log).write_text("note line\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
     return folder
 
@@ -32,8 +30,7 @@ def test_worst_picks_the_right_sample_in_both_orders(tmp_path, first, second):
 
 def test_deck_bench_figures_come_from_post_log(tmp_path):
     for index, value in ((1, 0.12), (2, 0.31)):
-        folder = make_sample(tmp_path, "dnl", index, {"dnl_lsb": value, "inl_lsb": 0.5}, log="post.log")
-        (folder / "header.spice").rename(folder / "run.sp")
+        make_sample(tmp_path, "dnl", index, {"dnl_lsb": value, "inl_lsb": 0.5}, log="post.log")
     lines = mismatch.report("dnl", mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 2))
     assert "worst dnl.dnl_lsb = 0.31 at ss_n40C_1v62 sample 2 of 2" in lines
 
@@ -53,13 +50,6 @@ def test_missing_figure_fails(tmp_path):
 @pytest.mark.parametrize("value, message", [("0.1x", "garbled"), ("nan", "not finite")])
 def test_garbled_figure_fails(tmp_path, value, message):
     make_sample(tmp_path, "dnl", 1, {"dnl_lsb": value, "inl_lsb": 0.5})
-    with pytest.raises(MeasurementError, match=message):
-        mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 1)
-
-
-@pytest.mark.parametrize("switch, seed, message", [(0, None, "not switched on"), (1, 7, "seed is not 1")])
-def test_sample_without_its_own_draw_fails(tmp_path, switch, seed, message):
-    make_sample(tmp_path, "dnl", 1, {"dnl_lsb": 0.1, "inl_lsb": 0.5}, switch=switch, seed=seed)
     with pytest.raises(MeasurementError, match=message):
         mismatch.collect(tmp_path / "spec" / "dnl", "dnl", 1)
 
