@@ -28,11 +28,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 
-calibrate:
+calibrate: layout
 	signoff sim signoff/canceller.toml calibrate --corner $(CORNER)
 
 headroom:
@@ -50,7 +50,7 @@ MISMATCH_JOBS ?= 2
 SWEEP = signoff sim signoff/canceller.toml
 
 .PHONY: mismatch
-mismatch:
+mismatch: layout
 	@status=0; \
 	$(SWEEP) dnl --corner ss_n40C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_n40C_1v62 || status=1; \
 	$(SWEEP) dnl --corner ss_85C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_85C_1v62 || status=1; \

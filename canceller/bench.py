@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,10 @@ AXES = ("i", "q")
 # KLU gave the same AC points and fundamentals as the default solver to 1e-7, and runs a
 # third faster on the extracted core. It breaks .noise, so noise decks keep the default.
 SOLVER = ".options klu\n"
+
+# Independent transients run two at a time. Each takes about a minute on the extracted
+# core, and a bench that runs alone, as a planted fault's rerun does, would leave cores idle.
+WORKERS = 2
 
 
 def code_sources(i_code=0, q_code=0):
@@ -68,6 +73,13 @@ def tx_source(dbm=None, ac=False):
 def transient_lines(reltol="1e-5", stop=STOP):
     step = PERIOD / POINTS_PER_PERIOD
     return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+
+
+def run_all(jobs):
+    """Run independent simulations, `jobs` mapping a key to a callable; the first error is raised."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
 
 
 def cells_and_header():

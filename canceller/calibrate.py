@@ -2,6 +2,7 @@
 
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -105,12 +106,12 @@ def calibrate(workdir):
 
     figures = {"code_i": codes[0], "code_q": codes[1], "leak_fs_pct": share, "leak_angle_deg": angle}
     figures["predicted_db"] = rejection_db(leakage, predicted)
-    residuals = {}
-    for level, dbm in LEVELS_DBM.items():
-        for label, pair in (("zero", (0, 0)), ("code", codes)):
-            residuals[level, label] = transient_residual(
-                header, cells, workdir, f"tran_{label}_{level}", *pair, dbm
-            )
+    jobs = {
+        (level, label): partial(transient_residual, header, cells, workdir, f"tran_{label}_{level}", *pair, dbm)
+        for level, dbm in LEVELS_DBM.items()
+        for label, pair in (("zero", (0, 0)), ("code", codes))
+    }
+    residuals = bench.run_all(jobs)
     figures["cancel_db"] = rejection_db(residuals["m10", "zero"], residuals["m10", "code"])
     figures["cancel_m30_db"] = rejection_db(residuals["m30", "zero"], residuals["m30", "code"])
     figures["cancel_p0_db"] = rejection_db(residuals["p0", "zero"], residuals["p0", "code"])

@@ -3,6 +3,7 @@
 import cmath
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 from . import bench, spice
@@ -75,11 +76,12 @@ def figures(currents):
 
 def measure(workdir):
     header, cells = bench.cells_and_header()
-    currents = {}
-    for case, codes in CASES.items():
-        for level, dbm in LEVELS_DBM.items():
-            currents[case, level] = canceller_current(header, cells, workdir, f"{case}_{level}", *codes, dbm)
-    return figures(currents)
+    jobs = {
+        (case, level): partial(canceller_current, header, cells, workdir, f"{case}_{level}", *codes, dbm)
+        for case, codes in CASES.items()
+        for level, dbm in LEVELS_DBM.items()
+    }
+    return figures(bench.run_all(jobs))
 
 
 def main(argv=None):

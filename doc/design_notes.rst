@@ -280,13 +280,20 @@ keep the default solver.
 Open points
 -----------
 
-These are not failures, but the next passes over the blocks should know them.
+These are not failures of a row, but the next passes over the blocks should know them.
 
-* The noise row is met with 1 pA/rtHz to spare at ff_85C_1v98 (79.0 pA/rtHz, CI run of
-  2026-12-19, schematic). Extraction will add capacitance and may push it over.
-* The reference starts in under 20 ns, but ``vcm`` behind its 22 pF takes up to 1.7 us to
-  come within 1 % at ss_n40C_1v62 (bias harness, schematic). The start-up row judges the
-  reference current only, so the canceller as a whole is ready later than the figure says.
-* The DACs show an INL bow of up to 0.56 LSB (30 mismatch samples at tt_27C_1v80, CI run,
-  schematic). At low codes the cascode's Vgs falls, the DAC output rises and each unit gives
-  a few percent more current. INL has no row, and DNL stays under 0.16 LSB.
+* The margin aims of the corner work are not all met, as the attempts above show: noise
+  and full scale are close to their aims, while compression and ``cancel_p0_db`` are worse
+  than before. The README gives the figures of the signed-off design at every corner.
+* The reference current moves by about 10 % between mismatch samples (8.1 to 10.0 uA in
+  eight samples at ss_n40C_1v62, operating points of the whole canceller, I at +63,
+  schematic), and the I tail from 1.55 to 1.97 mA with it. A try with the beta multiplier's
+  NMOS at W/L = 16/4 um only narrowed the tail to 1.49 to 1.78 mA, so the PMOS mirrors and
+  the DAC replica share the blame. No row judges full scale under mismatch, and the mismatch
+  sweep below gives its worst figure.
+* Noise 100 kHz from the carrier stays near 400 pA/rtHz, because the bias filter's corner
+  is close to that offset.
+* The DACs show an INL bow of up to 0.56 LSB (30 mismatch samples at tt_27C_1v80, CI run of
+  the first cut, schematic). At low codes the cascode's Vgs falls, the DAC output rises and
+  each unit gives a few percent more current. INL has no row, and DNL stays well under its
+  limit.

@@ -51,3 +51,16 @@ def test_leaf_netlist_takes_the_given_core(tmp_path):
 def test_leaf_netlist_refuses_a_missing_core(tmp_path):
     with pytest.raises(spice.SimulationError, match="no core netlist"):
         spice.leaf_netlist(tmp_path / "absent.spice")
+
+
+def test_run_all_keeps_each_result_with_its_key():
+    jobs = {("a", 1): lambda: 3.0, ("b", 2): lambda: -1.5, ("c", 3): lambda: 0.25}
+    assert bench.run_all(jobs) == {("a", 1): 3.0, ("b", 2): -1.5, ("c", 3): 0.25}
+
+
+def test_run_all_raises_a_failed_simulation():
+    def failing():
+        raise spice.SimulationError("deck x failed")
+
+    with pytest.raises(spice.SimulationError, match="deck x failed"):
+        bench.run_all({"good": lambda: 1.0, "bad": failing})

@@ -6,8 +6,11 @@ I and Q with a single RC-CR section, weights each path with a double-balanced Gi
 and injects the sum as a differential current at the LNA output, anti-phase to the leakage.
 The sign bit of each axis steers its upper quad, and a 6-bit binary NMOS current DAC sets
 its tail current through an output cascode. A beta-multiplier reference with start-up biases
-the DACs, the cascodes and the lower-pair common mode. The weight codes are pins, and the
-codes are chosen off chip by a Python calibration.
+the DACs, the cascodes and the lower-pair common mode, and the DAC and cascode bias lines
+are low-pass filtered so that the reference's noise is not mixed around the carrier. The
+weight codes are pins, and the codes are chosen off chip by a Python calibration. The
+vector-modulator core (`vm_core`) is drawn and signed off on its extracted netlist, and the
+other blocks are schematics.
 
 ```
  TX, 50 ohm                                          i_sign   q_sign
