@@ -215,7 +215,11 @@ compression at most 0.3 dB, ``cancel_p0_db`` at least 29 dB and supply current a
    calibrate benches, extracted core).
 6. The I arm's MIM from 450 to 420 fF, so ``omega RC`` sits a little under 1 at tt and the I
    axis gains about 3 % at ss_n40C_1v62, where it is the weaker one, for about 0.4 pA/rtHz
-   more noise (AC run, schematic). This is the design now signed off.
+   more noise (AC run, schematic). This is the design now signed off. Noise 73.0 pA/rtHz at
+   ff_85C_1v98, full scale 0.774 mA, compression 0.388 dB and ``cancel_p0_db`` 26.3 dB, all
+   three at ss_n40C_1v62, and supply 5.84 mA at tt_27C_1v80 (CI run of 2026-12-20, extracted
+   core). Full scale and supply meet their aims, noise misses by 1.0 pA/rtHz, and
+   compression and ``cancel_p0_db`` are worse than their aims.
 
 The noise and range aims pull against compression. A larger gate signal with less gm
 helps noise for a given range, but compression grows as the square of the gate amplitude
@@ -224,6 +228,10 @@ whose current falls with temperature by a third more than now would serve all th
 once (a CTAT branch in the beta multiplier, for example). It is not tried. The figures of
 the signed-off design at every corner are in the README, and the aims that they miss are
 listed under open points below.
+
+With the signed-off design, ``make headroom`` gives a least margin of 53 mV, on the I
+cascode at ss_85C_1v62 (schematic), against the 50 mV target. The lower pairs keep at least
+178 mV and the DAC units 72 mV.
 
 Input resistance at the low-resistance corners
 ----------------------------------------------
@@ -276,6 +284,86 @@ benches ran about nine times slower on the extracted core than on the schematic.
 the same AC points and fundamentals as the default solver to 1e-7 and ran about a third
 faster, so the AC and transient decks now use it. It breaks ``.noise``, so the noise decks
 keep the default solver.
+
+Schematic against extracted core
+--------------------------------
+
+The same design at each corner, from ``signoff sim signoff/canceller.toml ... --schematic``
+(schematic) and from the CI run of 2026-12-20 (extracted core, the other blocks
+schematic). Full scale is the weaker axis in mA peak, noise is in pA/rtHz, cancellation in
+dB at -10 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale, schematic
+     - Full scale, extracted
+     - Noise, schematic
+     - Noise, extracted
+     - Cancellation, schematic
+     - Cancellation, extracted
+   * - tt_27C_1v80
+     - 0.978
+     - 0.938
+     - 60.6
+     - 59.9
+     - 45.6
+     - 39.5
+   * - ss_n40C_1v62
+     - 0.806
+     - 0.774
+     - 46.1
+     - 45.5
+     - 39.8
+     - 41.2
+   * - ss_85C_1v62
+     - 0.952
+     - 0.913
+     - 69.9
+     - 69.1
+     - 36.5
+     - 43.0
+   * - ff_85C_1v98
+     - 1.049
+     - 1.007
+     - 73.9
+     - 73.0
+     - 37.0
+     - 57.5
+
+The extracted core gives about 4 % less full scale, from the 163 fF on each output and the
+extra drain capacitance inside the quads, and about 1 % less noise. Cancellation moves by
+several dB either way, because it depends on where the nearest code pair happens to fall.
+Note that the schematic runs use the fixture tuned with the extracted core.
+
+A planted fault lost with the drawn core
+----------------------------------------
+
+``tests/faults/sign_driver_stuck.patch`` wires the input of the I sign driver's ``i_pos``
+stage to ``vss`` in ``netlist/vm_core.spice``. Once ``signoff/canceller.toml`` simulated the
+core from its layout, the patched schematic no longer reached any run, and the full-scale
+row stayed at 0.774 mA, so the fault was not caught (first CI run of 2026-12-20 with the
+drawn core). The slip has to be planted in ``layout/vm_core.tcl`` as well, in the I tile
+only, so that LVS still matches and the stuck driver reaches the extracted netlist. Until
+then the fault stays in ``signoff/pending`` as a listed miss. The layout's own planted
+fault, ``tests/faults/quad_drain_swapped.patch`` (the drain straps of one quad device on the
+wrong output), is caught by LVS in ``signoff/vm_core.toml``.
+
+CI time with the drawn core
+---------------------------
+
+The whole of ``.ci/run`` took 35 min 37 s on 8 cores on a clean clone (CI run of
+2026-12-20), against 3 min 36 s for the first cut on the schematic and the 30 min aim. The
+canceller's spec rows took 25 min of it and its planted faults 9 min. The extracted core
+has every finger as its own transistor, 438 devices where the schematic core has 34, and
+a DNL sample (129 operating points, each needing gmin stepping) takes about 2.5 min, so its
+30 samples are the largest single share. KLU in the AC and transient decks and a 10 ns step
+limit in the start-up records were in place for both CI runs of that day. Running two
+transients at a time in the Python benches took the run from 41 min 55 s, where it stopped
+after the canceller's configuration, to 35 min 37 s for the whole. A ``.dc`` sweep of the
+codes in place of 129 separate operating points ran 33 % faster on one DNL sample and is not
+in the bench yet.
 
 Open points
 -----------

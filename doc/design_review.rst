@@ -146,7 +146,8 @@ Findings of the review of the first cut
 
 The first landed circuit was read as a whole and simulated at single corners (schematic),
 including a per-device ``.noise`` breakdown at ff_85C_1v98 and a transient with a modulated
-tail current.
+tail current. Finding R5, the tap-level convention against a matched line, is a matter for
+the datasheet, which is not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +165,21 @@ tail current.
      - serious
      - The lower pairs make the same noise whatever their gate signal, so the attenuator
        now puts about 20 % more signal on the gates and the DAC unit current is 12.5 %
-       lower. The tails follow temperature less (reference resistor in
-       ``res_generic_po``, longer mirror devices).
+       lower. The reference resistor is ``res_generic_po`` and the mirrors are longer,
+       which narrowed the corner spread a little. Compression and the 0 dBm cancellation
+       paid for it, as the design notes record.
      - The noise row on the extracted core at every corner, in both sign-off
-       configurations.
+       configurations (73.0 pA/rtHz at ff_85C_1v98 in the CI run of 2026-12-20).
    * - R2
      - Full scale spread nearly 2 to 1 over the corners (I from 0.695 mA at ss_n40C_1v62
        to 1.277 mA at ff_85C_1v98), so the cold slow corner was short of range while the
        hot fast corner carried more gm, and noise, than it needed.
      - serious
-     - As R1. The narrower spread is recorded with its three attempts in the design notes.
+     - As R1, and the I arm's RC sits a little under 1 at tt, so that the I axis gains at
+       the cold slow corner. The attempts are recorded in the design notes.
      - ``full_scale_i_ma`` and ``full_scale_q_ma`` of the linearity bench at every corner
-       and the full-scale row.
+       and the full-scale row (0.774 mA at ss_n40C_1v62, against 0.695 mA before, CI run of
+       2026-12-20).
    * - R3
      - The reference's noise reaches each tail with a gain of 252 and no filter, and the
        Gilbert cell mixes it into sidebands beside the carrier, about 460, 230 and
@@ -186,7 +190,8 @@ tail current.
        reference core, and the command bench ``carrier_noise``, which multiplies the tail's
        noise current from ``.noise`` by the conversion to one output sideband that it
        measures in a transient at the same corner.
-     - The own row ``carrier_noise_1mhz`` at every corner.
+     - The own row ``carrier_noise_1mhz`` at every corner (54.9 pA/rtHz at most, at
+       ff_85C_1v98, CI run of 2026-12-20).
    * - R4
      - The reference starts in 17 ns, but ``vcm`` behind its 22 pF needed up to 1.7 us to
        settle at ss_n40C_1v62, so the canceller was not ready when the start-up row said.
@@ -196,7 +201,7 @@ tail current.
        ``ready_us``, the time from 90 % of the supply until ``vcm``, ``vcasc`` and ``vbn``
        are all within 1 % of their settled values.
      - ``ready_us`` of the startup bench at both ramps and every corner, stated in the
-       README.
+       README (0.65 us at most, at ss_n40C_1v62, CI run of 2026-12-20).
    * - R6
      - The linearity bench read its records through the calibration script.
      - minor
