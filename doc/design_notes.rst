@@ -365,6 +365,43 @@ after the canceller's configuration, to 35 min 37 s for the whole. A ``.dc`` swe
 codes in place of 129 separate operating points ran 33 % faster on one DNL sample and is not
 in the bench yet.
 
+Mismatch at the slow corners
+----------------------------
+
+``make mismatch`` runs the dnl, linearity and calibrate benches with mismatch through
+``signoff sim ... --samples N``, outside CI, and prints the worst figure of each sweep
+(run of 2026-12-20 on the signed-off design, extracted core, the other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Worst figures
+   * - dnl, ss_n40C_1v62, 30 samples
+     - DNL 0.209 LSB (sample 27), INL 0.666 LSB
+   * - dnl, ss_85C_1v62, 30 samples
+     - DNL 0.138 LSB (sample 27), INL 0.472 LSB
+   * - linearity, ss_n40C_1v62, 10 samples
+     - full scale 0.660 mA, compression 0.440 dB (both sample 7), sign error 0.058 deg
+       (sample 4)
+   * - calibrate, ss_n40C_1v62, 3 samples
+     - cancellation 37.6 dB at -10 dBm, 41.7 dB at -30 dBm and 24.9 dB at 0 dBm (all
+       sample 3), with codes from I +33 to +39 and Q +34 to +41
+
+Every figure holds its row's limit, but mismatch takes a good share of the margins. Full
+scale ranges from 0.660 to 0.832 mA over the ten samples (0.774 mA without mismatch), which
+follows the reference current's spread noted below, and compression reaches 0.440 dB
+against the 0.5 dB limit in the sample with the least current. The bench leakage takes 83
+to 93 % of full scale at that corner, so a sample with less current needs codes close to
+full scale, where compression costs the 0 dBm row most.
+
+The target exits with an error although every sample gave its figures, because ``signoff
+sim --corner`` also moves the typical-corner row ``leak_share_typical`` to ss_n40C_1v62,
+where the leakage takes 88 % of full scale without mismatch, and reports that row as
+missed. The summary itself fails only on a missing sample or figure. An earlier,
+interrupted run on an intermediate state of the design (bias and input network partly
+changed) gave full scale down to 0.502 mA in one of seven linearity samples.
+
 Open points
 -----------
 
@@ -378,7 +415,7 @@ These are not failures of a row, but the next passes over the blocks should know
   schematic), and the I tail from 1.55 to 1.97 mA with it. A try with the beta multiplier's
   NMOS at W/L = 16/4 um only narrowed the tail to 1.49 to 1.78 mA, so the PMOS mirrors and
   the DAC replica share the blame. No row judges full scale under mismatch, and the mismatch
-  sweep below gives its worst figure.
+  sweep above gives its worst figure.
 * Noise 100 kHz from the carrier stays near 400 pA/rtHz, because the bias filter's corner
   is close to that offset.
 * The DACs show an INL bow of up to 0.56 LSB (30 mismatch samples at tt_27C_1v80, CI run of
