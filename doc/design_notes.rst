@@ -3,7 +3,7 @@ Design notes
 
 Short notes on what went wrong during the design, why, and what we changed. Figures name
 the run that made them and whether they come from the schematic, an extracted layout or
-the model. Figures before the section on the drawn core are from the schematic.
+the model. The first cut's figures are all from the schematic, and later ones say which.
 
 Lower pair too weak in ``nfet_01v8``
 ------------------------------------

@@ -41,7 +41,7 @@ pair whose summed effects leave the least residual. The lower-pair gate load of 
 changes the drive of the other, so the sum is off by a few percent of the leakage, and we
 settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
-At tt_27C_1v80 it picks I +28 and Q +29 (extracted core).
+At tt_27C_1v80 it picks I +28 and Q +29 (CI run of 2026-12-20, extracted core).
 
 ## Start-up and ready time
 
