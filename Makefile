@@ -74,3 +74,47 @@ layout:
 # doc/vm_core_layout.png is generated from the layout by layout/plot.py
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
+
+# Recorded sweeps on the model and the extracted core, outside CI
+SWEEPS := build/sweeps
+SWEEP_JOBS ?= 2
+
+.PHONY: tap-sweep ism gain-sweep plots
+tap-sweep: extract
+	$(PYTHON) -m canceller.sweeps tap --out $(SWEEPS) --jobs $(SWEEP_JOBS)
+
+ism: extract
+	$(PYTHON) -m canceller.sweeps ism --out $(SWEEPS) --jobs $(SWEEP_JOBS)
+
+gain-sweep: extract
+	$(PYTHON) -m canceller.sweeps gain --out $(SWEEPS) --jobs $(SWEEP_JOBS)
+
+# doc/*.png are generated from the recorded sweeps by canceller/plots.py
+plots: layout-picture
+	$(PYTHON) -m canceller.plots --sweeps $(SWEEPS) --coverage build/coverage --out doc
+
+# Cancellation over the leakage plane at the four corners, extracted core
+.PHONY: coverage
+coverage: extract
+	$(PYTHON) -m canceller.coverage --core $(EXTRACTED) --out build/coverage --workdir build/coverage/runs
+
+# The datasheet's generated tables, from a signoff run of canceller.toml and make characterise
+DATASHEET_RUN ?= build/signoff/canceller
+DATASHEET_RUN_NAME ?= signoff run in $(DATASHEET_RUN)
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m canceller.datasheet --run $(DATASHEET_RUN) --run-name "$(DATASHEET_RUN_NAME)" --characterise build/characterise
+
+# Datasheet figures at the four corners, extracted core, recorded outside CI
+CHARACTERISE := build/characterise
+CHARACTERISE_CORNERS := tt_27C_1v80 ss_n40C_1v62 ss_85C_1v62 ff_85C_1v98
+
+.PHONY: characterise
+characterise: extract
+	@status=0; \
+	for corner in $(CHARACTERISE_CORNERS); do \
+	  signoff sim signoff/canceller.toml supply --corner $$corner --out $(CHARACTERISE)/supply_$$corner || status=1; \
+	done; \
+	$(PYTHON) -m canceller.characterise --core $(EXTRACTED) --out $(CHARACTERISE) $(CHARACTERISE_CORNERS) || status=1; \
+	exit $$status

@@ -44,8 +44,12 @@ rqs q_sign_drive q_sign 1k
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 + q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
 
+.options klu
+
 .control
 * Every vector is made before the first analysis so that it stays in the constant plot.
+* Each operating point's plot is destroyed once read. The 128 plots of the extracted core
+* otherwise pile up and slowed the run about fivefold.
 let code = vector(64)
 let current_i = vector(64)
 let current_q = vector(64)
@@ -74,6 +78,7 @@ while k < 64
   op
   let code[k] = k
   let current_i[k] = i(vsense_p) + i(vsense_n)
+  destroy all
   let k = k + 1
 end
 alter vi5 dc = 0
@@ -100,6 +105,7 @@ while k < 64
   alter vq0 dc = $&level
   op
   let current_q[k] = i(vsense_p) + i(vsense_n)
+  destroy all
   let k = k + 1
 end
 

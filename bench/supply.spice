@@ -15,7 +15,7 @@ rtx txsrc tap 50
 
 * 20 whole periods after a 7 ns settle, tank feed included through vsupply
 .options klu
-.tran 2.04918p 15.1967n 0 2.04918p
+.tran 4.09836p 15.1967n 0 4.09836p
 .control
 run
 meas tran supply_a avg i(vsupply) from=7n to=15.1967n

@@ -13,7 +13,7 @@ from . import spice
 from .measure import FREQUENCY, fundamental, tap_peak_volts
 
 PERIOD = 1.0 / FREQUENCY
-POINTS_PER_PERIOD = 200
+POINTS_PER_PERIOD = 100
 RAMP = 1e-9
 SETTLE = 6e-9
 PERIODS = 20
@@ -70,8 +70,8 @@ def tx_source(dbm=None, ac=False):
     )
 
 
-def transient_lines(reltol="1e-5", stop=STOP):
-    step = PERIOD / POINTS_PER_PERIOD
+def transient_lines(reltol="1e-5", stop=STOP, points=POINTS_PER_PERIOD):
+    step = PERIOD / points
     return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
 
 
@@ -98,12 +98,12 @@ def cells_and_header():
     return header, cells + spice.top_netlist()
 
 
-def fixture():
-    """The generated bench load: sense sources, tank and leakage network."""
-    return (spice.ROOT / "bench" / "fixture.spice").read_text()
+def fixture(path=None):
+    """A bench load: sense sources, tank and leakage network, the generated one by default."""
+    return Path(path or spice.ROOT / "bench" / "fixture.spice").read_text()
 
 
-def read_fundamental(path):
+def read_fundamental(path, points=POINTS_PER_PERIOD):
     """Fundamental over the last 20 whole periods of a wrdata record of one signal."""
     path = Path(path)
     if not path.is_file():
@@ -111,7 +111,7 @@ def read_fundamental(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 2:
         raise spice.SimulationError(f"{path} has no signal column")
-    count = PERIODS * POINTS_PER_PERIOD
+    count = PERIODS * points
     if data.shape[0] < count:
         raise spice.SimulationError(f"{path} holds {data.shape[0]} points, fewer than {count}")
     return fundamental(data[-count:, 1], PERIODS)
@@ -124,16 +124,20 @@ def vdd_value(header):
     raise spice.SimulationError("the model header sets no vdd")
 
 
-def command(name, description, measure, argv=None):
+def command(name, description, measure, argv=None, options=None):
     """Entry point of a Python bench: run `measure(workdir)` and print its figures.
 
-    Any failed simulation or unusable record prints the reason and returns 1, never a figure.
+    `options(parser)` may add arguments of the bench's own, whose values go to `measure` by
+    keyword. Any failed simulation or unusable record prints the reason and returns 1, never a figure.
     """
     parser = argparse.ArgumentParser(prog=f"python3 -m canceller.{name}", description=description)
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", f"build/{name}"))
-    args = parser.parse_args(argv)
+    if options is not None:
+        options(parser)
+    args = vars(parser.parse_args(argv))
+    workdir = args.pop("workdir")
     try:
-        figures = measure(args.workdir)
+        figures = measure(workdir, **args)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

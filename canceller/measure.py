@@ -26,7 +26,15 @@ def fundamental(samples, periods):
         raise MeasurementError("record holds NaN or infinite values")
     if periods < 1 or values.size % periods or values.size // periods < 4:
         raise MeasurementError(f"{values.size} samples are not whole periods of {periods} cycles")
-    phase = np.exp(-2j * np.pi * periods * np.arange(values.size) / values.size)
+    return dft_bin(values, periods)
+
+
+def dft_bin(samples, cycles):
+    """Complex peak amplitude of the component that makes `cycles` whole periods in the record."""
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size < 2 * cycles + 1:
+        raise MeasurementError(f"{values.size} samples cannot hold {cycles} cycles")
+    phase = np.exp(-2j * np.pi * cycles * np.arange(values.size) / values.size)
     return 2.0 * np.sum(values * phase) / values.size
 
 

@@ -178,8 +178,8 @@ with transmission gates for about 10 us after the reference starts (long enough 
 a 10 us supply ramp). The gates are ``lvt`` and 5 um wide, because standard devices barely
 conduct with the body effect at ss_n40C_1v62. The ``vcm`` generator now runs at three DAC
 unit currents, so ``vcm`` settles behind its 22 pF in well under a microsecond. Note that a
-weight-code step now recovers through the filter with a time constant of about 2 us on
-``vbn``, where the first cut settled in about 80 ns.
+weight-code step now recovers through the filter on ``vbn``, where the first cut settled in
+about 80 ns (see the weight settling below).
 
 Corner spread and noise margin
 ------------------------------
@@ -344,11 +344,14 @@ A planted fault lost with the drawn core
 stage to ``vss`` in ``netlist/vm_core.spice``. Once ``signoff/canceller.toml`` simulated the
 core from its layout, the patched schematic no longer reached any run, and the full-scale
 row stayed at 0.774 mA, so the fault was not caught (first CI run of 2026-12-20 with the
-drawn core). The slip has to be planted in ``layout/vm_core.tcl`` as well, in the I tile
-only, so that LVS still matches and the stuck driver reaches the extracted netlist. Until
-then the fault stays in ``signoff/pending`` as a listed miss. The layout's own planted
-fault, ``tests/faults/quad_drain_swapped.patch`` (the drain straps of one quad device on the
-wrong output), is caught by LVS in ``signoff/vm_core.toml``.
+drawn core). The patch now plants the same slip in ``layout/vm_core.tcl`` too: in the I
+tile only, the strap that should bring ``sign_d`` to that inverter's gate runs the other
+way, onto the decoupling capacitor's bottom plate, which is ``vss``. LVS of the patched
+pair still matches, so the stuck driver reaches the extracted netlist, and the fault entry
+rebuilds the layout (``build = "make layout"``). ``signoff run signoff/canceller.toml
+--only faults`` on 2026-12-20 caught it with a full scale of 0.00025 mA at tt_27C_1v80. The
+layout's own planted fault, ``tests/faults/quad_drain_swapped.patch`` (the drain straps of
+one quad device on the wrong output), is caught by LVS in ``signoff/vm_core.toml``.
 
 CI time with the drawn core
 ---------------------------
@@ -401,6 +404,166 @@ where the leakage takes 88 % of full scale without mismatch, and reports that ro
 missed. The summary itself fails only on a missing sample or figure. An earlier,
 interrupted run on an intermediate state of the design (bias and input network partly
 changed) gave full scale down to 0.502 mA in one of seven linearity samples.
+
+The Verilog-A model
+-------------------
+
+``model/canceller.va`` is a behavioural model of the whole canceller at 2.44 GHz for
+OpenVAF. Its tap is a conductance and a capacitance. Each gate voltage is the tap voltage
+times a complex transfer, built from the tap voltage and its ``ddt()`` scaled by 1/(2 pi f0),
+because OpenVAF has no delay or phase operator. A tanh law with its own knee voltage
+compresses each gate voltage, and a complex transconductance against the code magnitude
+turns it into output current, again through the signal and its derivative. A high sign
+pin turns the code-dependent part by a measured ratio of about -1. The code pins are read
+through tanh steps at vdd/2, and the outputs carry the DAC's DC current, a conductance and
+a capacitance.
+
+The parameters come from block runs at the same corner, never from the whole-chain figure
+that the model is compared with (``python3 -m canceller.model``, the ``model`` bench):
+
+* The input network loaded by the core, its DACs and the bias, in AC at the four corners of
+  the code plane (I and Q at 0 or 63). The lower-pair gate load moves the I gate's drive by
+  about 8 % between codes 0 and 63 (tt_27C_1v80, extracted core), so the model interpolates
+  the tap admittance and both transfers bilinearly between those corners.
+* The impedance seen back into each gate node of the network with the tap on its 50 ohm
+  source, from the network alone.
+* The core with its DACs and the bias, each gate driven from vcm through that impedance:
+  AC at codes 0, 4, 8, 16, 32, 48, 63 and -63 for the transconductance table and the sign
+  ratio, the output admittance at full scale, and a transient at the gate amplitude that
+  0 dBm gives, for the knee. AM to PM at that drive was 0.1 degree, so the model has none.
+
+The first model used a power law in code with a phase that turned linearly. The core's
+phase turns by about 90 degrees between code 63 and code 4 (-17 degrees at +63, -106 at +4,
+tt_27C_1v80, extracted core), because the lower pairs slow down at small tail currents, so
+the transconductance is now a table at seven magnitudes, linear between them. Two compile
+errors came first: ``limexp`` is not allowed in an analog function, and ``table`` is a
+reserved word. The first two-tone run took a record of 1/(f2 - f1) = 50 ns, which holds
+121.5 periods of 2.43 GHz, so the DFT refused it. Both tones and both IM3 products make
+whole periods in 100 ns, the reciprocal of their greatest common divisor.
+
+Agreement and IM3, each from ``signoff sim signoff/canceller.toml model --corner C`` on
+2026-12-20 (model against the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error vector, I
+     - Error vector, Q
+     - IM3, -6 dBm tones
+   * - tt_27C_1v80
+     - 0.26 %
+     - 0.19 %
+     - -42.9 dBc
+   * - ss_n40C_1v62
+     - 0.30 %
+     - 0.31 %
+     - -39.4 dBc
+   * - ss_85C_1v62
+     - 0.28 %
+     - 0.16 %
+     - -45.6 dBc
+   * - ff_85C_1v98
+     - 0.20 %
+     - 0.13 %
+     - -45.4 dBc
+
+IM3 is a stretch row, printed and not judged, and it misses -40 dBc at ss_n40C_1v62, where
+the bench leakage needs the codes closest to full scale and the gates see the most signal
+against the least overdrive. The planted fault ``dac_outputs_swapped`` swaps the two DAC
+outputs where the top cell wires the core. The block runs wire the leaves themselves and
+still see the true gains, while the whole chain turns each axis by about 90 degrees, so the
+error vector becomes about 140 %.
+
+The model is narrowband. Its quadrature parts scale with frequency as a derivative does,
+where the RC-CR arms do not, so the ISM sweep below gives the model and the extracted core
+side by side.
+
+CI time with the model bench
+----------------------------
+
+The model bench and its fault add about 25 CPU-minutes per CI run. We found three
+savings, each checked against the old figures before it went in:
+
+* ngspice in HSPICE mode, as signoff runs it, solves every operating point from the start,
+  even in a ``.dc`` sweep. With the DACs on ``vbn`` the beta multiplier then needed gmin
+  stepping, 163 iterations an operating point against 8 with an ideal ``vbn`` (schematic,
+  tt_27C_1v80). A ``.nodeset`` on ``pgate``, ``ngate``, ``vbnr`` and ``vbn`` inside
+  ``netlist/bias.spice`` takes it to about 10 at tt_27C_1v80, ss_85C_1v62 and ff_85C_1v98,
+  and to the same solution within the solver's tolerance. Without HSPICE mode the sweep
+  would continue from point to point, but our own scripts must run in the same mode as
+  signoff.
+* The DNL deck kept the plot of each of its 128 operating points. On the extracted core
+  those plots slowed the run about fivefold. It now destroys each plot once read, which
+  with the node set took one sample from 170 s to 31 s with the same DNL and INL
+  (0.0897 and 0.4773 LSB, seed 7, tt_27C_1v80).
+* The Python benches take 100 points per carrier period instead of 200. One whole-chain
+  transient went from 78 s to 45 s, the full-scale gain moved by 2e-4, and the calibrated
+  cancellation at tt_27C_1v80 read 39.52 dB against 39.49 dB at 200 points (I +28, Q +29,
+  extracted core). The supply deck takes the same step.
+
+Weight settling after a code change
+-----------------------------------
+
+``make characterise`` steps each axis from 0 to +63 and back and takes the time until the
+DC weight current stays within half an LSB of its final value (runs of 2026-12-20,
+extracted core). The falling step settles in 10 to 14 ns, but the rising one takes 20.7 us
+at tt_27C_1v80 and 16.9 to 24.6 us over the corners. Turning every bit on connects the DAC
+gate lines, about 6 pF on the MSB alone, to ``vbn`` at once. Charge sharing pulls ``vbn``
+from 0.66 to 0.71 V down to 0.25 to 0.32 V, the weight current is near zero for about the
+first microsecond, and ``vbn`` then recovers through its 200 kohm filter with a time
+constant of 2.7 to 3.6 us (fitted from 4 to 13 us after the edge), not the 2 us of the
+first hand estimate. No row binds it, and the datasheet gives the figure, but a
+calibration loop that steps codes must wait about 25 us. A larger capacitor on ``vbn``, or
+a gate line held at ``vbn`` by its own replica while off, would shorten it and is left for
+the next pass over the DAC.
+
+The same runs give the tap across a matched 50 ohm line. Full scale falls to 0.54 to 0.55
+of the bench figure at every corner (0.425 mA on I at ss_n40C_1v62), compression to 0.06
+to 0.11 dB, and the tap's insertion loss is 0.60 to 0.70 dB.
+
+Coverage of the leakage plane
+-----------------------------
+
+``make coverage`` picks the code pair for leakage from 5 to 100 % of the weaker axis's
+full scale, every 15 degrees, from the AC maps, and checks each pick by a direct AC run of
+that pair (extracted core, 2026-12-20). The first version swapped the fixture's own
+leakage for each synthetic one on the residual across the tank. That is biased, because
+the canceller's output admittance changes with code and with it the tank's transfer of
+the fixture's own leakage. The part of the +-63 response that did not flip with the sign
+bit was about 5 % of full scale, and the worst figures came out at 10.8 to 14.1 dB. The
+sweep now works on the canceller current with the outputs held, which the tank multiplies
+for leakage and canceller alike. There the part that does not flip is 0.05 to 0.07 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst, direct
+     - Median, direct
+     - Median, map prediction
+   * - tt_27C_1v80
+     - 14.9 dB (5 %, 105 deg)
+     - 31.4 dB
+     - 35.0 dB
+   * - ss_n40C_1v62
+     - 15.2 dB (5 %, 255 deg)
+     - 31.8 dB
+     - 34.8 dB
+   * - ss_85C_1v62
+     - 12.6 dB (5 %, 150 deg)
+     - 31.0 dB
+     - 33.2 dB
+   * - ff_85C_1v98
+     - 11.4 dB (5 %, 60 deg)
+     - 30.8 dB
+     - 33.6 dB
+
+At 5 % the leakage is about three code steps of the weaker axis, and the code step sets
+the worst figure (a hand estimate gives 11 to 12 dB). At 100 % one code sits at +-63 and
+full scale sets it (17 to 19 dB at the worst angle). The direct check lies a median 1.1 to
+1.8 dB under the map's prediction because of the interaction between the axes, which the
+calibration's refine step corrects and this sweep does not run.
 
 Open points
 -----------

@@ -146,8 +146,7 @@ Findings of the review of the first cut
 
 The first landed circuit was read as a whole and simulated at single corners (schematic),
 including a per-device ``.noise`` breakdown at ff_85C_1v98 and a transient with a modulated
-tail current. Finding R5, the tap-level convention against a matched line, is a matter for
-the datasheet, which is not written yet.
+tail current.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +201,22 @@ the datasheet, which is not written yet.
        are all within 1 % of their settled values.
      - ``ready_us`` of the startup bench at both ramps and every corner, stated in the
        README (0.65 us at most, at ss_n40C_1v62, CI run of 2026-12-20).
+   * - R5
+     - The tap level is the available power of a 50 ohm source with the tap as its only
+       load, as the specification's bench drives it. A tap placed across a matched 50 ohm
+       line sees a 25 ohm source at half the open-circuit voltage, about 5.4 dB less tap
+       voltage for the same line power. At ss_n40C_1v62 the full scale with a line load on
+       the tap was 0.380 mA on I and 0.414 mA on Q, against 0.695 and 0.754 mA without it
+       (schematic of the first cut, 0 dBm), so a user reading the bench figures for a line
+       tap would expect almost twice the range that the block gives.
+     - serious
+     - The datasheet states the convention in its first table and gives full scale and
+       compression for both connections at every corner, and the tap's insertion loss on
+       a matched line. No circuit change: the range on a line is a system choice of tap
+       coupling.
+     - ``make characterise`` (``canceller/characterise.py``) at the four corners: on a
+       line, full scale from 0.425 mA (I, ss_n40C_1v62) and insertion loss at most
+       0.70 dB (ff_85C_1v98), extracted core, runs of 2026-12-20.
    * - R6
      - The linearity bench read its records through the calibration script.
      - minor

@@ -1,6 +1,11 @@
 * Constant-gm reference and the DAC, cascode and common-mode bias lines
 .subckt bias vbn vcasc vcm vdd vss
 
+* DC starting point
+* ngspice in HSPICE mode solves every operating point from the start. Without these
+* guesses the reference needs gmin stepping, about 160 iterations instead of 10.
+.nodeset v(pgate)={vdd-1.15} v(ngate)=0.74 v(vbnr)=0.675 v(vbn)=0.675
+
 * Beta multiplier
 * 13 uA per branch at tt. rref is 6050 ohm at tt_27C_1v80. Gate poly drifts
 * up faster with temperature than res_high_po, which trims the hot corners.

@@ -14,8 +14,8 @@ xunit0 out gate0 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 m=1 mult=1 ad=9.28 as=
 
 * gate switches, bit 5
 * Every bit uses the same small switches. The MSB gate line (about 6 pF) charges from vbn,
-* which recovers through the 200 kohm bias filter with a time constant of about 2 us. That is
-* fine because the weights only change between calibration steps.
+* which sags and recovers through the 200 kohm bias filter in about 3 us, so a 0 to 63 step
+* settles in up to 25 us. That is fine because the weights only change between calibration steps.
 * Inverter 1/0.5 um, pass gate 1/1 um, pull-down 1 um. Gate leakage is the only DC load, so
 * none of them needs more width.
 xinv5p mag5_b mag5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,1 @@
+cleaf vdd 0 1p

@@ -1,0 +1,3 @@
+* part of the test deck
+rpart vdd 0 1k
+.include tests/cases/crossed/leaf.spice

@@ -187,6 +187,13 @@ Other targets:
 | `make headroom` | prints the stack headroom at both slow corners (schematic) |
 | `make sense` | compares the full-scale current read with held outputs and through the fixture |
 | `make mismatch` | the mismatch sweep at the slow corners, recorded in `doc/design_notes.rst` |
+| `make characterise` | weight settling, the tap on a matched line and the supply current at every corner, into `build/characterise/` |
+| `make coverage` | cancellation over the leakage plane at every corner, into `build/coverage/` |
+| `make tap-sweep` | cancellation against tap level on the model, with the extracted core's three CI levels, into `build/sweeps/` |
+| `make ism` | cancellation across the ISM band with the 2.44 GHz code, model and extracted core |
+| `make gain-sweep` | gain and phase of each axis against every signed code, extracted core and model |
+| `make plots` | regenerates the datasheet's plots in `doc/` from the recorded sweeps |
+| `make datasheet` | fills the generated tables of `doc/datasheet.md` from a `signoff run` folder and `build/characterise/` |
 
 ## Layout of the repository
 
@@ -195,7 +202,8 @@ Other targets:
 | `netlist/` | one hand-written subcircuit per block, and the top `canceller.spice` |
 | `layout/` | the Magic script of the drawn core and the script of its picture |
 | `bench/` | the ngspice decks of the benches and the generated fixture |
-| `canceller/` | measurements, calibration search, the fixture generator and the Python benches |
+| `model/` | the Verilog-A model of the canceller |
+| `canceller/` | measurements, calibration search, the fixture generator, the Python benches, the sweeps and the plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes and the plots |
