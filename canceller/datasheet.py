@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from .measure import MeasurementError
@@ -17,6 +18,29 @@ END = "<!-- end of generated block -->"
 
 EXTRACTED = "extracted core"
 MODEL = "model"
+
+
+def read_limits(*paths):
+    """{row: (min, max, stretch)} from the locked limits and the configuration's own rows."""
+    limits = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"no limits file at {path}")
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            limits[row["name"]] = (row.get("min"), row.get("max"), bool(row.get("stretch", False)))
+    return limits
+
+
+def limit_text(limit):
+    low, high, stretch = limit
+    parts = ([f">= {low:g}"] if low is not None else []) + ([f"<= {high:g}"] if high is not None else [])
+    return " and ".join(parts) + (" (stretch)" if stretch else "")
+
+
+def misses(limit, low, high):
+    minimum, maximum, _ = limit
+    return (minimum is not None and low < minimum) or (maximum is not None and high > maximum)
 
 
 class Sources:
@@ -35,12 +59,15 @@ class Sources:
     def printed(self, bench, figure):
         """A figure that a bench printed at every corner, from its run folders' logs."""
         found = {}
+        root = self.run / "spec" / bench
         for corner in CORNERS:
-            folder = self.run / "spec" / bench / corner
-            if not folder.is_dir():
-                raise MeasurementError(f"no {bench} run at {folder}")
+            # a row with `at` conditions runs in CORNER_<condition> folders
+            folders = [path for path in sorted(root.glob(f"{corner}*"))
+                       if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))]
+            if not folders:
+                raise MeasurementError(f"no {bench} run for {corner} under {root}")
             values = []
-            for log in sorted(folder.rglob("*.log")):
+            for log in (log for folder in folders for log in sorted(folder.rglob("*.log"))):
                 for match in re.finditer(rf"^{re.escape(figure)} = (\S+)$", log.read_text(errors="replace"), re.M):
                     values.append(float(match.group(1)))
             if not values:
@@ -104,49 +131,66 @@ def number(value, digits=3):
     return f"{value:.{digits}g}" if abs(value) < 10 ** digits else f"{value:.0f}"
 
 
-def electrical_rows(sources, run_name):
+def electrical_rows(sources, run_name, limits):
     ci = f"{EXTRACTED}, {run_name}"
     measured = f"{EXTRACTED}, make characterise"
     rows = [
-        ("Cancellation after calibration", "-10 dBm tap", sources.row("cancel"), min, "dB", ci),
-        ("Cancellation, same code", "-30 dBm tap", sources.row("cancel_tap_low"), min, "dB", ci),
-        ("Cancellation, same code", "0 dBm tap", sources.row("cancel_tap_high"), min, "dB", ci),
-        ("Full scale, weaker axis", "0 dBm, peak, outputs held", sources.row("full_scale"), min, "mA", ci),
+        ("Cancellation after calibration", "-10 dBm tap", sources.row("cancel"), min, "dB", ci, "cancel"),
+        ("Cancellation, same code", "-30 dBm tap", sources.row("cancel_tap_low"), min, "dB", ci, "cancel_tap_low"),
+        ("Cancellation, same code", "0 dBm tap", sources.row("cancel_tap_high"), min, "dB", ci, "cancel_tap_high"),
+        ("Full scale, weaker axis", "0 dBm, peak, outputs held", sources.row("full_scale"), min, "mA", ci,
+         "full_scale"),
         ("Full scale, I", "0 dBm, peak", sources.printed("linearity", "full_scale_i_ma"), min, "mA", ci),
         ("Full scale, Q", "0 dBm, peak", sources.printed("linearity", "full_scale_q_ma"), min, "mA", ci),
-        ("Gain compression", "0 dBm against -30 dBm, full-scale weights", sources.row("compression"), max, "dB", ci),
+        ("Gain compression", "0 dBm against -30 dBm, full-scale weights", sources.row("compression"), max, "dB", ci,
+         "compression"),
         ("Sign error", "negative full-scale weight against positive, turned by 180 deg",
-         sources.row("sign_reversal"), max, "deg", ci),
-        ("Output noise current", "2.44 GHz, full-scale weights, .noise", sources.row("noise"), max, "pA/rtHz", ci),
+         sources.row("sign_reversal"), max, "deg", ci, "sign_reversal"),
+        ("Output noise current", "2.44 GHz, full-scale weights, .noise", sources.row("noise"), max, "pA/rtHz", ci,
+         "noise"),
         ("Output noise current", "100 kHz from the carrier, 0 dBm, I at +63 (estimate)",
          sources.printed("carrier_noise", "noise_100khz_pa"), max, "pA/rtHz", ci),
         ("Output noise current", "1 MHz from the carrier, 0 dBm, I at +63 (estimate)",
-         sources.row("carrier_noise_1mhz"), max, "pA/rtHz", ci),
+         sources.row("carrier_noise_1mhz"), max, "pA/rtHz", ci, "carrier_noise_1mhz"),
         ("Output noise current", "10 MHz from the carrier, 0 dBm, I at +63 (estimate)",
          sources.printed("carrier_noise", "noise_10mhz_pa"), max, "pA/rtHz", ci),
-        ("Reference start-up", "0.1 and 10 us ramps and the zero-current state", sources.row("startup"), max, "us", ci),
+        ("Reference start-up", "0.1 and 10 us ramps and the zero-current state", sources.row("startup"), max, "us", ci,
+         "startup"),
         ("Ready time", "bias lines within 1 %, from 90 % of the supply",
          sources.printed("startup", "ready_us"), max, "us", ci),
         ("Weight settling", "0 to 63 and back, either axis, to 0.5 LSB", sources.measured("settle_us"), max, "us",
          measured),
-        ("Supply current", "full-scale weights, 0 dBm", sources.measured("supply_ma"), max, "mA", measured),
+        ("Supply current", "full-scale weights, 0 dBm, bound at typical only", sources.measured("supply_ma"), max,
+         "mA", measured, "supply_current"),
         ("Tap insertion loss", "tap across a matched 50 ohm line, full-scale weights",
          sources.measured("insertion_loss_db"), max, "dB", measured),
         ("Model error vector", "full-scale I and Q gains at 0 dBm against the transistors",
-         sources.row("model_agreement"), max, "%", f"{MODEL} against {EXTRACTED}, {run_name}"),
+         sources.row("model_agreement"), max, "%", f"{MODEL} against {EXTRACTED}, {run_name}", "model_agreement"),
         ("Two-tone IM3", "-6 dBm tones at 2.43 and 2.45 GHz, full-scale weights", sources.row("im3"), max, "dBc",
-         f"{MODEL}, {run_name}"),
+         f"{MODEL}, {run_name}", "im3"),
     ]
-    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
-    for label, condition, values, worst, unit, source in rows:
-        low, typical, high, _ = spread(values, worst)
-        lines.append(f"| {label} | {condition} | {number(low)} | {number(typical)} | {number(high)} | {unit} | {source} |")
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+    unmet = []
+    for label, condition, values, worst, unit, source, *row in rows:
+        low, typical, high, per_corner = spread(values, worst)
+        limit = limits.get(row[0]) if row else None
+        if row and limit is None:
+            raise MeasurementError(f"no limit for the row {row[0]}")
+        bound = limit_text(limit) if limit else ""
+        if limit and row[0] != "supply_current" and misses(limit, low, high):
+            worst_corner = min(per_corner, key=per_corner.get) if worst is min else max(per_corner, key=per_corner.get)
+            unmet.append(f"{label} ({condition}) misses {bound} at {worst_corner}: {number(per_corner[worst_corner])} {unit}.")
+        lines.append(f"| {label} | {condition} | {number(low)} | {number(typical)} | {number(high)} | {unit} "
+                     f"| {bound} | {source} |")
 
     dnl = sources.row("dnl")
     if TYPICAL not in dnl:
         raise MeasurementError("no DNL figure at the typical corner")
-    lines.append(f"| DAC DNL | 30 mismatch samples, untrimmed | | | {number(max(dnl[TYPICAL]))} | LSB | "
-                 f"DAC schematic through the extracted cascodes, {run_name} |")
+    lines.append(f"| DAC DNL | 30 mismatch samples at tt_27C_1v80, untrimmed | | | {number(max(dnl[TYPICAL]))} | LSB "
+                 f"| {limit_text(limits['dnl'])} | DAC schematic through the extracted cascodes, {run_name} |")
+    lines.append("")
+    lines += unmet or ["Every figure meets its specification at every corner where the specification binds it."]
     return lines
 
 
@@ -189,15 +233,18 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/canceller", help="signoff run folder of canceller.toml")
     parser.add_argument("--run-name", required=True, help="how the tables name that run, for example 'CI run of ...'")
     parser.add_argument("--characterise", default="build/characterise")
+    parser.add_argument("--limits", default="signoff/canceller.limits.toml")
+    parser.add_argument("--config", default="signoff/canceller.toml", help="for the configuration's own rows")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     try:
         sources = Sources(args.run, args.characterise)
         path = Path(args.datasheet)
         text = path.read_text()
-        text = fill(text, "electrical", electrical_rows(sources, args.run_name))
+        limits = read_limits(args.limits, args.config)
+        text = fill(text, "electrical", electrical_rows(sources, args.run_name, limits))
         text = fill(text, "connection", connection_rows(sources, args.run_name))
-    except (MeasurementError, OSError) as error:
+    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     path.write_text(text)

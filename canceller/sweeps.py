@@ -51,10 +51,11 @@ def level_cancellation(residuals):
     return {level: rejection_db(residuals[level, "zero"], residuals[level, "code"]) for level in levels}
 
 
-def transistor_calibration(corner, workdir):
+def transistor_calibration(corner, cells_folder, workdir):
     """calibrate run on the transistors at one corner, as CI runs it; returns its printed figures."""
-    env = dict(os.environ, SIGNOFF_HEADER=str(Path(workdir) / "header.spice"),
-               SIGNOFF_NETLIST=str(Path(workdir) / "cells.spice"), SIGNOFF_CORNER=corner)
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_HEADER=str(Path(cells_folder) / "header.spice"),
+               SIGNOFF_NETLIST=str(Path(cells_folder) / "cells.spice"), SIGNOFF_CORNER=corner)
     result = subprocess.run(
         [sys.executable, "-m", "canceller.calibrate", "--workdir", str(workdir)],
         cwd=spice.ROOT, env=env, capture_output=True, text=True,
@@ -92,7 +93,7 @@ def tap_sweep(corner, out):
             runs[level, label] = calibrate.transient_residual(header, model_cells, folder, name, *pair, level)
     model_cancel = level_cancellation(runs)
 
-    transistors = transistor_calibration(corner, folder / "transistors")
+    transistors = transistor_calibration(corner, folder, folder / "transistors")
     rows = [
         {"corner": corner, "source": "model", "tap_dbm": level, "code_i": codes[0], "code_q": codes[1],
          "cancel_db": round(value, 3)}

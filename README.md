@@ -42,6 +42,23 @@ changes the drive of the other, so the sum is off by a few percent of the leakag
 settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
 At tt_27C_1v80 it picks I +28 and Q +29 (CI run of 2026-12-20, extracted core).
+It prints its progress on stderr and its figures on stdout. `--fixture FILE` calibrates
+against a user's own LNA-output load and coupling path in the form of
+`bench/fixture.spice`, and a file without the sense sources or the tank nodes, or one that
+does not parse, is refused with no figures. The datasheet, `doc/datasheet.md`, gives the
+pins, the code format, the tap-level convention and the figures at every corner.
+
+## The model
+
+`model/canceller.va` is a Verilog-A model of the whole canceller at 2.44 GHz for OpenVAF:
+the tap's admittance, a complex transfer to each gate, a tanh compression law and a complex
+transconductance against the signed code, summed into the differential output current,
+with the output capacitance. The `model` bench (`python3 -m canceller.model`) takes its
+parameters from block runs at the same corner (the input network loaded by the core, and
+the core with its DACs driven at its gates from the network's output impedance), compiles
+the model in its run folder, and compares its full-scale gain per volt of tap at 0 dBm with
+a whole-chain transistor run of the same bench. It also prints two-tone IM3 on the model.
+The design notes describe the model and its first failures.
 
 ## Start-up and ready time
 
