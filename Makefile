@@ -118,3 +118,8 @@ characterise: extract
 	done; \
 	$(PYTHON) -m canceller.characterise --core $(EXTRACTED) --out $(CHARACTERISE) $(CHARACTERISE_CORNERS) || status=1; \
 	exit $$status
+
+# Short benches at crossings of the supply, temperature, process and passive ranges, outside CI
+.PHONY: crossed
+crossed: extract
+	$(PYTHON) -m canceller.crossed --out build/crossed --core $(EXTRACTED)

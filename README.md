@@ -210,6 +210,7 @@ Other targets:
 | `make ism` | cancellation across the ISM band with the 2.44 GHz code, model and extracted core |
 | `make gain-sweep` | gain and phase of each axis against every signed code, extracted core and model |
 | `make plots` | regenerates the datasheet's plots in `doc/` from the recorded sweeps |
+| `make crossed` | the short benches at crossings of the corner ranges that the locked corners leave out |
 | `make datasheet` | fills the generated tables of `doc/datasheet.md` from a `signoff run` folder and `build/characterise/` |
 
 ## Layout of the repository
