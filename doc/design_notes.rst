@@ -565,6 +565,48 @@ full scale sets it (17 to 19 dB at the worst angle). The direct check lies a med
 1.8 dB under the map's prediction because of the interaction between the axes, which the
 calibration's refine step corrects and this sweep does not run.
 
+Cancellation against tap level and across the band
+--------------------------------------------------
+
+``make tap-sweep`` builds the model at each corner from its block runs, calibrates the
+model itself at -10 dBm (the same AC map and refine as the calibration), and runs model
+transients from -40 to +5 dBm with that code. Beside it, the calibrate bench runs on the
+extracted core at the three levels that CI runs (runs of 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, -40 / -10 / 0 / +5 dBm
+     - Extracted, -30 / -10 / 0 dBm
+   * - tt_27C_1v80
+     - 35.9 / 36.7 / 33.5 / 23.2 dB
+     - 39.8 / 39.5 / 28.2 dB
+   * - ss_n40C_1v62
+     - 40.1 / 38.4 / 27.2 / 18.8 dB
+     - 41.4 / 41.2 / 26.2 dB
+   * - ss_85C_1v62
+     - 35.3 / 36.0 / 36.9 / 26.3 dB
+     - 42.0 / 43.0 / 30.3 dB
+   * - ff_85C_1v98
+     - 35.6 / 34.6 / 28.8 / 22.5 dB
+     - 47.4 / 57.6 / 30.5 dB
+
+Below -15 dBm the figure is flat, and compression takes it down above -5 dBm, to under
+20 dB at +5 dBm at ss_n40C_1v62. The model's own pick sits one code away from the
+transistors' at tt_27C_1v80 and ss_85C_1v62, and its table is linear between 16, 32 and 48,
+where the transconductance is not (1 to 3 % off the extracted gain between table codes,
+``make gain-sweep``), so its depth at -10 dBm is 35 to 38 dB where the transistors reach 39
+to 58 dB. Its slope against level is the point of the sweep.
+
+``make ism`` calibrates at 2.44 GHz and sweeps the residual across 2.400 to 2.4835 GHz in
+AC, on the model and on the extracted core. The extracted core keeps 38.0 to 48.1 dB across
+the band at every corner and the model 34.4 to 41.9 dB. The bench leakage passes the same
+tank as the canceller current, and its series path and the RC-CR arms turn by similar
+amounts over 3.4 % of bandwidth, so one code holds. A coupling path with delay, such as
+an antenna and duplexer, will not be so kind, and a wideband mode has to be judged on such
+a path.
+
 Open points
 -----------
 
@@ -581,6 +623,14 @@ These are not failures of a row, but the next passes over the blocks should know
   sweep above gives its worst figure.
 * Noise 100 kHz from the carrier stays near 400 pA/rtHz, because the bias filter's corner
   is close to that offset.
+* A 0 to 63 code step takes 17 to 25 us to settle, because the DAC gate lines share their
+  charge with ``vbn`` behind its filter (see the weight settling above).
+* Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.4 dBc),
+  and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
+  same small overdrive at the cold slow corner that sets the 0 dBm row.
+* The model's transconductance table is linear between its codes, 1 to 3 % off the
+  extracted gain between them and far off below code 4, where the gain is tiny. The
+  agreement row judges full scale only.
 * The DACs show an INL bow of up to 0.56 LSB (30 mismatch samples at tt_27C_1v80, CI run of
   the first cut, schematic). At low codes the cascode's Vgs falls, the DAC output rises and
   each unit gives a few percent more current. INL has no row, and DNL stays well under its
