@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -57,6 +58,40 @@ def pin_levels(code):
     for bit in range(6):
         levels[f"mag{bit}"] = (abs(code) >> bit) & 1
     return levels
+
+
+def pin_steps(states, vdd):
+    """Control lines that set each axis's pins to a (sign, magnitude) state between analyses."""
+    steps = []
+    for axis, (sign, magnitude) in zip(AXES, states):
+        steps.append(f"alter vc_{axis}_sign dc = {sign * vdd:g}\n")
+        for bit in range(6):
+            steps.append(f"alter vc_{axis}_mag{bit} dc = {((magnitude >> bit) & 1) * vdd:g}\n")
+    return "".join(steps)
+
+
+def code_steps(i_code, q_code, vdd):
+    """pin_steps for two signed codes."""
+    return pin_steps([(1 if code < 0 else 0, abs(int(code))) for code in (i_code, q_code)], vdd)
+
+
+def echo_complex(label, expression):
+    """Control lines that print a complex AC value as 'label real imaginary'."""
+    return (
+        f"let re_{label} = real({expression})\nlet im_{label} = imag({expression})\n"
+        f'echo "{label} $&re_{label} $&im_{label}"\n'
+    )
+
+
+def parse_complex(log, labels):
+    """The values that echo_complex printed, by label; a missing one fails."""
+    values = {}
+    for label in labels:
+        match = re.search(rf"^{re.escape(label)} (\S+) (\S+)$", log, re.M)
+        if not match:
+            raise spice.SimulationError(f"no value for {label} in the log")
+        values[label] = complex(float(match.group(1)), float(match.group(2)))
+    return values
 
 
 def tx_source(dbm=None, ac=False):

@@ -128,10 +128,7 @@ def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None)
     counter = Path(workdir) / f"{name}.progress"
     steps = []
     for index, states in enumerate(pairs):
-        for axis, (sign, magnitude) in zip(bench.AXES, states):
-            steps.append(f"alter vc_{axis}_sign dc = {sign * vdd:g}\n")
-            for bit in range(6):
-                steps.append(f"alter vc_{axis}_mag{bit} dc = {((magnitude >> bit) & 1) * vdd:g}\n")
+        steps.append(bench.pin_steps(states, vdd))
         steps.append(
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
             "let res_re = real(v(tank_p) - v(tank_n))\n"

@@ -45,10 +45,7 @@ def current_deck(header, cells, name, states, counter=None):
     vdd = bench.vdd_value(header)
     steps = []
     for index, pair in enumerate(states):
-        for axis, (sign, magnitude) in zip(bench.AXES, pair):
-            steps.append(f"alter vc_{axis}_sign dc = {sign * vdd:g}\n")
-            for bit in range(6):
-                steps.append(f"alter vc_{axis}_mag{bit} dc = {((magnitude >> bit) & 1) * vdd:g}\n")
+        steps.append(bench.pin_steps(pair, vdd))
         steps.append(
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
             "let cur_re = real(i(vsense_p) - i(vsense_n))\n"

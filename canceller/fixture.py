@@ -7,7 +7,6 @@ the outputs held at vdd, so that cancelling it takes 70 % of full scale at 30 de
 import argparse
 import cmath
 import math
-import re
 from pathlib import Path
 
 from . import bench, spice
@@ -40,16 +39,6 @@ def _ac_deck(header, cells, body, probes):
     )
 
 
-def _parse(log, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name} (\S+) (\S+)$", log, re.M)
-        if not match:
-            raise spice.SimulationError(f"no value for {name} in the AC log")
-        values[name] = complex(float(match.group(1)), float(match.group(2)))
-    return values
-
-
 def full_scale_gains(header, cells, workdir):
     """Canceller current per volt of TX source at full scale on each axis, outputs held."""
     gains = {}
@@ -57,7 +46,7 @@ def full_scale_gains(header, cells, workdir):
         body = bench.tx_source(ac=True) + bench.HELD_OUTPUTS + bench.code_sources(*codes)
         probes = {"g": "i(vsense_p) - i(vsense_n)", "tap": "v(tap)"}
         log = spice.run(_ac_deck(header, cells, body, probes), workdir, f"gain_{axis}")
-        values = _parse(log, probes)
+        values = bench.parse_complex(log, probes)
         gains[axis] = values["g"]
         gains["tap"] = values["tap"]
     return gains
@@ -116,7 +105,7 @@ def tank_capacitance(header, cells, workdir, leak_lines, inductance):
     )
     probes = {"z": "v(tank_p) - v(tank_n)"}
     log = spice.run(_ac_deck(header, cells, body, probes), workdir, "tank")
-    admittance = 1.0 / _parse(log, probes)["z"]
+    admittance = 1.0 / bench.parse_complex(log, probes)["z"]
     capacitance = -admittance.imag / OMEGA
     if capacitance <= 0:
         raise spice.SimulationError(f"the canceller alone tunes the tank above 2.44 GHz ({admittance})")

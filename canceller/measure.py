@@ -55,3 +55,21 @@ def _nonzero(value):
     if value == 0.0:
         raise MeasurementError("residual is exactly zero, which no simulation gives")
     return value
+
+
+def number_rows(lines, count, source, error=MeasurementError, first=1):
+    """Rows of `count` numbers from text lines (blank lines skipped), as columns; fewer than two rows fail."""
+    rows = []
+    for number, line in enumerate(lines, start=first):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise error(f"{source}:{number}: expected {count} numbers, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as problem:
+            raise error(f"{source}:{number}: {problem}") from None
+    if len(rows) < 2:
+        raise error(f"{source} holds fewer than two samples")
+    return np.array(rows).T

@@ -54,31 +54,6 @@ class ModelError(MeasurementError):
 
 # ngspice sessions
 
-def echo_complex(label, expression):
-    return (
-        f"let re_{label} = real({expression})\nlet im_{label} = imag({expression})\n"
-        f'echo "{label} $&re_{label} $&im_{label}"\n'
-    )
-
-
-def parse_complex(log, labels):
-    values = {}
-    for label in labels:
-        match = re.search(rf"^{re.escape(label)} (\S+) (\S+)$", log, re.M)
-        if not match:
-            raise spice.SimulationError(f"no value for {label} in the log")
-        values[label] = complex(float(match.group(1)), float(match.group(2)))
-    return values
-
-
-def code_steps(i_code, q_code, vdd):
-    steps = []
-    for axis, code in zip(bench.AXES, (i_code, q_code)):
-        for pin, level in bench.pin_levels(code).items():
-            steps.append(f"alter vc_{axis}_{pin} dc = {level * vdd:g}\n")
-    return "".join(steps)
-
-
 def network_load(header, cells, workdir):
     """Tap admittance and transfer from tap to each gate, the core and its DACs as the load.
 
@@ -92,11 +67,11 @@ def network_load(header, cells, workdir):
     points.update({f"i{code}": (code, 0) for code in TABLE_CODES[1:-1]})
     points.update({f"q{code}": (0, code) for code in TABLE_CODES[1:-1]})
     for key, codes in points.items():
-        steps.append(code_steps(*codes, vdd))
+        steps.append(bench.code_steps(*codes, vdd))
         steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-        steps.append(echo_complex(f"tap_{key}", "v(tap)"))
-        steps.append(echo_complex(f"gi_{key}", "v(i) - v(vcm)"))
-        steps.append(echo_complex(f"gq_{key}", "v(q) - v(vcm)"))
+        steps.append(bench.echo_complex(f"tap_{key}", "v(tap)"))
+        steps.append(bench.echo_complex(f"gi_{key}", "v(i) - v(vcm)"))
+        steps.append(bench.echo_complex(f"gq_{key}", "v(q) - v(vcm)"))
         steps.append("destroy all\n")
         labels += [f"tap_{key}", f"gi_{key}", f"gq_{key}"]
     deck = (
@@ -106,7 +81,7 @@ def network_load(header, cells, workdir):
         + ".control\n" + "".join(steps) + ".endc\n.end\n"
     )
     log = spice.run(deck, workdir, "network")
-    values = parse_complex(log, labels)
+    values = bench.parse_complex(log, labels)
     match = re.search(r"^vcm_dc (\S+)$", log, re.M)
     if not match:
         raise spice.SimulationError("no vcm operating point in the network run")
@@ -130,10 +105,10 @@ def source_impedance(header, cells, workdir, vcm):
             + LEAVES["network"] + f"vcm vcm 0 dc {vcm:.6g}\n" + "vtx txsrc 0 dc 0\nrtx txsrc tap 50\n"
             + f"iprobe 0 {axis} dc 0 ac 1\n"
             + ".control\n" + f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-            + echo_complex("z", f"v({axis}) - v(vcm)") + ".endc\n.end\n"
+            + bench.echo_complex("z", f"v({axis}) - v(vcm)") + ".endc\n.end\n"
         )
         log = spice.run(deck, workdir, f"source_{axis}")
-        impedance[axis] = parse_complex(log, ["z"])["z"]
+        impedance[axis] = bench.parse_complex(log, ["z"])["z"]
     return impedance
 
 
@@ -170,24 +145,24 @@ def core_small_signal(header, cells, workdir, impedance, axis):
     labels = []
     for code in SHAPE_CODES:
         codes = (code, 0) if axis == "i" else (0, code)
-        steps.append(code_steps(*codes, vdd))
+        steps.append(bench.code_steps(*codes, vdd))
         steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
         label = f"t_{code + 63}"
-        steps.append(echo_complex(label, f"(i(vsense_p) - i(vsense_n)) / (v({axis}) - v(vcm))"))
+        steps.append(bench.echo_complex(label, f"(i(vsense_p) - i(vsense_n)) / (v({axis}) - v(vcm))"))
         steps.append("destroy all\n")
         labels.append(label)
 
     # output admittance at full scale, drive off
-    steps.append(code_steps(*((63, 0) if axis == "i" else (0, 63)), vdd))
+    steps.append(bench.code_steps(*((63, 0) if axis == "i" else (0, 63)), vdd))
     steps.append(f"alter vdrive_{axis} acmag = 0\nalter vsense_p acmag = 1\n")
     steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-    steps.append(echo_complex("y_out", "i(vsense_p) / v(outp)"))
+    steps.append(bench.echo_complex("y_out", "i(vsense_p) / v(outp)"))
     steps.append("op\n" + 'echo "dc_tail $&i(vsense_p) $&i(vsense_n)"\n')
     labels.append("y_out")
 
     body = bench.code_sources(0, 0) + bench.SOLVER + ".control\n" + "".join(steps) + ".endc\n.end\n"
     log = spice.run(_core_deck(f"{axis} small signal", header, cells, impedance, drives, body), workdir, f"core_{axis}")
-    values = parse_complex(log, labels)
+    values = bench.parse_complex(log, labels)
     match = re.search(r"^dc_tail (\S+) (\S+)$", log, re.M)
     if not match:
         raise spice.SimulationError(f"no full-scale DC current in the {axis} core run")

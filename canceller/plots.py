@@ -86,6 +86,17 @@ def gain_plot(rows, target, plt):
     plt.close(figure)
 
 
+def finish_cancellation(figure, axes, xlabel, title, source, target, plt):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("cancellation (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    footer(figure, source)
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
 def tap_plot(rows, target, plt):
     figure, axes = plt.subplots(figsize=(7, 4))
     for corner, (color, label) in CORNER_STYLE.items():
@@ -99,14 +110,8 @@ def tap_plot(rows, target, plt):
             axes.plot(*zip(*extracted), "o", color=color, label=f"{label} extracted")
     axes.axhline(25, color="0.3", linewidth=0.8, linestyle=":")
     axes.axhline(20, color="0.3", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("tap level (dBm, available from 50 ohm)")
-    axes.set_ylabel("cancellation (dB)")
-    axes.set_title("Cancellation against tap level with the -10 dBm code", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    footer(figure, "build/sweeps/tap.csv")
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
+    finish_cancellation(figure, axes, "tap level (dBm, available from 50 ohm)",
+                        "Cancellation against tap level with the -10 dBm code", "build/sweeps/tap.csv", target, plt)
 
 
 def ism_plot(rows, target, plt):
@@ -117,14 +122,9 @@ def ism_plot(rows, target, plt):
                             if row["corner"] == corner and row["source"] == source)
             if points:
                 axes.plot(*zip(*points), style, color=color, label=f"{label} {source}")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("cancellation (dB)")
-    axes.set_title("Cancellation across the ISM band with the 2.44 GHz code (not a specification row)", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    footer(figure, "build/sweeps/ism.csv")
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
+    finish_cancellation(figure, axes, "frequency (GHz)",
+                        "Cancellation across the ISM band with the 2.44 GHz code (not a specification row)",
+                        "build/sweeps/ism.csv", target, plt)
 
 
 def coverage_plot(rows_by_corner, target, plt):

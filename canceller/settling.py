@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, number_rows
 
 # the final value is the mean over this window before the next edge
 WINDOW = 2e-6
@@ -153,17 +153,4 @@ def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise SettlingError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise SettlingError(f"{path}:{number}: expected 2 numbers, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise SettlingError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise SettlingError(f"{path} holds fewer than two samples")
-    return np.array(rows).T
+    return number_rows(path.read_text().splitlines(), 2, path, SettlingError)

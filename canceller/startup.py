@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, number_rows
 
 # reference current at tt_27C_1v80
 REFERENCE_TYPICAL = 12.8e-6
@@ -185,20 +185,7 @@ def read_record(path):
     names = lines[0].split()
     if tuple(name.lower() for name in names) != COLUMNS:
         raise StartupError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(names)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise StartupError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise StartupError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise StartupError(f"{path} holds fewer than two samples")
-    return np.array(rows).T
+    return number_rows(lines[1:], len(COLUMNS), path, StartupError, first=2)
 
 
 def run_startup(path):

@@ -155,9 +155,9 @@ def gain_deck(header, cells, axis):
     steps = []
     for index, (sign, magnitude) in enumerate(signed_codes()):
         code = code_value(sign, magnitude)
-        steps.append(model.code_steps(*((code, 0) if axis == "i" else (0, code)), vdd))
+        steps.append(bench.code_steps(*((code, 0) if axis == "i" else (0, code)), vdd))
         steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-        steps.append(model.echo_complex(f"g_{index}", "(i(vsense_p) - i(vsense_n)) / v(tap)"))
+        steps.append(bench.echo_complex(f"g_{index}", "(i(vsense_p) - i(vsense_n)) / v(tap)"))
         steps.append("destroy all\n")
     return (
         f"* gain against code, {axis}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
@@ -177,7 +177,7 @@ def gain_sweep(corner, out):
     for source, netlist in (("extracted", cells), ("model", model_cells)):
         for axis in bench.AXES:
             log = spice.run(gain_deck(header, netlist, axis), folder, f"{source}_{axis}")
-            values = model.parse_complex(log, labels)
+            values = bench.parse_complex(log, labels)
             for index, (sign, magnitude) in enumerate(signed_codes()):
                 gain = values[f"g_{index}"]
                 rows.append({"corner": corner, "source": source, "axis": axis,

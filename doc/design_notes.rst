@@ -410,10 +410,11 @@ The Verilog-A model
 
 ``model/canceller.va`` is a behavioural model of the whole canceller at 2.44 GHz for
 OpenVAF. Its tap is a conductance and a capacitance. Each gate voltage is the tap voltage
-times a complex transfer, built from the tap voltage and its ``ddt()`` scaled by 1/(2 pi f0),
-because OpenVAF has no delay or phase operator. A tanh law with its own knee voltage
-compresses each gate voltage, and a complex transconductance against the code magnitude
-turns it into output current, again through the signal and its derivative. A high sign
+times a complex transfer. OpenVAF has no delay or phase operator, so the model builds the
+transfer from the tap voltage and a copy lagged by a first-order pole at the carrier,
+(1 - j)/2 there. A tanh law with its own knee voltage compresses each gate voltage, and a
+complex transconductance against the code magnitude turns it into output current, again
+from the signal and its lagged copy. A high sign
 pin turns the code-dependent part by a measured ratio of about -1. The code pins are read
 through tanh steps at vdd/2, and the outputs carry the DAC's DC current, a conductance and
 a capacitance.
@@ -441,8 +442,8 @@ reserved word. The first two-tone run took a record of 1/(f2 - f1) = 50 ns, whic
 121.5 periods of 2.43 GHz, so the DFT refused it. Both tones and both IM3 products make
 whole periods in 100 ns, the reciprocal of their greatest common divisor.
 
-Agreement and IM3, each from ``signoff sim signoff/canceller.toml model --corner C`` on
-2026-12-20 (model against the extracted core):
+Agreement and IM3 from the model bench in the CI run of 2026-12-20 (commit cd1da0e, model
+against the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -452,20 +453,20 @@ Agreement and IM3, each from ``signoff sim signoff/canceller.toml model --corner
      - Error vector, Q
      - IM3, -6 dBm tones
    * - tt_27C_1v80
-     - 0.26 %
+     - 0.24 %
      - 0.19 %
      - -42.9 dBc
    * - ss_n40C_1v62
-     - 0.30 %
-     - 0.31 %
+     - 0.29 %
+     - 0.29 %
      - -39.4 dBc
    * - ss_85C_1v62
-     - 0.28 %
-     - 0.16 %
-     - -45.6 dBc
+     - 0.26 %
+     - 0.14 %
+     - -45.5 dBc
    * - ff_85C_1v98
-     - 0.20 %
-     - 0.13 %
+     - 0.19 %
+     - 0.11 %
      - -45.4 dBc
 
 IM3 is a stretch row, printed and not judged, and it misses -40 dBc at ss_n40C_1v62, where
@@ -473,11 +474,19 @@ the bench leakage needs the codes closest to full scale and the gates see the mo
 against the least overdrive. The planted fault ``dac_outputs_swapped`` swaps the two DAC
 outputs where the top cell wires the core. The block runs wire the leaves themselves and
 still see the true gains, while the whole chain turns each axis by about 90 degrees, so the
-error vector becomes about 140 %.
+error vector becomes 134 to 156 % (CI run of 2026-12-20, commit cd1da0e).
 
-The model is narrowband. Its quadrature parts scale with frequency as a derivative does,
-where the RC-CR arms do not, so the ISM sweep below gives the model and the extracted core
-side by side.
+The first model took the quadrature part from ``ddt()`` of the tap voltage over the
+carrier's omega. In AC it was exact, but the model transients of the tap sweep, with the
+bench's tank and leakage path on the tap, failed at their first step. The cause was the
+tap charge written as a code-dependent capacitance times ``ddt(vt)``, which OpenVAF turns
+into an implicit equation. Written as ``ddt(ct * vt)`` it runs, and the lagged copy keeps
+every other derivative on a charge with a constant factor. The model is narrowband: its
+lagged copy turns with frequency as a first-order pole does, which is close to the RC-CR
+arms but not equal, so the ISM sweep below gives the model and the extracted core side
+by side. The gate load of each lower pair rises steeply as its tail turns on (87 % of
+its move is done by code 4 on I at tt_27C_1v80), so the model interpolates the load
+between its code corners by a measured share at each table code, not linearly in code.
 
 CI time with the model bench
 ----------------------------
@@ -501,6 +510,14 @@ savings, each checked against the old figures before it went in:
   transient went from 78 s to 45 s, the full-scale gain moved by 2e-4, and the calibrated
   cancellation at tt_27C_1v80 read 39.52 dB against 39.49 dB at 200 points (I +28, Q +29,
   extracted core). The supply deck takes the same step.
+
+With these, ``.ci/run`` took 24 min 12 s on 8 cores on a clean clone with an empty HOME
+(commit cd1da0e, 2026-12-20), against 35 min 37 s before the model bench and its fault. The
+canceller's spec rows took 828 s and its three planted faults 535 s, and both
+configurations ended in SIGNOFF PASS. The fault check reruns each fault's row on the
+patched copy at every corner, and ``sign_driver_stuck`` rebuilds and extracts the layout
+first. A regenerated fixture was needed once on the way: the node set moved the sized
+leakage path by 0.02 %, which ``make check-fixture`` caught.
 
 Weight settling after a code change
 -----------------------------------
@@ -607,6 +624,36 @@ amounts over 3.4 % of bandwidth, so one code holds. A coupling path with delay, 
 an antenna and duplexer, will not be so kind, and a wideband mode has to be judged on such
 a path.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with high-resistance passives at the cold end
+and fast ones with low-resistance passives at the hot end. ``make crossed``
+(``canceller/crossed.py``) runs each block's short benches once at seven crossings that
+the specification's ranges allow and the locked corners leave out: ss at -40 C with 1.62 V
+and passives low (slow transistors, fast passives), ss at -40 C with 1.98 V and passives
+high (slow and cold at high supply), ff at 85 C with 1.62 V and passives low (fast and hot
+at low supply), ff at 85 C and at -40 C with 1.98 V and passives high (fast transistors,
+slow passives, at both temperature ends), and sf and fs at 27 C and 1.8 V. The benches are
+start-up with ``ready_us`` (bias), DNL without mismatch (weight DAC), ``.noise`` and
+linearity (core and input network), the supply, and calibrate at the two crossings that
+looked worst after those (run of 2026-12-20, extracted core, other blocks schematic).
+
+Every figure holds its limit. The closest are at ss_n40C_1v62 with passives low, where
+the fast RC-CR arm gives the I axis more drive: compression 0.484 dB against 0.5 dB (I full
+scale 1.403 mA) and the 0 dBm cancellation 22.2 dB against 20 dB, with 37.8 dB at -10 dBm.
+The other extremes are noise 69.7 pA/rtHz (ff, 85 C, 1.62 V), supply 7.61 mA (same), the
+weakest full scale 0.713 mA (ff, 85 C, 1.98 V, passives high, where the slow RC-CR arm
+takes the I drive), start-up 0.031 us, ready time 0.67 us and DNL 0.040 LSB. No block
+stopped working, so no circuit changed and no row was added. The compression margin at
+ss_n40C_1v62 with fast passives is the one to watch in the next pass over the input
+network. There the I gate sees 58.5 mV at 0 dBm against 43.0 mV at the locked corner, the
+lower pair has about 51 mV of overdrive, and the bench leakage takes only 51 % of full
+scale, so the calibrated codes run a third less tail current under the same swing (operating
+points on the schematic). The mismatch sweep added about 0.05 dB of compression at
+ss_n40C_1v62, so this crossing would probably miss 0.5 dB under mismatch, which is an
+estimate and was not run.
+
 Open points
 -----------
 
@@ -628,6 +675,10 @@ These are not failures of a row, but the next passes over the blocks should know
 * Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.4 dBc),
   and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
   same small overdrive at the cold slow corner that sets the 0 dBm row.
+* At the crossing of slow transistors, -40 C and fast passives, compression reaches
+  0.484 dB against the 0.5 dB limit without mismatch, and would probably exceed it with
+  mismatch (estimate, see the crossed corners above). The locked corners do not include
+  that crossing.
 * The model's transconductance table is linear between its codes, 1 to 3 % off the
   extracted gain between them and far off below code 4, where the gain is tiny. The
   agreement row judges full scale only.

@@ -67,19 +67,20 @@ DAC and cascode bias lines are filtered by 200 kohm into their MIM capacitors, a
 shorts the filter resistors for about 10 us after the reference starts, so the lines come
 up fast. The canceller is ready when `vcm`, `vcasc` and `vbn` are all within 1 % of their
 settled values. The startup bench prints that time as `ready_us`, from 90 % of the supply,
-and it is at most 0.65 us at every corner, for both supply ramps and from the
+and it is at most 0.651 us at every corner, for both supply ramps and from the
 zero-current state (CI run of 2026-12-20, extracted core).
 
 | Corner | ready_us, 0.1 us ramp | ready_us, 10 us ramp |
 |---|---|---|
 | tt_27C_1v80 | 0.470 | 0.460 |
-| ss_n40C_1v62 | 0.648 | 0.622 |
-| ss_85C_1v62 | 0.407 | 0.538 |
-| ff_85C_1v98 | 0.345 | 0.415 |
+| ss_n40C_1v62 | 0.651 | 0.622 |
+| ss_85C_1v62 | 0.401 | 0.538 |
+| ff_85C_1v98 | 0.360 | 0.415 |
 
-A change of weight code takes its gate charge from `vbn`, which then recovers through the
-filter with a time constant of about 2 us (200 kohm against the line's capacitance with the
-DAC gates at full scale, a hand estimate). A calibration loop on silicon must wait for it.
+A change of weight code takes its gate charge from `vbn`, which sags by charge sharing and
+then recovers through the filter in about 3 us. A step from code 0 to 63 settles to half an
+LSB in 16.9 to 24.6 us over the corners, and the step back in about 12 ns (`make
+characterise`, extracted core, runs of 2026-12-20). A calibration loop on silicon must wait for it.
 
 ## Noise beside the carrier
 
@@ -105,25 +106,29 @@ Every figure below is from the `signoff run signoff/canceller.toml` that `.ci/ru
 a clean clone on 2026-12-20, taken from `build/signoff/canceller/spec/table.md`.
 Every bench there simulates the whole canceller with the extracted netlist of the drawn
 core `vm_core` and the schematics of the other four blocks, so each row is an extracted-core
-figure. `signoff` words the status of such rows as "met on the schematic", because the
-other blocks are schematics. The run ended in SIGNOFF OPEN, because the parts in
-`signoff/pending` are not built yet and one planted fault is a listed miss.
+figure, and the model rows compare the Verilog-A model with it. `signoff` words the status
+of such rows as "met on the schematic", because the other blocks are schematics.
+`doc/datasheet.md` gives the figures at every corner. Both configurations ended in SIGNOFF
+PASS, with every planted fault caught.
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
 | Cancellation of a -10 dBm leakage, typical corner | at least 25 | 39.5 | dB | tt_27C_1v80 | extracted core |
 | Cancellation of a -10 dBm leakage, every corner | at least 25 | 39.5 | dB | tt_27C_1v80 | extracted core |
-| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 39.8 | dB | tt_27C_1v80 | extracted core |
-| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 26.3 | dB | ss_n40C_1v62 | extracted core |
+| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 39.9 | dB | tt_27C_1v80 | extracted core |
+| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 26.2 | dB | ss_n40C_1v62 | extracted core |
 | Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.774 | mA | ss_n40C_1v62 | extracted core |
 | Gain compression at 0 dBm with full-scale weights | at most 0.5 | 0.388 | dB | ss_n40C_1v62 | extracted core |
 | Differential output noise current at 2.44 GHz, full-scale weights | at most 80 | 73.0 | pA/rtHz | ff_85C_1v98 | extracted core |
 | Weight DAC DNL under mismatch, 30 samples, untrimmed | at most 0.5 | 0.164 | LSB | tt_27C_1v80 sample 27 | DAC schematic, through the extracted cascodes |
-| Reference start-up, both ramps and the zero-current state | at most 1 | 0.031 | us | ss_85C_1v62, 0.1 us ramp | bias schematic, extracted core as its load |
-| Supply current with full-scale weights, output bias included | at most 9 | 5.84 | mA | tt_27C_1v80 | extracted core |
-| Model against transistors, full-scale gains | at most 5 | not built | % | | |
-| Two-tone IM3 on the model (stretch) | at most -40 | not built | dBc | | |
+| Reference start-up, both ramps and the zero-current state | at most 1 | 0.030 | us | ss_n40C_1v62, 0.1 us ramp | bias schematic, extracted core as its load |
+| Supply current with full-scale weights, output bias included | at most 9 | 5.83 | mA | tt_27C_1v80 | extracted core |
+| Model against transistors, error vector of the full-scale gains | at most 5 | 0.29 | % | ss_n40C_1v62 | model against extracted core |
+| Two-tone IM3 on the model (stretch) | at most -40 | -39.4, missed | dBc | ss_n40C_1v62 | model |
 | Cancellation at typical, 35 dB goal (stretch) | at least 35 | 39.5 | dB | tt_27C_1v80 | extracted core |
+
+The stretch row for IM3 is printed and gates nothing. It is met at the other three corners
+(-42.9 to -45.5 dBc) and missed by 0.6 dB at ss_n40C_1v62.
 
 Rows of our own check the bench, the sign bits and the noise beside the carrier:
 
@@ -136,14 +141,14 @@ Rows of our own check the bench, the sign bits and the noise beside the carrier:
 
 The full-scale current of each axis, as the linearity bench prints it (mA peak at 0 dBm,
 extracted core), with the schematic's figures from `signoff sim signoff/canceller.toml
-calibrate linearity noise --schematic` on the same design:
+calibrate linearity noise --schematic` on the same circuit (an earlier run of 2026-12-20):
 
 | Corner | I extracted | Q extracted | I schematic | Q schematic | Noise extracted, pA/rtHz | Noise schematic, pA/rtHz |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.051 | 0.938 | 1.092 | 0.978 | 59.9 | 60.6 |
+| tt_27C_1v80 | 1.051 | 0.937 | 1.092 | 0.978 | 59.9 | 60.6 |
 | ss_n40C_1v62 | 0.774 | 0.816 | 0.806 | 0.852 | 45.5 | 46.1 |
-| ss_85C_1v62 | 1.213 | 0.913 | 1.260 | 0.952 | 69.1 | 69.9 |
-| ff_85C_1v98 | 1.351 | 1.007 | 1.402 | 1.049 | 73.0 | 73.9 |
+| ss_85C_1v62 | 1.212 | 0.913 | 1.260 | 0.952 | 69.1 | 69.9 |
+| ff_85C_1v98 | 1.351 | 1.006 | 1.402 | 1.049 | 73.0 | 73.9 |
 
 `signoff run signoff/vm_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
@@ -189,9 +194,12 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 35 min 37 s on a clean clone. The extracted core has every finger as its own
-transistor, so its transients and operating points run about nine times slower than the
-schematic's.
+On 8 cores it took 24 min 12 s on a clean clone with an empty HOME (2026-12-20), and both
+configurations ended in SIGNOFF PASS with `signoff/pending` holding only the datasheet,
+which is now written. The extracted core has every finger as its own transistor, so its
+transients and operating points run about nine times slower than the schematic's. The
+model bench needs OpenVAF (`openvaf`) on the machine, and the plots need matplotlib from
+`requirements.txt`.
 
 Other targets:
 
