@@ -105,8 +105,8 @@ def tx_source(dbm=None, ac=False):
     )
 
 
-def transient_lines(reltol="1e-5", stop=STOP, points=POINTS_PER_PERIOD):
-    step = PERIOD / points
+def transient_lines(reltol="1e-5", stop=STOP):
+    step = PERIOD / POINTS_PER_PERIOD
     return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
 
 
@@ -138,7 +138,7 @@ def fixture(path=None):
     return Path(path or spice.ROOT / "bench" / "fixture.spice").read_text()
 
 
-def read_fundamental(path, points=POINTS_PER_PERIOD):
+def read_fundamental(path):
     """Fundamental over the last 20 whole periods of a wrdata record of one signal."""
     path = Path(path)
     if not path.is_file():
@@ -146,7 +146,7 @@ def read_fundamental(path, points=POINTS_PER_PERIOD):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 2:
         raise spice.SimulationError(f"{path} has no signal column")
-    count = PERIODS * points
+    count = PERIODS * POINTS_PER_PERIOD
     if data.shape[0] < count:
         raise spice.SimulationError(f"{path} holds {data.shape[0]} points, fewer than {count}")
     return fundamental(data[-count:, 1], PERIODS)

@@ -217,6 +217,26 @@ def connection_rows(sources, run_name):
     return lines
 
 
+def corner_rows(sources, run_name):
+    """Figures that the datasheet gives corner by corner: settling, ready time and supply."""
+    rise = {axis: sources.measured(f"settle_{axis}_rise_us") for axis in ("i", "q")}
+    fall = {axis: sources.measured(f"settle_{axis}_fall_us") for axis in ("i", "q")}
+    supply = sources.measured("supply_ma")
+    ready = sources.printed("startup", "ready_us")
+    lines = [
+        "| Corner | Settling 0 to 63, I / Q (us) | Settling 63 to 0, I / Q (ns) | Ready time (us) | Supply (mA) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        lines.append(
+            f"| {corner} | {rise['i'][corner]:.1f} / {rise['q'][corner]:.1f} "
+            f"| {fall['i'][corner] * 1e3:.0f} / {fall['q'][corner] * 1e3:.0f} | {ready[corner]:.3f} | {supply[corner]:.2f} |"
+        )
+    lines.append("")
+    lines.append(f"Ready time from the {run_name}, the rest from `make characterise`, all on the extracted core.")
+    return lines
+
+
 def fill(text, name, lines):
     begin = BEGIN.format(name=name)
     start = text.find(begin)
@@ -244,6 +264,7 @@ def main(argv=None):
         limits = read_limits(args.limits, args.config)
         text = fill(text, "electrical", electrical_rows(sources, args.run_name, limits))
         text = fill(text, "connection", connection_rows(sources, args.run_name))
+        text = fill(text, "corners", corner_rows(sources, args.run_name))
     except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

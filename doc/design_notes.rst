@@ -514,7 +514,9 @@ savings, each checked against the old figures before it went in:
 With these, ``.ci/run`` took 24 min 12 s on 8 cores on a clean clone with an empty HOME
 (commit cd1da0e, 2026-12-20), against 35 min 37 s before the model bench and its fault. The
 canceller's spec rows took 828 s and its three planted faults 535 s, and both
-configurations ended in SIGNOFF PASS. The fault check reruns each fault's row on the
+configurations ended in SIGNOFF PASS. The run on the final code (commit ddebb63, which
+changed only shared helpers, docs and the pending list) took 24 min 47 s, with 787 s of
+spec rows and 612 s of faults, and ended the same way. The fault check reruns each fault's row on the
 patched copy at every corner, and ``sign_driver_stuck`` rebuilds and extracts the layout
 first. A regenerated fixture was needed once on the way: the node set moved the sized
 leakage path by 0.02 %, which ``make check-fixture`` caught.

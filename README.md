@@ -67,13 +67,13 @@ DAC and cascode bias lines are filtered by 200 kohm into their MIM capacitors, a
 shorts the filter resistors for about 10 us after the reference starts, so the lines come
 up fast. The canceller is ready when `vcm`, `vcasc` and `vbn` are all within 1 % of their
 settled values. The startup bench prints that time as `ready_us`, from 90 % of the supply,
-and it is at most 0.651 us at every corner, for both supply ramps and from the
+and it is at most 0.65 us at every corner, for both supply ramps and from the
 zero-current state (CI run of 2026-12-20, extracted core).
 
 | Corner | ready_us, 0.1 us ramp | ready_us, 10 us ramp |
 |---|---|---|
 | tt_27C_1v80 | 0.470 | 0.460 |
-| ss_n40C_1v62 | 0.651 | 0.622 |
+| ss_n40C_1v62 | 0.650 | 0.622 |
 | ss_85C_1v62 | 0.401 | 0.538 |
 | ff_85C_1v98 | 0.360 | 0.415 |
 
@@ -194,12 +194,11 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 24 min 12 s on a clean clone with an empty HOME (2026-12-20), and both
-configurations ended in SIGNOFF PASS with `signoff/pending` holding only the datasheet,
-which is now written. The extracted core has every finger as its own transistor, so its
-transients and operating points run about nine times slower than the schematic's. The
-model bench needs OpenVAF (`openvaf`) on the machine, and the plots need matplotlib from
-`requirements.txt`.
+On 8 cores it took 24 min 47 s on a clean clone with an empty HOME (commit ddebb63,
+2026-12-20), and both configurations ended in SIGNOFF PASS with `signoff/pending` empty.
+The extracted core has every finger as its own transistor, so its transients and operating
+points run about nine times slower than the schematic's. The model bench needs OpenVAF
+(`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
 
 Other targets:
 
