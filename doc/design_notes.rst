@@ -656,6 +656,17 @@ points on the schematic). The mismatch sweep added about 0.05 dB of compression 
 ss_n40C_1v62, so this crossing would probably miss 0.5 dB under mismatch, which is an
 estimate and was not run.
 
+Release check
+-------------
+
+``signoff run --release`` ran on commit ddebb63 in a clean clone on 2026-12-20, after its
+``.ci/run``. Both configurations ended in SIGNOFF PASS with the release bars
+(``release: true`` in the report): ``signoff/canceller.toml`` with 15 of 15 spec items and
+3 of 3 planted faults caught (25 min 46 s), ``signoff/vm_core.toml`` with DRC, LVS,
+extraction, its noise row and its layout fault (21 s). ``signoff/pending`` was empty, and
+no row carries ``out_of_reach``. Its spec figures were the same as those of the CI run of
+commit cd1da0e that the README and the datasheet quote.
+
 Open points
 -----------
 

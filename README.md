@@ -196,6 +196,7 @@ bash .ci/run
 
 On 8 cores it took 24 min 47 s on a clean clone with an empty HOME (commit ddebb63,
 2026-12-20), and both configurations ended in SIGNOFF PASS with `signoff/pending` empty.
+`signoff run --release` on the same commit ended in SIGNOFF PASS for both as well.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
