@@ -1,5 +1,6 @@
 """Calibration at one corner: AC map, code search and confirming transients."""
 
+import math
 import os
 import re
 import sys
@@ -16,6 +17,7 @@ from .search import best_pair, code_value, leak_share, signed_codes
 
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
 DEFAULT_FIXTURE = spice.ROOT / "bench" / "fixture.spice"
+POINT = re.compile(r"point (\d+) (\S+) (\S+)")
 SENSE_SOURCES = {"vsense_p": ("tank_p", "outp"), "vsense_n": ("tank_n", "outn")}
 
 # fewest fields of each element a fixture may hold, its name included
@@ -124,36 +126,64 @@ def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None)
 
     `report(done, total)` is called as the points come out of the session.
     """
-    vdd = bench.vdd_value(header)
     counter = Path(workdir) / f"{name}.progress"
-    steps = []
-    for index, states in enumerate(pairs):
-        steps.append(bench.pin_steps(states, vdd))
-        steps.append(
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-            "let res_re = real(v(tank_p) - v(tank_n))\n"
-            "let res_im = imag(v(tank_p) - v(tank_n))\n"
-            f'echo "point {index} $&res_re $&res_im"\n'
-            "destroy all\n"
-        )
-        if report is not None:
-            steps.append(f'echo "{index}" >> {counter.name}\n')
+    steps = point_steps(pairs, bench.vdd_value(header), "v(tank_p) - v(tank_n)", counter.name if report else None)
     deck = (
         f"* calibration AC {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
         + bench.tx_source(ac=True) + (bench.fixture() if fixture is None else fixture)
         + bench.code_sources(0, 0) + bench.SOLVER
-        + ".control\n" + "".join(steps) + ".endc\n.end\n"
+        + ".control\n" + steps + ".endc\n.end\n"
     )
     if report is None:
         log = spice.run(deck, workdir, name)
     else:
         log = watched(partial(spice.run, deck, workdir, name), counter, len(pairs), report)
+    return list(read_points(log, len(pairs), f"AC run {name}"))
+
+
+def point_steps(states, vdd, expression, counter=None):
+    """Control lines of one AC session: each pair of (sign, magnitude) states, then `expression`.
+
+    Each point is echoed as 'point N real imaginary', and its index is appended to `counter`
+    when a progress file is wanted.
+    """
+    steps = []
+    for index, pair in enumerate(states):
+        steps.append(bench.pin_steps(pair, vdd))
+        steps.append(
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+            f"let point_re = real({expression})\n"
+            f"let point_im = imag({expression})\n"
+            f'echo "point {index} $&point_re $&point_im"\n'
+            "destroy all\n"
+        )
+        if counter is not None:
+            steps.append(f'echo "{index}" >> {counter}\n')
+    return "".join(steps)
+
+
+def read_points(log, count, name):
+    """The `count` complex points of a session's log, in order; a missing, doubled or garbled point fails."""
     found = {}
-    for match in re.finditer(r"^point (\d+) (\S+) (\S+)$", log, re.M):
-        found[int(match.group(1))] = complex(float(match.group(2)), float(match.group(3)))
-    if sorted(found) != list(range(len(pairs))):
-        raise spice.SimulationError(f"AC run {name} gave {len(found)} of {len(pairs)} points")
-    return [found[index] for index in range(len(pairs))]
+    for line in log.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT.fullmatch(line.strip())
+        if not match:
+            raise spice.SimulationError(f"{name}: unparsed line {line!r}")
+        index = int(match.group(1))
+        try:
+            value = complex(float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise spice.SimulationError(f"{name}: unparsed line {line!r}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise spice.SimulationError(f"{name}: point {index} is not finite")
+        if index in found:
+            raise spice.SimulationError(f"{name}: point {index} appears twice")
+        found[index] = value
+    if sorted(found) != list(range(count)):
+        raise spice.SimulationError(f"{name} gave {len(found)} of {count} points")
+    return np.array([found[index] for index in range(count)])
 
 
 def watched(job, counter, total, report):

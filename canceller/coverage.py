@@ -4,7 +4,6 @@ import argparse
 import cmath
 import csv
 import math
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, calibrate, spice
-from .measure import FREQUENCY, MeasurementError, rejection_db
+from .measure import MeasurementError, rejection_db
 from .search import best_pair, code_value, signed_codes
 
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_85C_1v98")
@@ -31,8 +30,6 @@ PLUS_FULL = (0, 63)
 # the same deck, so they must agree to this share of the weaker full-scale current.
 SESSION_TOLERANCE = 1e-4
 
-POINT = re.compile(r"point (\d+) (\S+) (\S+)")
-
 
 def progress(text, source="coverage"):
     calibrate.progress(text, source)
@@ -42,48 +39,12 @@ def progress(text, source="coverage"):
 
 def current_deck(header, cells, name, states, counter=None):
     """One AC session that sets each ((sign, magnitude), (sign, magnitude)) pair and echoes its current."""
-    vdd = bench.vdd_value(header)
-    steps = []
-    for index, pair in enumerate(states):
-        steps.append(bench.pin_steps(pair, vdd))
-        steps.append(
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-            "let cur_re = real(i(vsense_p) - i(vsense_n))\n"
-            "let cur_im = imag(i(vsense_p) - i(vsense_n))\n"
-            f'echo "point {index} $&cur_re $&cur_im"\n'
-            "destroy all\n"
-        )
-        if counter is not None:
-            steps.append(f'echo "{index}" >> {counter}\n')
+    steps = calibrate.point_steps(states, bench.vdd_value(header), "i(vsense_p) - i(vsense_n)", counter)
     return (
         f"* coverage canceller current {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
         + bench.tx_source(ac=True) + bench.HELD_OUTPUTS + bench.code_sources(0, 0) + bench.SOLVER
-        + ".control\n" + "".join(steps) + ".endc\n.end\n"
+        + ".control\n" + steps + ".endc\n.end\n"
     )
-
-
-def read_points(log, count, name):
-    """The `count` complex points of a session's log, in order; a missing, doubled or garbled point fails."""
-    found = {}
-    for line in log.splitlines():
-        if not line.startswith("point "):
-            continue
-        match = POINT.fullmatch(line.strip())
-        if not match:
-            raise spice.SimulationError(f"{name}: unparsed line {line!r}")
-        index = int(match.group(1))
-        try:
-            value = complex(float(match.group(2)), float(match.group(3)))
-        except ValueError:
-            raise spice.SimulationError(f"{name}: unparsed line {line!r}") from None
-        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-            raise spice.SimulationError(f"{name}: point {index} is not finite")
-        if index in found:
-            raise spice.SimulationError(f"{name}: point {index} appears twice")
-        found[index] = value
-    if sorted(found) != list(range(count)):
-        raise spice.SimulationError(f"{name} gave {len(found)} of {count} points")
-    return np.array([found[index] for index in range(count)])
 
 
 def currents(header, cells, workdir, name, states, source):
@@ -92,7 +53,7 @@ def currents(header, cells, workdir, name, states, source):
     deck = current_deck(header, cells, name, states, counter.name)
     report = calibrate.every_share(name, len(states), source)
     log = calibrate.watched(lambda: spice.run(deck, workdir, name), counter, len(states), report)
-    return read_points(log, len(states), name)
+    return calibrate.read_points(log, len(states), name)
 
 
 def current_map(header, cells, workdir, source):

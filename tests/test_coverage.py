@@ -105,7 +105,7 @@ def test_current_deck_holds_the_outputs_and_sets_both_codes():
 
 def test_read_points_known_answer():
     log = "ngspice banner\npoint 1 -2.5e-4 1e-6\nnoise line\npoint 0 1e-3 -2e-3\n"
-    values = coverage.read_points(log, 2, "direct")
+    values = calibrate.read_points(log, 2, "direct")
     assert list(values) == [1e-3 - 2e-3j, -2.5e-4 + 1e-6j]
 
 
@@ -122,7 +122,7 @@ def test_read_points_known_answer():
 )
 def test_garbled_session_fails(log, message):
     with pytest.raises(spice.SimulationError, match=message):
-        coverage.read_points(log, 2, "direct")
+        calibrate.read_points(log, 2, "direct")
 
 
 def test_session_mismatch_fails():
