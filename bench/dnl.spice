@@ -35,14 +35,18 @@ rq2 q_mag2_drive q_mag2 1k
 rq1 q_mag1_drive q_mag1 1k
 rq0 q_mag0_drive q_mag0 1k
 
-* signs low
+* signs low, en high, fine low
 vis i_sign_drive 0 0
 vqs q_sign_drive 0 0
 ris i_sign_drive i_sign 1k
 rqs q_sign_drive q_sign 1k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vfine fine_drive 0 0
+rfine fine_drive fine 1k
 
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
-+ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
++ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller
 
 .options klu
 

@@ -1,4 +1,4 @@
-* Code pins at I +63 and Q +63, each driven through 1 kohm
+* Code pins at I +63 and Q +63, en high and fine low, each driven through 1 kohm
 vc_i_sign c_i_sign 0 0
 rc_i_sign c_i_sign i_sign 1k
 vc_q_sign c_q_sign 0 0
@@ -16,3 +16,6 @@ rc_q_mag3 c_mag q_mag3 1k
 rc_q_mag2 c_mag q_mag2 1k
 rc_q_mag1 c_mag q_mag1 1k
 rc_q_mag0 c_mag q_mag0 1k
+rc_en c_mag en 1k
+vc_fine c_fine 0 0
+rc_fine c_fine fine 1k

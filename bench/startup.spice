@@ -10,7 +10,7 @@ rtx txsrc tap 50
 * The ramp run uses this waveform. The zero-current run replaces it with a flat line.
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 
-* Codes at full scale
+* Codes at full scale, en high, fine low
 * The code level follows the supply, so no pin is driven above vdd during the ramp.
 ecode one 0 vdd 0 1
 vcode zero 0 0
@@ -28,9 +28,11 @@ rq_mag3 one q_mag3 1k
 rq_mag2 one q_mag2 1k
 rq_mag1 one q_mag1 1k
 rq_mag0 one q_mag0 1k
+r_en one en 1k
+r_fine zero fine 1k
 
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
-+ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
++ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller
 
 * Zero-current state
 * kick is held low as well, or the start-up device would already draw current
@@ -47,7 +49,7 @@ xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd xdut.xbias.rref xdut.vcm xdut.vcasc xdut.vbn
+save vdd xdut.xbias.rref xdut.vcm xdut.vcasc xdut.vbn_i xdut.vbn_q
 
 * The record runs well past the filter timer, so the bias lines reach their
 * settled values after the filter resistors are released.
@@ -59,14 +61,14 @@ set tstop = "$&tstop"
 
 * Ramp run
 tran 10n $tstop 0 10n
-* rref is the reference resistor, 6050 ohm at tt_27C_1v80
-let iref = v(xdut.xbias.rref)/6050
-wrdata startup_ramp.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
+* rref is the reference resistor, 5752 ohm at tt_27C_1v80
+let iref = v(xdut.xbias.rref)/5752
+wrdata startup_ramp.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn_i) v(xdut.vbn_q)
 
 * Zero-current run
 alter @vsupply[pwl] = [ 0 $flat 1 $flat ]
 tran 10n 30u 0 10n
-let iref = v(xdut.xbias.rref)/6050
-wrdata startup_zero.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn)
+let iref = v(xdut.xbias.rref)/5752
+wrdata startup_zero.txt v(vdd) iref v(xdut.vcm) v(xdut.vcasc) v(xdut.vbn_i) v(xdut.vbn_q)
 .endc
 .end

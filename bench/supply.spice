@@ -3,7 +3,7 @@
 .include bench/fixture.spice
 
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
-+ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller
++ q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller
 vsupply vdd 0 {vdd}
 
 * 0 dBm TX source, 632 mV peak open circuit, 1 ns ramp

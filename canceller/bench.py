@@ -22,7 +22,7 @@ STOP = RAMP + SETTLE + PERIODS * PERIOD
 
 DUT = (
     "xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 "
-    "q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd 0 canceller"
+    "q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller"
 )
 
 # sense sources straight to vdd: no tank and no leakage path
@@ -39,13 +39,18 @@ SOLVER = ".options klu\n"
 WORKERS = 2
 
 
-def code_sources(i_code=0, q_code=0):
-    """Code pins driven through 1 kohm; a code is signed, -63 to +63."""
+def code_sources(i_code=0, q_code=0, fine=0, en=1):
+    """Code and mode pins driven through 1 kohm; a code is signed, -63 to +63."""
     lines = []
     for axis, code in zip(AXES, (i_code, q_code)):
         for pin, level in pin_levels(code).items():
             lines.append(f"vc_{axis}_{pin} c_{axis}_{pin} 0 dc {{vdd*{level}}}")
             lines.append(f"rc_{axis}_{pin} c_{axis}_{pin} {axis}_{pin} 1k")
+    for pin, level in (("en", en), ("fine", fine)):
+        if level not in (0, 1):
+            raise ValueError(f"{pin} level {level!r} is not 0 or 1")
+        lines.append(f"vc_{pin} c_{pin} 0 dc {{vdd*{level}}}")
+        lines.append(f"rc_{pin} c_{pin} {pin} 1k")
     return "\n".join(lines) + "\n"
 
 
@@ -92,6 +97,46 @@ def parse_complex(log, labels):
             raise spice.SimulationError(f"no value for {label} in the log")
         values[label] = complex(float(match.group(1)), float(match.group(2)))
     return values
+
+
+def splice_core_senses(netlist, senses, extra=""):
+    """Put a 0 V source between each named net and the core's pin on the xvm card.
+
+    `senses` maps a net to the core-side net and the source name. The xvm card of the
+    canceller subcircuit is rewired in the text, so a bench follows any change of the top
+    netlist. `extra` lines go in beside the sense sources.
+    """
+    lines = netlist.splitlines()
+    inside = False
+    cards = []
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "canceller"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words[:1] == ["xvm"]:
+            cards.append(index)
+    if len(cards) != 1:
+        raise spice.SimulationError(
+            f"found {len(cards)} xvm lines in the canceller subcircuit, expected one to splice the sense into"
+        )
+
+    start = end = cards[0]
+    while end + 1 < len(lines) and lines[end + 1].lstrip().startswith("+"):
+        end += 1
+    added = []
+    for net, (core_net, source) in senses.items():
+        pattern = re.compile(rf"(?<!\S){re.escape(net)}(?!\S)")
+        hits = sum(len(pattern.findall(lines[index])) for index in range(start, end + 1))
+        if hits != 1:
+            raise spice.SimulationError(f"the xvm line holds net {net} {hits} times, expected once")
+        for index in range(start, end + 1):
+            lines[index] = pattern.sub(core_net, lines[index])
+        added.append(f"{source} {core_net} {net} 0")
+    added += [line for line in extra.splitlines() if line.strip()]
+    lines[end + 1:end + 1] = added
+    return "\n".join(lines) + "\n"
 
 
 def tx_source(dbm=None, ac=False):

@@ -5,7 +5,6 @@ conversion measured in a transient with a small tail modulation. ngspice has no 
 noise analysis, so the figures are an estimate from `.noise` and not a periodic noise result.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 from . import bench, spice
 from .measure import FREQUENCY, MeasurementError
 
-OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+OFFSETS = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
 I_CODE = 63
 TAP_DBM = 0.0
 
@@ -35,43 +34,9 @@ NOTE = (
 
 
 def splice_tail_sense(netlist, extra=""):
-    """Put a 0 V sense source and a 1 V/A CCVS between the I DAC and the core's i_dac pin.
-
-    The xvm card of the canceller subcircuit is rewired in the text, so the bench follows
-    any change of the top netlist. `extra` lines go in beside the sense source.
-    """
-    lines = netlist.splitlines()
-    inside = False
-    cards = []
-    for index, line in enumerate(lines):
-        words = line.lower().split()
-        if words[:2] == [".subckt", "canceller"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        elif inside and words[:1] == ["xvm"]:
-            cards.append(index)
-    if len(cards) != 1:
-        raise spice.SimulationError(
-            f"found {len(cards)} xvm lines in the canceller subcircuit, expected one to splice the tail sense into"
-        )
-
-    start = end = cards[0]
-    while end + 1 < len(lines) and lines[end + 1].lstrip().startswith("+"):
-        end += 1
-    pattern = re.compile(rf"(?<!\S){SENSED_NET}(?!\S)")
-    hits = sum(len(pattern.findall(lines[index])) for index in range(start, end + 1))
-    if hits != 1:
-        raise spice.SimulationError(f"the xvm line holds net {SENSED_NET} {hits} times, expected once")
-    for index in range(start, end + 1):
-        lines[index] = pattern.sub(CORE_NET, lines[index])
-
-    sense = [
-        f"vtailsense {CORE_NET} {SENSED_NET} 0",
-        "htailsense tail_sense vss vtailsense 1",
-    ] + [line for line in extra.splitlines() if line.strip()]
-    lines[end + 1:end + 1] = sense
-    return "\n".join(lines) + "\n"
+    """Put a 0 V sense source and a 1 V/A CCVS between the I DAC and the core's i_dac pin."""
+    sense = "htailsense tail_sense vss vtailsense 1\n" + extra
+    return bench.splice_core_senses(netlist, {SENSED_NET: (CORE_NET, "vtailsense")}, sense)
 
 
 def tail_noise(header, cells, workdir):

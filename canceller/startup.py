@@ -13,7 +13,7 @@ from .measure import MeasurementError, number_rows
 REFERENCE_TYPICAL = 12.8e-6
 FLAT_SETTLE = 5e-6
 RUNS = ("startup_ramp.txt", "startup_zero.txt")
-LINES = ("v(xdut.vcm)", "v(xdut.vcasc)", "v(xdut.vbn)")
+LINES = ("v(xdut.vcm)", "v(xdut.vcasc)", "v(xdut.vbn_i)", "v(xdut.vbn_q)")
 COLUMNS = ("time", "v(vdd)", "iref") + LINES
 
 # bias lines within 1 % of the value at the end of the record
