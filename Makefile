@@ -32,8 +32,17 @@ signoff: layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 
+# signoff sim keeps the calibration's progress in its run log and prints only the figures at
+# the end, so we follow that log while it runs. Its own summary is held back until the log
+# has been followed to the end, so that it comes last. The exit status is signoff's.
+CALIBRATE_OUT ?= build/calibrate
+CALIBRATE_LOG = $(CALIBRATE_OUT)/spec/calibrate/$(CORNER)/command.log
+
 calibrate: layout
-	signoff sim signoff/canceller.toml calibrate --corner $(CORNER)
+	@rm -f $(CALIBRATE_LOG); summary=$$(mktemp); \
+	signoff sim signoff/canceller.toml calibrate --corner $(CORNER) --out $(CALIBRATE_OUT) >$$summary & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(CALIBRATE_LOG) 2>/dev/null & \
+	wait $$sim; status=$$?; wait; cat $$summary; rm -f $$summary; exit $$status
 
 headroom:
 	$(PYTHON) -m canceller.headroom
@@ -118,6 +127,16 @@ characterise: extract
 	done; \
 	$(PYTHON) -m canceller.characterise --core $(EXTRACTED) --out $(CHARACTERISE) $(CHARACTERISE_CORNERS) || status=1; \
 	exit $$status
+
+# Output capacitance with en high and low and the tank's move, extracted core, outside CI
+.PHONY: output-capacitance
+output-capacitance: extract
+	@mkdir -p $(CHARACTERISE); status=0; \
+	for corner in $(CHARACTERISE_CORNERS); do \
+	  $(PYTHON) -m canceller.outcap --corner $$corner --core $(EXTRACTED) --workdir $(CHARACTERISE)/outcap_$$corner \
+	    > $(CHARACTERISE)/outcap_$$corner.txt || status=1; \
+	  echo "$$corner"; cat $(CHARACTERISE)/outcap_$$corner.txt; \
+	done; exit $$status
 
 # Short benches at crossings of the supply, temperature, process and passive ranges, outside CI
 .PHONY: crossed

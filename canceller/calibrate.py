@@ -131,7 +131,7 @@ def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None)
     deck = (
         f"* calibration AC {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
         + bench.tx_source(ac=True) + (bench.fixture() if fixture is None else fixture)
-        + bench.code_sources(0, 0) + bench.SOLVER
+        + bench.code_sources(0, 0, fine=0, en=1) + bench.SOLVER
         + ".control\n" + steps + ".endc\n.end\n"
     )
     if report is None:
@@ -287,7 +287,7 @@ def transient_residual(header, cells, workdir, name, i_code, q_code, dbm, fixtur
     deck = (
         f"* calibration transient {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
         + bench.tx_source(dbm) + (bench.fixture() if fixture is None else fixture)
-        + bench.code_sources(i_code, q_code)
+        + bench.code_sources(i_code, q_code, fine=0, en=1)
         + bench.transient_lines("1e-5")
         + ".control\nrun\nlinearize v(tank_p) v(tank_n)\n"
         + f"wrdata {name}.txt v(tank_p)-v(tank_n)\n.endc\n.end\n"

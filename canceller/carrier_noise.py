@@ -5,6 +5,7 @@ conversion measured in a transient with a small tail modulation. ngspice has no 
 noise analysis, so the figures are an estimate from `.noise` and not a periodic noise result.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -40,17 +41,94 @@ def splice_tail_sense(netlist, extra=""):
 
 
 def tail_noise(header, cells, workdir):
-    """Noise current density of the I tail at each offset, A/rtHz."""
+    """Noise current density of the I tail at each offset, A/rtHz, and each block's share of it."""
     deck = (
         "* carrier noise: I tail noise current\n" + header + splice_tail_sense(cells) + bench.DUT + "\n"
         + "vsupply vdd 0 {vdd}\n" + bench.tx_source(ac=True) + bench.HELD_OUTPUTS
         + bench.code_sources(I_CODE, 0)
         + ".control\n"
-        + f"noise v(xdut.tail_sense) vtx dec 1 {min(OFFSETS.values()):g} {max(OFFSETS.values()):g}\n"
-        + "setplot noise1\nwrdata tail_noise.txt onoise_spectrum\n.endc\n.end\n"
+        + f"noise v(xdut.tail_sense) vtx dec 1 {min(OFFSETS.values()):g} {max(OFFSETS.values()):g} 1\n"
+        + "setplot noise1\nwrdata tail_noise.txt onoise_spectrum\n"
+        + "set filetype=ascii\nwrite contributions.raw\n.endc\n.end\n"
     )
     spice.run(deck, workdir, "tail_noise")
-    return read_tail_noise(Path(workdir) / "tail_noise.txt")
+    densities = read_tail_noise(Path(workdir) / "tail_noise.txt")
+    names, values = read_raw(Path(workdir) / "contributions.raw")
+    return densities, block_shares(names, values)
+
+
+def read_raw(path):
+    """Vector names and values (points by vectors) of an ASCII ngspice raw file of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        stop = lines.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise MeasurementError(f"{path} is not an ASCII raw file: {error}") from None
+    names = [line.split()[1] for line in lines[start:stop]]
+    if len(names) != count:
+        raise MeasurementError(f"{path} lists {len(names)} vectors, its header says {count}")
+    words = " ".join(lines[stop + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasurementError(f"{path} holds {len(words)} numbers, expected {points * (count + 1)}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is garbled: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds NaN or infinite values")
+    return names, table[:, 1:]
+
+
+# blocks of the noise breakdown, the first match wins
+BLOCKS = (
+    ("line filters", r"xdut\.xbias\.xrf"),
+    ("reference and replicas", r"xdut\.xbias\."),
+    ("I DAC", r"xdut\.xidac\."),
+    ("Q DAC", r"xdut\.xqdac\."),
+    ("core", r"xdut\.xvm\."),
+    ("input network", r"xdut\.(xatt|xiq)\."),
+    ("bench", r""),
+)
+
+
+def block_shares(names, values):
+    """Share of the noise power of each block at each point, from the per-device noise vectors.
+
+    A device's total is the vector whose name no other vector's name extends by a part. The
+    totals must add up to onoise_spectrum, so that no device is left out, and the line filter
+    resistors must make noise, because a silent resistor model would hide them.
+    """
+    index = {name: column for column, name in enumerate(names)}
+    if "onoise_spectrum" not in index:
+        raise MeasurementError("the noise plot has no onoise_spectrum")
+    contributions = [name for name in names if name.startswith("onoise") and name != "onoise_spectrum"]
+    present = set(contributions)
+    totals = [name for name in contributions if not _extends(name, present)]
+    power = {}
+    for name in totals:
+        block = next(label for label, pattern in BLOCKS if re.search(pattern, name))
+        power[block] = power.get(block, 0.0) + values[:, index[name]] ** 2
+    total = values[:, index["onoise_spectrum"]] ** 2
+    summed = sum(power.values())
+    if not np.all(np.abs(summed / total - 1) < 0.01):
+        raise MeasurementError("the device noise contributions do not add up to the total")
+    if not np.all(power.get("line filters", np.zeros_like(total)) > 0):
+        raise MeasurementError("the line filter resistors make no noise")
+    return {block: share / total for block, share in power.items()}
+
+
+def _extends(name, present):
+    """Whether the name is a part of another vector's name, such as its thermal or flicker noise."""
+    for cut in range(len(name) - 1, 0, -1):
+        if name[cut] in "._" and name[:cut] in present:
+            return True
+    return False
 
 
 def read_tail_noise(path):
@@ -169,7 +247,10 @@ def figures(densities, gain):
 def measure(workdir):
     print(NOTE, file=sys.stderr)
     header, cells = bench.cells_and_header()
-    densities = tail_noise(header, cells, workdir)
+    densities, shares = tail_noise(header, cells, workdir)
+    for point, (name, offset) in enumerate(OFFSETS.items()):
+        parts = ", ".join(f"{block} {share[point] * 100:.1f} %" for block, share in shares.items())
+        print(f"carrier_noise: tail noise power at {offset:g} Hz from {parts}", file=sys.stderr)
     gain = conversion(header, cells, workdir)
     return figures(densities, gain)
 

@@ -1,4 +1,4 @@
-"""Datasheet figures at each corner: weight settling, the tap on a matched line, supply current."""
+"""Datasheet figures at each corner: the tap on a matched line and the supply current."""
 
 import argparse
 import datetime
@@ -9,39 +9,21 @@ import time as clock
 from functools import partial
 from pathlib import Path
 
-from . import bench, linearity, settling, spice
+from . import bench, linearity, spice
 from .measure import FREQUENCY, MeasurementError, db
 from .mismatch import read_figures
 
 CORE = "build/extracted/vm_core.spice"
 NETLIST = "extracted vm_core, other blocks schematic"
 
-# code step timing
-FIRST_EDGE = 2e-6
-RISE_HOLD = 60e-6
-FALL_HOLD = 10e-6
-EDGE_TIME = 100e-12
-MAX_STEP = 10e-9
-
-STEP_CODES = (0, 63, 0)
-
 # The tap node has no DC path into the canceller (the attenuator's input is a MIM block),
 # so the line load needs no DC block of its own.
 LINE_LOAD = "* matched line load on the tap\nrline tap 0 50\n"
-
-IDLE_TAP = "vtx txsrc 0 0\nrtx txsrc tap 50\n"
 
 # signoff sim prints this figure in the supply bench's run log
 SUPPLY_FIGURE = "supply_ma"
 
 FIGURES = (
-    ("settle_i_rise_us", "us", "settling, I 0 to +63"),
-    ("settle_i_fall_us", "us", "settling, I +63 to 0"),
-    ("settle_q_rise_us", "us", "settling, Q 0 to +63"),
-    ("settle_q_fall_us", "us", "settling, Q +63 to 0"),
-    ("settle_us", "us", "settling, slowest step"),
-    ("tail_i_ma", "mA", "DC weight current, I at +63"),
-    ("tail_q_ma", "mA", "DC weight current, Q at +63"),
     ("line_full_scale_i_ma", "mA", "full scale on a line, I, 0 dBm"),
     ("line_full_scale_q_ma", "mA", "full scale on a line, Q, 0 dBm"),
     ("line_compression_db", "dB", "compression on a line, 0 against -30 dBm"),
@@ -50,72 +32,6 @@ FIGURES = (
     ("insertion_loss_zero_db", "dB", "tap insertion loss, code 0"),
     ("supply_ma", "mA", "supply current, full scale, 0 dBm"),
 )
-
-
-# code step transient
-
-def step_sources(axis, vdd):
-    """Code pins through 1 kohm, the magnitude pins of `axis` stepping 0, +63, 0 together."""
-    rise = FIRST_EDGE
-    fall = FIRST_EDGE + RISE_HOLD
-    wave = (
-        f"pwl(0 0 {rise:.6g} 0 {rise + EDGE_TIME:.6g} {vdd:g} "
-        f"{fall:.6g} {vdd:g} {fall + EDGE_TIME:.6g} 0)"
-    )
-    lines = []
-    for pin_axis in bench.AXES:
-        for pin in ("sign",) + tuple(f"mag{bit}" for bit in range(6)):
-            drive = wave if pin_axis == axis and pin != "sign" else "dc 0"
-            lines.append(f"vc_{pin_axis}_{pin} c_{pin_axis}_{pin} 0 {drive}")
-            lines.append(f"rc_{pin_axis}_{pin} c_{pin_axis}_{pin} {pin_axis}_{pin} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def step_edges():
-    return [FIRST_EDGE, FIRST_EDGE + RISE_HOLD]
-
-
-def step_deck(header, cells, axis):
-    stop = FIRST_EDGE + RISE_HOLD + FALL_HOLD
-    name = f"settle_{axis}"
-    return (
-        f"* weight settling, {axis.upper()} axis\n" + header + cells + bench.DUT + "\n"
-        + "vsupply vdd 0 {vdd}\n" + IDLE_TAP + bench.HELD_OUTPUTS
-        + step_sources(axis, bench.vdd_value(header))
-        + ".options reltol=1e-4\n" + bench.SOLVER
-        + f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}\n"
-        + ".control\nsave i(vsense_p) i(vsense_n) v(xdut.vbn)\nrun\n"
-        + "let weight = i(vsense_p) + i(vsense_n)\n"
-        + f"wrdata {name}.txt weight\nwrdata {name}_vbn.txt v(xdut.vbn)\n.endc\n.end\n"
-    )
-
-
-def step_record(header, cells, workdir, axis):
-    """The DC weight current of one axis through the code steps, from the operating point."""
-    name = f"settle_{axis}"
-    spice.run(step_deck(header, cells, axis), workdir, name)
-    return settling.read_record(Path(workdir) / f"{name}.txt")
-
-
-def settling_figures(records):
-    """Settle time of each step and the DC weight current at +63, keyed by axis."""
-    figures = {}
-    slowest = []
-    for axis in bench.AXES:
-        if axis not in records:
-            raise MeasurementError(f"no step record of the {axis.upper()} axis")
-        time, current = records[axis]
-        try:
-            steps = settling.settling_times(time, current, step_edges(), STEP_CODES)
-        except settling.SettlingError as error:
-            raise settling.SettlingError(f"{axis.upper()} axis: {error}") from None
-        rise, fall = steps
-        figures[f"settle_{axis}_rise_us"] = rise.settling * 1e6
-        figures[f"settle_{axis}_fall_us"] = fall.settling * 1e6
-        figures[f"tail_{axis}_ma"] = (rise.final - fall.final) * 1e3
-        slowest.append(settling.slowest(steps).settling)
-    figures["settle_us"] = max(slowest) * 1e6
-    return figures
 
 
 # tap on a matched line
@@ -207,13 +123,11 @@ def characterise(corner, core, workdir, supply_folder):
     (workdir / "header.spice").write_text(header)
     (workdir / "cells.spice").write_text(cells)
 
-    jobs = {("step", axis): partial(step_record, header, cells, workdir, axis) for axis in bench.AXES}
-    jobs.update(line_jobs(header, cells, workdir))
+    jobs = line_jobs(header, cells, workdir)
     jobs["loss"] = partial(insertion_loss, header, cells, workdir)
     results = bench.run_all(jobs)
 
-    figures = settling_figures({axis: results["step", axis] for axis in bench.AXES})
-    figures.update(line_figures(results))
+    figures = line_figures(results)
     figures.update(results["loss"])
     figures["supply_ma"] = supply
     return figures

@@ -50,7 +50,10 @@ BENCHES = {
     "noise": Bench(("noise_pa",), deck="bench/noise.spice"),
     "supply": Bench(("supply_ma",), deck="bench/supply.spice"),
     "linearity": Bench(
-        ("full_scale_ma", "full_scale_i_ma", "full_scale_q_ma", "compression_db", "sign_error_deg"),
+        (
+            "full_scale_ma", "full_scale_i_ma", "full_scale_q_ma", "compression_db", "sign_error_deg",
+            "full_scale_fine_ma", "fine_ratio",
+        ),
         command="canceller.linearity",
     ),
     "calibrate": Bench(

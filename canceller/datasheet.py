@@ -158,8 +158,10 @@ def electrical_rows(sources, run_name, limits):
          "startup"),
         ("Ready time", "bias lines within 1 %, from 90 % of the supply",
          sources.printed("startup", "ready_us"), max, "us", ci),
-        ("Weight settling", "0 to 63 and back, either axis, to 0.5 LSB", sources.measured("settle_us"), max, "us",
-         measured),
+        ("Weight settling", "full-scale, major-carry and fine steps, to 0.5 LSB of the operating point",
+         sources.row("weight_settling"), max, "us", ci, "weight_settling"),
+        ("Weight cross-talk", "held axis during a step of the other", sources.row("weight_crosstalk"), max, "LSB",
+         ci, "weight_crosstalk"),
         ("Supply current", "full-scale weights, 0 dBm, bound at typical only", sources.measured("supply_ma"), max,
          "mA", measured, "supply_current"),
         ("Tap insertion loss", "tap across a matched 50 ohm line, full-scale weights",
@@ -218,22 +220,24 @@ def connection_rows(sources, run_name):
 
 
 def corner_rows(sources, run_name):
-    """Figures that the datasheet gives corner by corner: settling, ready time and supply."""
-    rise = {axis: sources.measured(f"settle_{axis}_rise_us") for axis in ("i", "q")}
-    fall = {axis: sources.measured(f"settle_{axis}_fall_us") for axis in ("i", "q")}
+    """Figures that the datasheet gives corner by corner: settling, cross-talk, ready time and supply."""
+    settle = sources.printed("settling", "settle_us")
+    cross = sources.printed("settling", "cross_lsb")
     supply = sources.measured("supply_ma")
     ready = sources.printed("startup", "ready_us")
     lines = [
-        "| Corner | Settling 0 to 63, I / Q (us) | Settling 63 to 0, I / Q (ns) | Ready time (us) | Supply (mA) |",
+        "| Corner | Weight settling (us) | Cross-talk (LSB) | Ready time (us) | Supply (mA) |",
         "|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         lines.append(
-            f"| {corner} | {rise['i'][corner]:.1f} / {rise['q'][corner]:.1f} "
-            f"| {fall['i'][corner] * 1e3:.0f} / {fall['q'][corner] * 1e3:.0f} | {ready[corner]:.3f} | {supply[corner]:.2f} |"
+            f"| {corner} | {settle[corner]:.3f} | {cross[corner]:.3f} | {ready[corner]:.3f} | {supply[corner]:.2f} |"
         )
     lines.append("")
-    lines.append(f"Ready time from the {run_name}, the rest from `make characterise`, all on the extracted core.")
+    lines.append(
+        f"Settling, cross-talk and ready time from the {run_name}, supply from `make characterise`, "
+        "all on the extracted core."
+    )
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Full scale and compression of the canceller current, both signs of each axis."""
+"""Full scale and compression of the canceller current, both signs of each axis, and the fine range."""
 
 import cmath
 import math
@@ -12,12 +12,16 @@ from .measure import MeasurementError, db, tap_peak_volts
 CASES = {"i_pos": (63, 0), "i_neg": (-63, 0), "q_pos": (0, 63), "q_neg": (0, -63), "both": (63, 63)}
 LEVELS_DBM = {"m30": -30.0, "p0": 0.0}
 
+# fine range: each axis at +63 with fine high, 0 dBm only
+FINE_CASES = {"i_fine": (63, 0), "q_fine": (0, 63)}
+FINE_LEVEL = "p0"
 
-def canceller_current(header, cells, workdir, name, i_code, q_code, dbm):
+
+def canceller_current(header, cells, workdir, name, i_code, q_code, dbm, fine=0):
     """Fundamental of i(vsense_p) - i(vsense_n), outputs held at vdd, no leakage path."""
     deck = (
         f"* linearity {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(dbm) + bench.HELD_OUTPUTS + bench.code_sources(i_code, q_code)
+        + bench.tx_source(dbm) + bench.HELD_OUTPUTS + bench.code_sources(i_code, q_code, fine=fine)
         + bench.transient_lines("1e-5")
         + ".control\nrun\nlet current = i(vsense_p) - i(vsense_n)\nlinearize current\n"
         + f"wrdata {name}.txt current\n.endc\n.end\n"
@@ -74,6 +78,35 @@ def figures(currents):
     }
 
 
+def fine_figures(currents):
+    """Full scale with fine high (weaker axis and each axis) and its ratio to the coarse range.
+
+    We take the ratio on the axis that is weaker in the fine range, against that same
+    axis's coarse +63 current. Within one axis the I/Q split and the cell's gain cancel,
+    and they differ between the axes, so the ratio shows the DAC's division alone. The
+    coarse figure is the +63 code's current, not the sign-checked axis full scale,
+    because the fine range is only run at +63.
+    """
+    keys = [(f"{axis}_{kind}", FINE_LEVEL) for axis in bench.AXES for kind in ("pos", "fine")]
+    missing = [key for key in keys if key not in currents]
+    if missing:
+        raise MeasurementError(f"missing runs: {', '.join(f'{c}@{l}' for c, l in missing)}")
+    for key in keys:
+        value = complex(currents[key])
+        if not cmath.isfinite(value) or value == 0:
+            raise MeasurementError(f"run {key} has no usable fundamental ({value})")
+
+    fine = {axis: abs(currents[f"{axis}_fine", FINE_LEVEL]) for axis in bench.AXES}
+    coarse = {axis: abs(currents[f"{axis}_pos", FINE_LEVEL]) for axis in bench.AXES}
+    weaker = min(bench.AXES, key=lambda axis: fine[axis])
+    return {
+        "full_scale_fine_ma": fine[weaker] * 1e3,
+        "full_scale_fine_i_ma": fine["i"] * 1e3,
+        "full_scale_fine_q_ma": fine["q"] * 1e3,
+        "fine_ratio": fine[weaker] / coarse[weaker],
+    }
+
+
 def measure(workdir):
     header, cells = bench.cells_and_header()
     jobs = {
@@ -81,7 +114,13 @@ def measure(workdir):
         for case, codes in CASES.items()
         for level, dbm in LEVELS_DBM.items()
     }
-    return figures(bench.run_all(jobs))
+    for case, codes in FINE_CASES.items():
+        name = f"{case}_{FINE_LEVEL}"
+        jobs[case, FINE_LEVEL] = partial(
+            canceller_current, header, cells, workdir, name, *codes, LEVELS_DBM[FINE_LEVEL], fine=1
+        )
+    currents = bench.run_all(jobs)
+    return {**figures(currents), **fine_figures(currents)}
 
 
 def main(argv=None):

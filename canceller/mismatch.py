@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .measure import MeasurementError
 
-# which way is worse for each figure
+# which way is worse for each figure; a figure bounded on both sides gives both ends
 WORST = {
     "dnl": {"dnl_lsb": max, "inl_lsb": max},
     "linearity": {
@@ -17,6 +17,8 @@ WORST = {
         "full_scale_q_ma": min,
         "compression_db": max,
         "sign_error_deg": max,
+        "full_scale_fine_ma": min,
+        "fine_ratio": (min, max),
     },
     "calibrate": {
         "cancel_db": min,
@@ -28,7 +30,7 @@ WORST = {
 
 # printed for every sample
 LISTED = {
-    "linearity": ("full_scale_ma", "full_scale_i_ma", "full_scale_q_ma", "sign_error_deg"),
+    "linearity": ("full_scale_ma", "full_scale_i_ma", "full_scale_q_ma", "sign_error_deg", "fine_ratio"),
     "calibrate": ("code_i", "code_q", "cancel_db", "cancel_m30_db", "cancel_p0_db"),
 }
 LOGS = ("command.log", "post.log", "run.log")
@@ -93,9 +95,14 @@ def report(bench, figures):
         for corner, index in sorted(figures, key=lambda key: key[1]):
             values = " ".join(f"{figures[corner, index][name]:.6g}" for name in columns)
             lines.append(f"{corner} {index} {values}")
-    for name, pick in WORST[bench].items():
-        value, (corner, index) = worst(figures, name, pick)
-        lines.append(f"worst {bench}.{name} = {value:.6g} at {corner} sample {index} of {len(figures)}")
+    for name, picks in WORST[bench].items():
+        if callable(picks):
+            picks = {"worst": picks}
+        else:
+            picks = {"lowest": picks[0], "highest": picks[1]}
+        for label, pick in picks.items():
+            value, (corner, index) = worst(figures, name, pick)
+            lines.append(f"{label} {bench}.{name} = {value:.6g} at {corner} sample {index} of {len(figures)}")
     return lines
 
 

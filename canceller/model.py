@@ -24,6 +24,10 @@ LOAD_CORNERS = {"00": (0, 0), "10": (63, 0), "01": (0, 63), "11": (63, 63)}
 TABLE_CODES = (0, 4, 8, 16, 32, 48, 63)
 SHAPE_CODES = TABLE_CODES + (-63,)
 
+# level of the fine pin, and the suffix of that range's names in the model card
+RANGES = {"coarse": 0, "fine": 1}
+CARD_SUFFIX = {"coarse": "", "fine": "_fine"}
+
 FULL_SCALE_DBM = 0.0
 TONE_DBM = -6.0
 TONE_FREQUENCIES = (2.43e9, 2.45e9)
@@ -35,16 +39,16 @@ LEAVES = {
     "network": "xatt tap att vcm 0 tap_attenuator\nxiq att i q vcm iq_split\n",
     "core": "xvm i q vcm i_sign q_sign i_dac q_dac vcasc outp outn vdd 0 vm_core\n",
     "dacs": (
-        "xidac i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 i_dac vbn vdd 0 weight_dac\n"
-        "xqdac q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 q_dac vbn vdd 0 weight_dac\n"
-        "xbias vbn vcasc vcm vdd 0 bias\n"
+        "xidac i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 fine i_dac vbn_i vcasc vcm vdd 0 weight_dac\n"
+        "xqdac q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 fine q_dac vbn_q vcasc vcm vdd 0 weight_dac\n"
+        "xbias en vbn_i vbn_q vcasc vcm vdd 0 bias\n"
     ),
 }
 
 
 PORTS = (
     "tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 "
-    "q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 vdd vss"
+    "q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd vss"
 )
 
 
@@ -59,6 +63,7 @@ def network_load(header, cells, workdir):
 
     The gate load of each lower pair grows with its tail current, so the input network is
     measured at the four corners of the code plane and the model interpolates between them.
+    A fine range divides the tail current by four, so both ranges are measured.
     """
     vdd = bench.vdd_value(header)
     steps = ["op\n", 'echo "vcm_dc $&v(vcm)"\n']
@@ -66,14 +71,15 @@ def network_load(header, cells, workdir):
     points = dict(LOAD_CORNERS)
     points.update({f"i{code}": (code, 0) for code in TABLE_CODES[1:-1]})
     points.update({f"q{code}": (0, code) for code in TABLE_CODES[1:-1]})
-    for key, codes in points.items():
-        steps.append(bench.code_steps(*codes, vdd))
-        steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-        steps.append(bench.echo_complex(f"tap_{key}", "v(tap)"))
-        steps.append(bench.echo_complex(f"gi_{key}", "v(i) - v(vcm)"))
-        steps.append(bench.echo_complex(f"gq_{key}", "v(q) - v(vcm)"))
-        steps.append("destroy all\n")
-        labels += [f"tap_{key}", f"gi_{key}", f"gq_{key}"]
+    for scale, fine in RANGES.items():
+        steps.append(f"alter vc_fine dc = {fine * vdd:g}\n")
+        for key, codes in points.items():
+            steps.append(bench.code_steps(*codes, vdd))
+            steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
+            for label, expression in (("tap", "v(tap)"), ("gi", "v(i) - v(vcm)"), ("gq", "v(q) - v(vcm)")):
+                steps.append(bench.echo_complex(f"{label}_{scale}_{key}", expression))
+                labels.append(f"{label}_{scale}_{key}")
+            steps.append("destroy all\n")
     deck = (
         "* model block run: input network loaded by the core\n" + header + cells
         + LEAVES["network"] + LEAVES["core"] + LEAVES["dacs"] + "vsupply vdd 0 {vdd}\n"
@@ -86,13 +92,15 @@ def network_load(header, cells, workdir):
     if not match:
         raise spice.SimulationError("no vcm operating point in the network run")
     load = {"vcm": float(match.group(1))}
-    for key in points:
-        tap = values[f"tap_{key}"]
-        load[key] = {
-            "y_tap": (1.0 - tap) / (50.0 * tap),
-            "h_i": values[f"gi_{key}"] / tap,
-            "h_q": values[f"gq_{key}"] / tap,
-        }
+    for scale in RANGES:
+        load[scale] = {}
+        for key in points:
+            tap = values[f"tap_{scale}_{key}"]
+            load[scale][key] = {
+                "y_tap": (1.0 - tap) / (50.0 * tap),
+                "h_i": values[f"gi_{scale}_{key}"] / tap,
+                "h_q": values[f"gq_{scale}_{key}"] / tap,
+            }
     return load
 
 
@@ -138,51 +146,61 @@ def _core_deck(title, header, cells, impedance, drives, body):
 
 
 def core_small_signal(header, cells, workdir, impedance, axis):
-    """Transconductance of one axis against its signed code, and the output admittance at full scale."""
+    """Transconductance of one axis against its signed code, and the output admittance at full scale.
+
+    Both ranges come from one session, as {"coarse": ..., "fine": ...}.
+    """
     vdd = bench.vdd_value(header)
     drives = {name: f"vdrive_{name} src_{name} vcm dc 0 ac {1 if name == axis else 0}" for name in bench.AXES}
+    full_scale = (63, 0) if axis == "i" else (0, 63)
     steps = []
     labels = []
-    for code in SHAPE_CODES:
-        codes = (code, 0) if axis == "i" else (0, code)
-        steps.append(bench.code_steps(*codes, vdd))
-        steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-        label = f"t_{code + 63}"
-        steps.append(bench.echo_complex(label, f"(i(vsense_p) - i(vsense_n)) / (v({axis}) - v(vcm))"))
-        steps.append("destroy all\n")
-        labels.append(label)
+    for scale, fine in RANGES.items():
+        steps.append(f"alter vc_fine dc = {fine * vdd:g}\nalter vdrive_{axis} acmag = 1\nalter vsense_p acmag = 0\n")
+        for code in SHAPE_CODES:
+            codes = (code, 0) if axis == "i" else (0, code)
+            steps.append(bench.code_steps(*codes, vdd))
+            steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
+            label = f"t_{scale}_{code + 63}"
+            steps.append(bench.echo_complex(label, f"(i(vsense_p) - i(vsense_n)) / (v({axis}) - v(vcm))"))
+            steps.append("destroy all\n")
+            labels.append(label)
 
-    # output admittance at full scale, drive off
-    steps.append(bench.code_steps(*((63, 0) if axis == "i" else (0, 63)), vdd))
-    steps.append(f"alter vdrive_{axis} acmag = 0\nalter vsense_p acmag = 1\n")
-    steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
-    steps.append(bench.echo_complex("y_out", "i(vsense_p) / v(outp)"))
-    steps.append("op\n" + 'echo "dc_tail $&i(vsense_p) $&i(vsense_n)"\n')
-    labels.append("y_out")
+        # output admittance at full scale, drive off
+        steps.append(bench.code_steps(*full_scale, vdd))
+        steps.append(f"alter vdrive_{axis} acmag = 0\nalter vsense_p acmag = 1\n")
+        steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
+        steps.append(bench.echo_complex(f"y_out_{scale}", "i(vsense_p) / v(outp)"))
+        steps.append("destroy all\n")
+        steps.append("op\n" + f'echo "dc_tail_{scale} $&i(vsense_p) $&i(vsense_n)"\n' + "destroy all\n")
+        labels.append(f"y_out_{scale}")
 
     body = bench.code_sources(0, 0) + bench.SOLVER + ".control\n" + "".join(steps) + ".endc\n.end\n"
     log = spice.run(_core_deck(f"{axis} small signal", header, cells, impedance, drives, body), workdir, f"core_{axis}")
     values = bench.parse_complex(log, labels)
-    match = re.search(r"^dc_tail (\S+) (\S+)$", log, re.M)
-    if not match:
-        raise spice.SimulationError(f"no full-scale DC current in the {axis} core run")
-    return {
-        "gain": {code: values[f"t_{code + 63}"] for code in SHAPE_CODES},
-        "y_out": values["y_out"],
-        "dc_full_scale": float(match.group(1)) + float(match.group(2)),
-    }
+    core = {}
+    for scale in RANGES:
+        match = re.search(rf"^dc_tail_{scale} (\S+) (\S+)$", log, re.M)
+        if not match:
+            raise spice.SimulationError(f"no full-scale DC current of the {scale} range in the {axis} core run")
+        core[scale] = {
+            "gain": {code: values[f"t_{scale}_{code + 63}"] for code in SHAPE_CODES},
+            "y_out": values[f"y_out_{scale}"],
+            "dc_full_scale": float(match.group(1)) + float(match.group(2)),
+        }
+    return core
 
 
-def core_large_signal(header, cells, workdir, impedance, axis, amplitude):
+def core_large_signal(header, cells, workdir, impedance, axis, amplitude, fine=0):
     """Transconductance of one axis at full scale for a gate amplitude `amplitude` (peak volts)."""
     omega = f"{OMEGA:.8g}"
     drives = {name: f"vdrive_{name} src_{name} vcm dc 0" for name in bench.AXES}
     drives[axis] = (
         f"bdrive_{axis} src_{axis} vcm v = {amplitude:.6g}*min(time/{bench.RAMP:g}, 1)*sin({omega}*time)"
     )
-    name = f"core_{axis}_large"
+    name = f"core_{axis}_large" + ("_fine" if fine else "")
     body = (
-        bench.code_sources(*((63, 0) if axis == "i" else (0, 63))) + bench.transient_lines("1e-5")
+        bench.code_sources(*((63, 0) if axis == "i" else (0, 63)), fine=fine) + bench.transient_lines("1e-5")
         + ".control\nrun\nlet current = i(vsense_p) - i(vsense_n)\n"
         + f"let gate = v({axis}) - v(vcm)\nlinearize current gate\n"
         + f"wrdata {name}_current.txt current\nwrdata {name}_gate.txt gate\n.endc\n.end\n"
@@ -193,13 +211,13 @@ def core_large_signal(header, cells, workdir, impedance, axis, amplitude):
     return current / gate, abs(gate)
 
 
-def chain_gain(header, cells, workdir, axis, name=None):
+def chain_gain(header, cells, workdir, axis, name=None, fine=0):
     """Whole-chain canceller current per volt of tap at 0 dBm, one axis at +63."""
-    name = name or f"chain_{axis}"
+    name = name or f"chain_{axis}" + ("_fine" if fine else "")
     deck = (
-        f"* model agreement, whole chain, {axis} at full scale\n" + header + cells + bench.DUT + "\n"
-        + "vsupply vdd 0 {vdd}\n" + bench.tx_source(FULL_SCALE_DBM) + bench.HELD_OUTPUTS
-        + bench.code_sources(*((63, 0) if axis == "i" else (0, 63))) + bench.transient_lines("1e-5")
+        f"* model agreement, whole chain, {axis} at full scale{', fine' if fine else ''}\n" + header + cells
+        + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n" + bench.tx_source(FULL_SCALE_DBM) + bench.HELD_OUTPUTS
+        + bench.code_sources(*((63, 0) if axis == "i" else (0, 63)), fine=fine) + bench.transient_lines("1e-5")
         + ".control\nrun\nlet current = i(vsense_p) - i(vsense_n)\nlet tapv = v(tap)\nlinearize current tapv\n"
         + f"wrdata {name}_current.txt current\nwrdata {name}_tap.txt tapv\n.endc\n.end\n"
     )
@@ -256,9 +274,9 @@ def load_weights(load, axis):
     return weights
 
 
-def parameters(load, core, large, vdd):
-    """Model card values from the block runs."""
-    card = {"f0": FREQUENCY, "vth_scale": 0.02}
+def range_parameters(load, core, large):
+    """Card values of one range from its block runs, named without the range's suffix."""
+    card = {}
     for axis in bench.AXES:
         for code, weight in load_weights(load, axis).items():
             if 0 < code < 63:
@@ -287,8 +305,51 @@ def parameters(load, core, large, vdd):
     mean_out = sum(y_out) / len(y_out)
     card["gout"] = max(mean_out.real, 0.0)
     card["cout"] = mean_out.imag / OMEGA
-    card["vdd_nominal"] = vdd
     return card
+
+
+def parameters(load, core, large, vdd):
+    """Model card values from the block runs of both ranges.
+
+    `load`, `core` and `large` each hold a range's runs under "coarse" and "fine".
+    """
+    card = {"f0": FREQUENCY, "vth_scale": 0.02, "vdd_nominal": vdd}
+    for scale, suffix in CARD_SUFFIX.items():
+        if not all(isinstance(runs, dict) and scale in runs for runs in (load, core, large)):
+            raise ModelError(f"the block runs of the {scale} range are missing")
+        values = range_parameters(load[scale], core[scale], large[scale])
+        card.update({name + suffix: value for name, value in values.items()})
+    return card
+
+
+def declared_parameters(source=SOURCE):
+    """Names of the parameters that the Verilog-A model declares, several to a statement or one."""
+    names = []
+    for statement in re.findall(r"\bparameter\s+real\s+([^;]*);", Path(source).read_text()):
+        for declaration in statement.split(","):
+            match = re.match(r"\s*(\w+)\s*=", declaration)
+            if not match:
+                raise ModelError(f"unparsed parameter declaration {declaration.strip()!r} in {source}")
+            names.append(match.group(1))
+    if not names:
+        raise ModelError(f"no parameters declared in {source}")
+    return set(names)
+
+
+def check_card(card, source=SOURCE):
+    """A card must set every declared parameter to a finite number, and nothing else.
+
+    A parameter left out would silently take its placeholder default in the model.
+    """
+    declared = declared_parameters(source)
+    missing = sorted(declared - set(card))
+    unknown = sorted(set(card) - declared)
+    if missing or unknown:
+        raise ModelError(f"model card lacks {missing} and sets undeclared {unknown}")
+    bad = sorted(name for name, value in card.items()
+                 if isinstance(value, (complex, bool)) or not math.isfinite(value))
+    if bad:
+        raise ModelError(f"model card values of {bad} are not finite real numbers")
 
 
 # the model in ngspice
@@ -311,6 +372,7 @@ def compile_model(workdir):
 
 def model_cells(card, osdi):
     """A `canceller` subcircuit made of the compiled model, for the benches' own decks."""
+    check_card(card)
     values = " ".join(f"{key}={value:.9g}" for key, value in sorted(card.items()))
     ports = PORTS
     return (
@@ -380,20 +442,22 @@ def block_parameters(header, cells, workdir, extra_jobs=None):
     workdir.mkdir(parents=True, exist_ok=True)
     load = network_load(header, cells, workdir)
     impedance = source_impedance(header, cells, workdir, load["vcm"])
-    tap_volts = tap_peak_volts(FULL_SCALE_DBM) / abs(1.0 + 50.0 * load["10"]["y_tap"])
-    amplitudes = {"i": abs(load["10"]["h_i"]) * tap_volts, "q": abs(load["01"]["h_q"]) * tap_volts}
 
     jobs = {("core", axis): partial(core_small_signal, header, cells, workdir, impedance, axis) for axis in bench.AXES}
-    jobs.update(
-        {("large", axis): partial(core_large_signal, header, cells, workdir, impedance, axis, amplitudes[axis])
-         for axis in bench.AXES}
-    )
+    for scale, fine in RANGES.items():
+        for axis, corner in (("i", "10"), ("q", "01")):
+            full_scale = load[scale][corner]
+            tap_volts = tap_peak_volts(FULL_SCALE_DBM) / abs(1.0 + 50.0 * full_scale["y_tap"])
+            amplitude = abs(full_scale[f"h_{axis}"]) * tap_volts
+            jobs["large", scale, axis] = partial(
+                core_large_signal, header, cells, workdir, impedance, axis, amplitude, fine
+            )
     jobs.update(extra_jobs or {})
     results = bench.run_all(jobs)
 
-    core = {axis: results["core", axis] for axis in bench.AXES}
-    large = {axis: results["large", axis] for axis in bench.AXES}
-    card = parameters(load, core, large, bench.vdd_value(header))
+    core = {scale: {axis: results["core", axis][scale] for axis in bench.AXES} for scale in RANGES}
+    large = {scale: {axis: results["large", scale, axis] for axis in bench.AXES} for scale in RANGES}
+    card = parameters({scale: load[scale] for scale in RANGES}, core, large, bench.vdd_value(header))
     (workdir / "model_card.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in sorted(card.items())))
     return card, {key: results[key] for key in (extra_jobs or {})}
 
@@ -417,19 +481,38 @@ def two_tone_im3(header, cells, workdir):
     return im3_dbc(np.interp(uniform, record[:, 0], record[:, 1]), TONE_RECORD)
 
 
+def range_figures(scale, model_gains, transistor_gains):
+    """Error vector of one range, worst axis and each axis, with the transistors' gain magnitudes."""
+    infix = "" if scale == "coarse" else f"_{scale}"
+    figures = {f"model_error{infix}_pct": agreement_pct(model_gains, transistor_gains)}
+    for axis in bench.AXES:
+        figures[f"model_error{infix}_{axis}_pct"] = error_pct(model_gains[axis], transistor_gains[axis])
+        figures[f"gain{infix}_{axis}_ms"] = float(abs(transistor_gains[axis]) * 1e3)
+    return figures
+
+
 def measure(workdir):
     header, cells = bench.cells_and_header()
-    chain = {("chain", axis): partial(chain_gain, header, cells, workdir, axis) for axis in bench.AXES}
+    chain = {
+        ("chain", scale, axis): partial(chain_gain, header, cells, workdir, axis, None, fine)
+        for scale, fine in RANGES.items() for axis in bench.AXES
+    }
     card, results = block_parameters(header, cells, workdir, chain)
-    transistor_gains = {axis: results["chain", axis] for axis in bench.AXES}
 
     cells_model = model_netlist(card, workdir)
-    model_gains = {axis: chain_gain(header, cells_model, workdir, axis, f"model_{axis}") for axis in bench.AXES}
+    runs = {
+        (scale, axis): partial(chain_gain, header, cells_model, workdir, axis, f"model_{axis}{CARD_SUFFIX[scale]}", fine)
+        for scale, fine in RANGES.items() for axis in bench.AXES
+    }
+    model_gains = bench.run_all(runs)
 
-    figures = {"model_error_pct": agreement_pct(model_gains, transistor_gains)}
-    for axis in bench.AXES:
-        figures[f"model_error_{axis}_pct"] = error_pct(model_gains[axis], transistor_gains[axis])
-        figures[f"gain_{axis}_ms"] = float(abs(transistor_gains[axis]) * 1e3)
+    figures = {}
+    for scale in RANGES:
+        figures.update(range_figures(
+            scale,
+            {axis: model_gains[scale, axis] for axis in bench.AXES},
+            {axis: results["chain", scale, axis] for axis in bench.AXES},
+        ))
     figures["im3_dbc"] = two_tone_im3(header, cells_model, workdir)
     return figures
 

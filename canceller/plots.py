@@ -128,7 +128,18 @@ def ism_plot(rows, target, plt):
 
 
 def coverage_plot(rows_by_corner, target, plt):
-    figure, grid = plt.subplots(2, 2, figsize=(7, 5.5), sharex=True, sharey=True)
+    figure = coverage_figure(rows_by_corner, plt)
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
+def coverage_figure(rows_by_corner, plt):
+    # The colour bar has a column of its own in the layout. A bar that takes its room from
+    # the panels is undone by footer's subplots_adjust and lands on top of them.
+    figure = plt.figure(figsize=(7, 5.5))
+    outer = figure.add_gridspec(1, 2, width_ratios=(1, 0.04), wspace=0.08)
+    grid = outer[0].subgridspec(2, 2).subplots(sharex=True, sharey=True)
+    bar = figure.add_subplot(outer[1])
     image = None
     for axes, (corner, (_, label)) in zip(grid.flat, CORNER_STYLE.items()):
         rows = rows_by_corner.get(corner, [])
@@ -149,11 +160,14 @@ def coverage_plot(rows_by_corner, target, plt):
     for axes in grid[:, 0]:
         axes.set_ylabel("leakage (% of weaker full scale)", fontsize=7)
     if image is not None:
-        figure.colorbar(image, ax=grid.ravel().tolist(), shrink=0.7, label="cancellation (dB)")
+        scale = figure.colorbar(image, cax=bar)
+        scale.set_label("cancellation (dB)", fontsize=7)
+        bar.tick_params(labelsize=7)
+    else:
+        bar.set_visible(False)
     figure.suptitle("Cancellation over the leakage plane, map pick checked directly, extracted core", fontsize=9)
     footer(figure, "build/coverage")
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
+    return figure
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 """Weight settling and cross-talk after code and fine steps, judged against operating points.
 
-One transient runs the step set with 1 ns edges through 1 kohm, with the TX idle, and records
-both DAC output currents through sense sources spliced into the top netlist. The final value
+One transient runs the step set with 1 ns edges through 1 kohm, with the TX idle and the
+outputs held at vdd, and records both DAC output currents through sense sources spliced into
+the top netlist. The final value
 of every segment comes from an operating point of its pins, so that a slow tail cannot hide
 in a late window of the record.
 """
@@ -17,9 +18,11 @@ import numpy as np
 from . import bench, spice
 from .measure import MeasurementError, number_rows
 
-SEGMENT = 2e-6
+# a judged step gets a segment that outlasts the 1 us limit, a step that only sets up the next one less
+JUDGED = 1.5e-6
+SETUP = 0.5e-6
 EDGE = 1e-9
-MAX_STEP = 10e-9
+MAX_STEP = 20e-9
 BAND_LSB = 0.5
 FULL = 63
 
@@ -77,8 +80,17 @@ def states():
     return found
 
 
-def pin_waves(sequence, vdd, segment=SEGMENT, edge=EDGE):
+def edges(sequence, judged=JUDGED, setup=SETUP):
+    """Start time of every segment and the end of the last one."""
+    times = [0.0]
+    for _, axes in sequence:
+        times.append(times[-1] + (judged if axes else setup))
+    return times
+
+
+def pin_waves(sequence, vdd, judged=JUDGED, setup=SETUP, edge=EDGE):
     """PWL sources and 1 kohm resistors for every code and mode pin over the sequence."""
+    starts = edges(sequence, judged, setup)
     levels = {}
     for state, _ in sequence:
         i_code, q_code, fine = state
@@ -96,7 +108,7 @@ def pin_waves(sequence, vdd, segment=SEGMENT, edge=EDGE):
         points = [(0.0, values[0])]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
-                start = index * segment
+                start = starts[index]
                 points += [(start, values[index - 1]), (start + edge, values[index])]
         wave = " ".join(f"{time:.6g} {level * vdd:g}" for time, level in points)
         lines.append(f"vw_{pin} w_{pin} 0 pwl({wave})")
@@ -107,7 +119,7 @@ def pin_waves(sequence, vdd, segment=SEGMENT, edge=EDGE):
 def deck_head(title, header, cells):
     return (
         f"* settling: {title}\n" + header + bench.splice_core_senses(cells, SENSES) + bench.DUT + "\n"
-        + "vsupply vdd 0 {vdd}\nvtx txsrc 0 0\nrtx txsrc tap 50\n" + bench.fixture()
+        + "vsupply vdd 0 {vdd}\nvtx txsrc 0 0\nrtx txsrc tap 50\n" + bench.HELD_OUTPUTS
     )
 
 
@@ -148,7 +160,7 @@ def parse_points(log, wanted):
 
 def record(header, cells, workdir, vdd):
     """Time and both DAC currents over the whole sequence."""
-    stop = len(SEQUENCE) * SEGMENT
+    stop = edges(SEQUENCE)[-1]
     deck = (
         deck_head("step sequence", header, cells) + pin_waves(SEQUENCE, vdd)
         + ".options reltol=1e-4\n" + bench.SOLVER + f".tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}\n"
@@ -186,12 +198,13 @@ def lsb_of(points):
     return lsbs
 
 
-def judge(time, currents, sequence, points, lsbs, segment=SEGMENT, band=BAND_LSB):
+def judge(time, currents, sequence, points, lsbs, judged=JUDGED, setup=SETUP, band=BAND_LSB):
     """Settling and cross-talk of every judged step of a record."""
+    starts = edges(sequence, judged, setup)
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
         raise SettlingError("the record's time is not a rising series")
-    if time[-1] < len(sequence) * segment * (1 - 1e-9):
+    if time[-1] < starts[-1] * (1 - 1e-9):
         raise SettlingError(f"the record ends at {time[-1] * 1e6:.4g} us, before the last segment does")
     for axis in bench.AXES:
         values = np.asarray(currents.get(axis, ()), dtype=float)
@@ -203,8 +216,8 @@ def judge(time, currents, sequence, points, lsbs, segment=SEGMENT, band=BAND_LSB
         state, axes = sequence[index]
         if not axes:
             continue
-        edge = index * segment
-        stop = edge + segment
+        edge = starts[index]
+        stop = starts[index + 1]
         inside = (time > edge) & (time <= stop)
         if np.count_nonzero(inside) < 3:
             raise SettlingError(f"fewer than three samples after the edge at {edge * 1e6:.4g} us")

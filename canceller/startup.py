@@ -36,6 +36,14 @@ class NotStarted(StartupError):
         self.bound_us = bound_us
 
 
+class NotReady(StartupError):
+    """A bias line never came up or never settled; `bound_us` is how long the record waited for it."""
+
+    def __init__(self, message, bound_us):
+        super().__init__(message)
+        self.bound_us = bound_us
+
+
 def startup_time(time, supply, current, supply_final, current_typical, flat_settle=FLAT_SETTLE):
     """Start-up time in us from 90 % of the supply to the last rise through 90 % of the settled current."""
     time = np.asarray(time, dtype=float)
@@ -91,11 +99,12 @@ def startup_time(time, supply, current, supply_final, current_typical, flat_sett
     return max(0.0, (current_start - supply_start) * 1e6)
 
 
-def ready_time(time, supply, lines, supply_final, band=READY_BAND, hold=HOLD):
+def ready_time(time, supply, lines, supply_final, band=READY_BAND, hold=HOLD, start=None):
     """Time in us from 90 % of the supply until every line stays within `band` of its final value.
 
     `lines` maps a net name to its record. The final value is the last sample, and the last
-    `hold` of the record must stay within a tenth of the band around it.
+    `hold` of the record must stay within a tenth of the band around it. With `start`, the
+    time counts from there instead, and the supply must be at 90 % by then.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -119,8 +128,18 @@ def ready_time(time, supply, lines, supply_final, band=READY_BAND, hold=HOLD):
     supply_start = _first_rise(time, supply, 0.9 * supply_final)
     if supply_start is None:
         raise StartupError(f"the supply never reaches 90 % of {supply_final:g} V")
+    if start is not None:
+        if not math.isfinite(start):
+            raise StartupError(f"start time {start!r} is not a number")
+        if supply_start > start:
+            raise StartupError(
+                f"the supply is under 90 % of {supply_final:g} V at the start, {start * 1e6:.4g} us"
+            )
+        supply_start = start
     if time[-1] - hold < supply_start:
-        raise StartupError(f"the record ends less than {hold * 1e6:.3g} us after the supply rises")
+        origin = "the supply rises" if start is None else "the start"
+        raise StartupError(f"the record ends less than {hold * 1e6:.3g} us after {origin}")
+    waited = (time[-1] - supply_start) * 1e6
 
     latest = supply_start
     for name, values in lines.items():
@@ -131,15 +150,16 @@ def ready_time(time, supply, lines, supply_final, band=READY_BAND, hold=HOLD):
             raise StartupError(f"the {name} record holds NaN or infinite samples")
         final = float(values[-1])
         if abs(final) < LINE_FLOOR:
-            raise StartupError(f"{name} ends at {final * 1e3:.3g} mV, so the bias never came up")
+            raise NotReady(f"{name} ends at {final * 1e3:.3g} mV, so the bias never came up", waited)
 
         # settled by the end of the record
         tail = values[time >= time[-1] - hold]
         drift = float(np.max(np.abs(tail - final)))
         if drift > 0.1 * band * abs(final):
-            raise StartupError(
+            raise NotReady(
                 f"{name} still moves by {drift * 1e3:.3g} mV in the last {hold * 1e6:.3g} us, "
-                "so the record ends before it settles"
+                "so the record ends before it settles",
+                waited,
             )
 
         # last exit from the band

@@ -36,7 +36,7 @@ xmstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * Filter bypass timer
 * kick or en_b holds the timer low while the reference is off. A small copy of the
 * reference current then charges it, and the filter resistors are shorted
-* until it crosses the inverter threshold, about 10 us later at tt.
+* until it crosses the inverter threshold, about 5 us later at tt.
 xmtr timer kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset, discharges the timer in tens of ns
 xmte timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset while powered down, when kick is held low
 xmtc timer pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.15 uA, long enough to outlast a 10 us supply ramp

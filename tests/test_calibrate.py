@@ -71,6 +71,15 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
+def test_every_deck_runs_enabled_in_the_coarse_range(simulated, tmp_path):
+    assert calibrate.main(["--workdir", str(tmp_path)]) == 0
+    assert len(simulated) == 8
+    for deck in simulated:
+        assert "vc_en c_en 0 dc {vdd*1}" in deck and "rc_en c_en en 1k" in deck
+        assert "vc_fine c_fine 0 dc {vdd*0}" in deck and "rc_fine c_fine fine 1k" in deck
+        assert "alter vc_en" not in deck and "alter vc_fine" not in deck
+
+
 def test_user_fixture_reaches_every_deck(simulated, tmp_path, capsys):
     fixture = CASES / "fixture_good.spice"
     assert calibrate.main(["--workdir", str(tmp_path), "--fixture", str(fixture)]) == 0

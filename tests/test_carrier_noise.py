@@ -47,8 +47,9 @@ def test_conversion_refuses_unmodulated_tail():
 
 
 def test_figures_combine_noise_and_conversion():
-    densities = {"100khz": 4.2e-9, "1mhz": 2.1e-9, "10mhz": 0.84e-9}
+    densities = {"10khz": 9.1e-9, "100khz": 4.2e-9, "1mhz": 2.1e-9, "10mhz": 0.84e-9}
     result = carrier_noise.figures(densities, 0.11)
+    assert result["noise_10khz_pa"] == pytest.approx(1001.0)
     assert result["noise_100khz_pa"] == pytest.approx(462.0)
     assert result["noise_1mhz_pa"] == pytest.approx(231.0)
     assert result["noise_10mhz_pa"] == pytest.approx(92.4)
@@ -58,9 +59,11 @@ def test_figures_combine_noise_and_conversion():
 
 def test_figures_refuse_missing_offset_and_bad_conversion():
     with pytest.raises(MeasurementError, match="10mhz"):
-        carrier_noise.figures({"100khz": 4e-9, "1mhz": 2e-9}, 0.11)
+        carrier_noise.figures({"10khz": 9e-9, "100khz": 4e-9, "1mhz": 2e-9}, 0.11)
+    with pytest.raises(MeasurementError, match="10khz"):
+        carrier_noise.figures({"100khz": 4e-9, "1mhz": 2e-9, "10mhz": 1e-9}, 0.11)
     with pytest.raises(MeasurementError, match="conversion"):
-        carrier_noise.figures({"100khz": 4e-9, "1mhz": 2e-9, "10mhz": 1e-9}, float("nan"))
+        carrier_noise.figures({"10khz": 9e-9, "100khz": 4e-9, "1mhz": 2e-9, "10mhz": 1e-9}, float("nan"))
 
 
 def test_splice_puts_sense_between_dac_and_core():
@@ -100,25 +103,25 @@ def write_noise(path, rows):
 
 
 def test_read_tail_noise_known_answer(tmp_path):
-    write_noise(tmp_path / "noise.txt", [(1e5, 4.2e-9), (1e6, 2.1e-9), (1e7, 8.4e-10)])
+    write_noise(tmp_path / "noise.txt", [(1e4, 9.1e-9), (1e5, 4.2e-9), (1e6, 2.1e-9), (1e7, 8.4e-10)])
     assert carrier_noise.read_tail_noise(tmp_path / "noise.txt") == pytest.approx(
-        {"100khz": 4.2e-9, "1mhz": 2.1e-9, "10mhz": 8.4e-10}
+        {"10khz": 9.1e-9, "100khz": 4.2e-9, "1mhz": 2.1e-9, "10mhz": 8.4e-10}
     )
 
 
 def test_read_tail_noise_refuses_missing_and_garbled(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         carrier_noise.read_tail_noise(tmp_path / "absent.txt")
-    write_noise(tmp_path / "short.txt", [(1e5, 4.2e-9), (1e6, 2.1e-9)])
+    write_noise(tmp_path / "short.txt", [(1e4, 9e-9), (1e5, 4.2e-9), (1e6, 2.1e-9)])
     with pytest.raises(MeasurementError, match="0 points at 1e\\+07"):
         carrier_noise.read_tail_noise(tmp_path / "short.txt")
-    (tmp_path / "text.txt").write_text(" 1e5 4e-9\n 1e6 oops\n 1e7 1e-9\n")
+    (tmp_path / "text.txt").write_text(" 1e4 9e-9\n 1e5 4e-9\n 1e6 oops\n 1e7 1e-9\n")
     with pytest.raises(MeasurementError, match="garbled"):
         carrier_noise.read_tail_noise(tmp_path / "text.txt")
-    write_noise(tmp_path / "nan.txt", [(1e5, 4.2e-9), (1e6, float("nan")), (1e7, 8.4e-10)])
+    write_noise(tmp_path / "nan.txt", [(1e4, 9e-9), (1e5, 4.2e-9), (1e6, float("nan")), (1e7, 8.4e-10)])
     with pytest.raises(MeasurementError, match="NaN"):
         carrier_noise.read_tail_noise(tmp_path / "nan.txt")
-    write_noise(tmp_path / "zero.txt", [(1e5, 4.2e-9), (1e6, 0.0), (1e7, 8.4e-10)])
+    write_noise(tmp_path / "zero.txt", [(1e4, 9e-9), (1e5, 4.2e-9), (1e6, 0.0), (1e7, 8.4e-10)])
     with pytest.raises(MeasurementError, match="density of 0"):
         carrier_noise.read_tail_noise(tmp_path / "zero.txt")
 
@@ -164,3 +167,68 @@ def test_command_fails_on_failed_simulation(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert carrier_noise.main(["--workdir", str(tmp_path / "run")]) == 1
     assert "tail_noise.sp" in capsys.readouterr().err
+
+
+def write_raw(path, names, rows):
+    header = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names) + 1}", f"No. Points: {len(rows)}", "Variables:",
+              "\t0\tfrequency\tfrequency grid=3"]
+    header += [f"\t{index + 1}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    body = ["Values:"]
+    for point, row in enumerate(rows):
+        body.append(f" {point}\t{1e4 * 10 ** point:.15e}")
+        body += [f"\t{value:.15e}" for value in row]
+    path.write_text("\n".join(header + body) + "\n")
+
+
+NAMES = [
+    "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8",
+    "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8.1overf",
+    "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8.id",
+    "onoise_r.xdut.xbias.xrfbi.rbody",
+    "onoise_r.xdut.xbias.xrfbi.rbody_thermal",
+    "onoise.m.xdut.xidac.xub5.msky130_fd_pr__nfet_01v8",
+    "onoise_rtx",
+    "onoise_spectrum",
+]
+
+
+def test_block_shares_known_answer(tmp_path):
+    # powers 9, 4, 2 and 1 at the first point, 1, 1, 1 and 1 at the second
+    rows = [[3.0, 2.9, 0.5, 2.0, 2.0, 2 ** 0.5, 1.0, 4.0], [1.0, 0.9, 0.1, 1.0, 1.0, 1.0, 1.0, 2.0]]
+    write_raw(tmp_path / "noise.raw", NAMES, rows)
+    names, values = carrier_noise.read_raw(tmp_path / "noise.raw")
+    assert names == ["frequency"] + NAMES and values.shape == (2, len(NAMES) + 1)
+    assert values[:, 0] == pytest.approx([1e4, 1e5])
+    shares = carrier_noise.block_shares(names, values)
+    assert shares["reference and replicas"] == pytest.approx([0.5625, 0.25])
+    assert shares["line filters"] == pytest.approx([0.25, 0.25])
+    assert shares["I DAC"] == pytest.approx([0.125, 0.25])
+    assert shares["bench"] == pytest.approx([0.0625, 0.25])
+
+
+def test_block_shares_refuse_a_left_out_device_and_silent_filters(tmp_path):
+    rows = [[3.0, 2.9, 0.5, 2.0, 2.0, 2 ** 0.5, 1.0, 5.0]]
+    write_raw(tmp_path / "short.raw", NAMES, rows)
+    with pytest.raises(MeasurementError, match="add up"):
+        carrier_noise.block_shares(*carrier_noise.read_raw(tmp_path / "short.raw"))
+    rows = [[3.0, 2.9, 0.5, 0.0, 0.0, 2 ** 0.5, 1.0, 12 ** 0.5]]
+    write_raw(tmp_path / "silent.raw", NAMES, rows)
+    with pytest.raises(MeasurementError, match="no noise"):
+        carrier_noise.block_shares(*carrier_noise.read_raw(tmp_path / "silent.raw"))
+
+
+def test_read_raw_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        carrier_noise.read_raw(tmp_path / "absent.raw")
+    write_raw(tmp_path / "good.raw", NAMES, [[1.0] * len(NAMES)])
+    text = (tmp_path / "good.raw").read_text()
+    (tmp_path / "cut.raw").write_text(text.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(MeasurementError, match="numbers"):
+        carrier_noise.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "word.raw").write_text(text.replace("1.000000000000000e+00", "oops", 1))
+    with pytest.raises(MeasurementError, match="garbled"):
+        carrier_noise.read_raw(tmp_path / "word.raw")
+    (tmp_path / "plain.raw").write_text("0 1\n1 2\n")
+    with pytest.raises(MeasurementError, match="not an ASCII raw"):
+        carrier_noise.read_raw(tmp_path / "plain.raw")

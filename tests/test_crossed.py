@@ -139,6 +139,13 @@ def test_missing_figure_fails():
         crossed.read_figures(text, LINEARITY, "linearity")
 
 
+def test_linearity_figures_include_the_fine_range():
+    text = (CASES / "linearity_output.txt").read_text()
+    text += "sign_error_deg = 0.03\nfull_scale_fine_ma = 0.21\nfine_ratio = 0.27\n"
+    figures = crossed.read_figures(text, LINEARITY, "linearity")
+    assert figures["full_scale_fine_ma"] == pytest.approx(0.21) and figures["fine_ratio"] == pytest.approx(0.27)
+
+
 @pytest.mark.parametrize("line", ["noise_pa = 5x9", "noise_pa = nan", "noise_pa = inf"])
 def test_garbled_figure_fails(line):
     with pytest.raises(crossed.CrossingError):

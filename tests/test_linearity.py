@@ -2,7 +2,7 @@ import cmath
 
 import pytest
 
-from canceller.linearity import CASES, LEVELS_DBM, figures
+from canceller.linearity import CASES, FINE_CASES, LEVELS_DBM, figures, fine_figures
 from canceller.measure import MeasurementError, tap_peak_volts
 
 RATIO = tap_peak_volts(-30.0) / tap_peak_volts(0.0)
@@ -66,3 +66,60 @@ def test_missing_run_gives_no_figure():
 
 def test_levels_are_thirty_db_apart():
     assert LEVELS_DBM["p0"] - LEVELS_DBM["m30"] == 30.0
+
+
+# fine range
+
+def fine_currents(i_coarse=0.9e-3, q_coarse=0.8e-3, i_fine=0.225e-3, q_fine=0.24e-3):
+    result = currents(i_coarse, q_coarse)
+    result["i_fine", "p0"] = i_fine * cmath.exp(-1.2j)
+    result["q_fine", "p0"] = q_fine * cmath.exp(0.3j)
+    return result
+
+
+def test_fine_cases_are_full_scale_on_one_axis():
+    assert FINE_CASES == {"i_fine": (63, 0), "q_fine": (0, 63)}
+
+
+def test_fine_full_scale_and_ratio_known_answer():
+    result = fine_figures(fine_currents())
+    assert result["full_scale_fine_i_ma"] == pytest.approx(0.225)
+    assert result["full_scale_fine_q_ma"] == pytest.approx(0.24)
+    assert result["full_scale_fine_ma"] == pytest.approx(0.225)
+    assert result["fine_ratio"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize(
+    "coarse, fine, weaker, ratio",
+    [
+        ((0.9e-3, 0.8e-3), (0.18e-3, 0.24e-3), 0.18, 0.2),
+        ((0.9e-3, 0.8e-3), (0.25e-3, 0.24e-3), 0.24, 0.3),
+        ((0.8e-3, 0.9e-3), (0.24e-3, 0.18e-3), 0.18, 0.2),
+        ((0.8e-3, 0.9e-3), (0.24e-3, 0.25e-3), 0.24, 0.3),
+    ],
+)
+def test_fine_ratio_is_taken_on_the_weaker_fine_axis(coarse, fine, weaker, ratio):
+    # neither the weaker coarse axis nor the least of the two ratios gives all of these
+    result = fine_figures(fine_currents(*coarse, *fine))
+    assert result["full_scale_fine_ma"] == pytest.approx(weaker)
+    assert result["fine_ratio"] == pytest.approx(ratio)
+
+
+def test_dead_fine_pin_gives_a_ratio_of_one():
+    assert fine_figures(fine_currents(i_fine=0.9e-3, q_fine=0.8e-3))["fine_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("key", [("i_fine", "p0"), ("q_fine", "p0"), ("q_pos", "p0")])
+def test_missing_fine_or_coarse_run_gives_no_fine_figure(key):
+    data = fine_currents()
+    del data[key]
+    with pytest.raises(MeasurementError, match="missing"):
+        fine_figures(data)
+
+
+@pytest.mark.parametrize("value", [0.0, complex("nan")])
+def test_unusable_fine_run_fails(value):
+    data = fine_currents()
+    data["q_fine", "p0"] = value
+    with pytest.raises(MeasurementError, match="no usable"):
+        fine_figures(data)

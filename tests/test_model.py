@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from canceller import model
+from canceller import bench, model, spice
 from canceller.measure import MeasurementError
 
 
@@ -104,3 +105,152 @@ def test_load_weights_refuse_a_load_that_does_not_move():
     load = {"00": {"q": 0, "h_q": 0.1j}, "01": {"h_q": 0.1j}}
     with pytest.raises(MeasurementError):
         model.load_weights(load, "q")
+
+
+def range_runs(gain_63, knee, dc_full_scale, h_full_scale):
+    """Block results of one range: the gate transfer moves linearly with code, the gain too."""
+    load = {}
+    for key, (i_code, q_code) in model.LOAD_CORNERS.items():
+        load[key] = {"y_tap": 3e-3 + 2e-3j, "h_i": 0.3 - 0.2j + (h_full_scale - 0.3 + 0.2j) * i_code / 63,
+                     "h_q": 0.3 + 0.2j}
+    for code in model.TABLE_CODES[1:-1]:
+        load[f"i{code}"] = {"h_i": 0.3 - 0.2j + (h_full_scale - 0.3 + 0.2j) * code / 63}
+        load[f"q{code}"] = {"h_q": 0.3 + 0.2j}
+    load["01"]["h_q"] = 0.3 + 0.25j
+    amplitude = 0.05
+    core, large = {}, {}
+    for axis in ("i", "q"):
+        gain = {code: gain_63 * code / 63 for code in model.SHAPE_CODES}
+        core[axis] = {"gain": gain, "y_out": 1e-4 + 2e-4j, "dc_full_scale": dc_full_scale}
+        large[axis] = (gain_63 * model.tanh_gain(amplitude, knee), amplitude)
+    return load, core, large
+
+
+def both_ranges():
+    coarse = range_runs(20e-3 - 5e-3j, 0.3, 3.1e-3, 0.2 - 0.3j)
+    fine = range_runs(5e-3 - 3e-3j, 0.15, 0.8e-3, 0.25 - 0.25j)
+    return [{"coarse": c, "fine": f} for c, f in zip(coarse, fine)]
+
+
+def test_parameters_put_each_range_under_its_own_names():
+    load, core, large = both_ranges()
+    card = model.parameters(load, core, large, 1.8)
+    assert card["ti_re_63"] == pytest.approx(20e-3) and card["ti_im_63"] == pytest.approx(-5e-3)
+    assert card["tq_re_63_fine"] == pytest.approx(5e-3) and card["tq_im_63_fine"] == pytest.approx(-3e-3)
+    assert card["ti_re_32_fine"] == pytest.approx(5e-3 * 32 / 63)
+    assert card["rhoi_re"] == pytest.approx(-1.0) and card["rhoq_re_fine"] == pytest.approx(-1.0)
+    assert card["kneei"] == pytest.approx(0.3, rel=1e-3)
+    assert card["kneeq_fine"] == pytest.approx(0.15, rel=1e-3)
+    assert card["idci"] == pytest.approx(3.1e-3) and card["idcq_fine"] == pytest.approx(0.8e-3)
+    assert card["hi_re_10"] == pytest.approx(0.2) and card["hi_im_10_fine"] == pytest.approx(-0.25)
+    assert card["hq_im_01"] == pytest.approx(0.25)
+    assert card["wi_16"] == pytest.approx(16 / 63) and card["wi_16_fine"] == pytest.approx(16 / 63)
+    # the card sets exactly the parameters that the Verilog-A model declares
+    model.check_card(card)
+
+
+def test_parameters_refuse_a_missing_range():
+    load, core, large = both_ranges()
+    del large["fine"]
+    with pytest.raises(MeasurementError):
+        model.parameters(load, core, large, 1.8)
+    load, core, large = both_ranges()
+    with pytest.raises(MeasurementError):
+        model.parameters(load["coarse"], core, large, 1.8)
+
+
+def test_check_card_refuses_missing_undeclared_and_non_finite_values():
+    load, core, large = both_ranges()
+    card = model.parameters(load, core, large, 1.8)
+    for change in ({"ti_re_63_fine": None}, {"kneei_fine2": 1.0}, {"idcq_fine": float("nan")},
+                   {"gtap_00": 1e-3 + 1e-4j}):
+        broken = dict(card)
+        for name, value in change.items():
+            if value is None:
+                del broken[name]
+            else:
+                broken[name] = value
+        with pytest.raises(MeasurementError):
+            model.check_card(broken)
+
+
+def test_declared_parameters_reads_lists_and_refuses_garbage(tmp_path):
+    source = tmp_path / "cell.va"
+    source.write_text("module x(a);\n    parameter real g = 1m from [0:inf), c_fine = 0;\n"
+                      "    parameter real f0 = 2.44e9;\nendmodule\n")
+    assert model.declared_parameters(source) == {"g", "c_fine", "f0"}
+    source.write_text("module x(a);\n    parameter real g = 1m, 2m;\nendmodule\n")
+    with pytest.raises(MeasurementError):
+        model.declared_parameters(source)
+    source.write_text("module x(a);\nendmodule\n")
+    with pytest.raises(MeasurementError):
+        model.declared_parameters(source)
+
+
+def test_range_figures_keep_the_ranges_apart():
+    transistors = {"i": 1e-3 + 0j, "q": 1j * 1e-3}
+    coarse = model.range_figures("coarse", {"i": 1.01e-3, "q": 1.04j * 1e-3}, transistors)
+    fine = model.range_figures("fine", {"i": 0.25e-3 * 1.02, "q": 0.25j * 1e-3}, {"i": 0.25e-3, "q": 0.25j * 1e-3})
+    assert coarse["model_error_pct"] == pytest.approx(4.0) and coarse["model_error_i_pct"] == pytest.approx(1.0)
+    assert coarse["gain_q_ms"] == pytest.approx(1.0)
+    assert fine["model_error_fine_pct"] == pytest.approx(2.0) and fine["model_error_fine_q_pct"] == pytest.approx(0.0)
+    assert fine["gain_fine_i_ms"] == pytest.approx(0.25)
+    assert not set(coarse) & set(fine)
+
+
+# the compiled model against its own card
+
+def synthetic_card():
+    card = {name: 0.0 for name in model.declared_parameters()}
+    card.update({"f0": model.FREQUENCY, "vth_scale": 0.02, "vdd_nominal": 1.8})
+    for name in ("kneei", "kneeq", "kneei_fine", "kneeq_fine"):
+        card[name] = 1e3
+    for name in ("rhoi_re", "rhoq_re", "rhoi_re_fine", "rhoq_re_fine"):
+        card[name] = -1.0
+    for corner in model.LOAD_CORNERS:
+        card[f"gtap_{corner}"] = card[f"gtap_{corner}_fine"] = 2e-3
+        card[f"hi_re_{corner}"] = 0.5
+        card[f"hi_re_{corner}_fine"], card[f"hi_im_{corner}_fine"] = 0.4, -0.2
+    for code in model.TABLE_CODES:
+        card[f"ti_re_{code}"], card[f"ti_im_{code}"] = 2e-3 * code / 63, 1e-3 * code / 63
+        card[f"ti_re_{code}_fine"] = 0.5e-3 * code / 63
+    card.update({"idci": 3e-3, "idci_fine": 0.8e-3, "idcq": 3e-3, "idcq_fine": 0.8e-3})
+    return card
+
+
+def test_compiled_model_follows_en_fine_and_sign(tmp_path):
+    cells = model.model_netlist(synthetic_card(), tmp_path)
+    states = {"coarse": (63, 0, 1), "fine": (63, 1, 1), "off": (63, 0, 0), "off_fine": (63, 1, 0),
+              "negative": (-63, 0, 1), "zero": (0, 0, 1)}
+    steps = []
+    for label, (code, fine, en) in states.items():
+        steps.append(bench.code_steps(code, 0, 1.8) + f"alter vc_fine dc = {1.8 * fine:g}\n"
+                     + f"alter vc_en dc = {1.8 * en:g}\n")
+        steps.append(f"ac lin 1 {model.FREQUENCY:g} {model.FREQUENCY:g}\n")
+        steps.append(bench.echo_complex(f"g_{label}", "(i(vsense_p) - i(vsense_n)) / v(tap)"))
+        steps.append("op\n" + f'echo "dc_{label} $&i(vsense_p) $&i(vsense_n)"\n' + "destroy all\n")
+    deck = (
+        "* compiled model, known answers\n.param vdd=1.8\n" + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
+        + "vtap tap 0 dc 0 ac 1\n" + bench.HELD_OUTPUTS + bench.code_sources(0, 0)
+        + ".control\n" + "".join(steps) + ".endc\n.end\n"
+    )
+    log = spice.run(deck, tmp_path, "known_answers")
+    gains = bench.parse_complex(log, [f"g_{label}" for label in states])
+    dc = {label: sum(float(value) for value in re.search(rf"^dc_{label} (\S+) (\S+)$", log, re.M).groups())
+          for label in states}
+
+    # gate transfer times transconductance at full scale
+    assert gains["g_coarse"] == pytest.approx(0.5 * (2e-3 + 1e-3j), rel=1e-6)
+    assert gains["g_fine"] == pytest.approx((0.4 - 0.2j) * 0.5e-3, rel=1e-6)
+    assert gains["g_negative"] == pytest.approx(-0.5 * (2e-3 + 1e-3j), rel=1e-6)
+    assert abs(gains["g_zero"]) < 1e-12
+    assert abs(gains["g_off"]) < 1e-12 and abs(gains["g_off_fine"]) < 1e-12
+    assert dc["coarse"] == pytest.approx(3e-3, rel=1e-6) and dc["fine"] == pytest.approx(0.8e-3, rel=1e-6)
+    assert abs(dc["off"]) < 1e-12 and abs(dc["off_fine"]) < 1e-12
+
+
+def test_model_cells_refuse_an_incomplete_card(tmp_path):
+    card = synthetic_card()
+    del card["kneeq_fine"]
+    with pytest.raises(MeasurementError):
+        model.model_cells(card, tmp_path / "canceller.osdi")

@@ -16,7 +16,7 @@ SUPPLY = 1.8
 TYPICAL = 12e-6
 STEP = 1e-9
 # bias line levels and their settling time constant
-LEVELS = {"v(xdut.vcm)": 1.1, "v(xdut.vcasc)": 1.05, "v(xdut.vbn)": 0.68}
+LEVELS = {"v(xdut.vcm)": 1.1, "v(xdut.vcasc)": 1.05, "v(xdut.vbn_i)": 0.68, "v(xdut.vbn_q)": 0.68}
 TAU = 0.1e-6
 # 1 % of an exponential step is reached after ln(100) time constants
 SETTLE_1PCT = TAU * math.log(100)
@@ -205,7 +205,7 @@ def test_short_row_fails(tmp_path):
     write_run(tmp_path, "startup_ramp.txt", 0.1e-6)
     path = tmp_path / "startup_ramp.txt"
     path.write_text(path.read_text() + " 7.1e-06  1.8\n")
-    with pytest.raises(startup.StartupError, match="expected 6 numbers"):
+    with pytest.raises(startup.StartupError, match="expected 7 numbers"):
         startup.read_record(path)
 
 
@@ -246,10 +246,10 @@ def test_ready_counts_from_90_percent_of_the_ramp():
 
 
 def test_ready_of_a_falling_line():
-    # vbn comes down from twice its value, so it leaves the band from above
+    # vbn_q comes down from twice its value, so it leaves the band from above
     time, supply = record(ramp=0)
     lines = bias_lines(time, 0.0)
-    lines["v(xdut.vbn)"] = 0.68 * (1 + np.exp(-time / TAU))
+    lines["v(xdut.vbn_q)"] = 0.68 * (1 + np.exp(-time / TAU))
     assert ready(time, supply, lines) == pytest.approx(SETTLE_1PCT * 1e6, abs=0.002)
 
 
@@ -278,7 +278,47 @@ def test_ready_waits_for_the_slowest_line(slow):
     assert ready(time, supply, lines) == pytest.approx(expected * 1e6, abs=0.002)
 
 
+def test_ready_counts_from_a_given_start():
+    # lines start 0.2 us after the count does, long after the supply is up
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 1.2e-6)
+    measured = startup.ready_time(time, supply, lines, SUPPLY, start=1.0e-6)
+    assert measured == pytest.approx((0.2e-6 + SETTLE_1PCT) * 1e6, abs=0.002)
+
+
+def test_ready_with_a_start_before_the_lines_move_gives_zero():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.5e-6)
+    assert startup.ready_time(time, supply, lines, SUPPLY, start=3e-6) == 0.0
+
+
+def test_ready_start_during_the_ramp_fails():
+    # the supply reaches 90 % at 0.9 us
+    time, supply = record()
+    lines = bias_lines(time, 1.0e-6)
+    with pytest.raises(startup.StartupError, match="under 90 %"):
+        startup.ready_time(time, supply, lines, SUPPLY, start=0.5e-6)
+
+
 # ready time, garbled input
+
+def test_dead_line_gives_the_wait_from_the_start():
+    time, supply = record(ramp=0)
+    lines = bias_lines(time, 0.1e-6)
+    lines["v(xdut.vcm)"] = np.zeros_like(time)
+    with pytest.raises(startup.NotReady, match="never came up") as caught:
+        startup.ready_time(time, supply, lines, SUPPLY, start=2e-6)
+    assert caught.value.bound_us == pytest.approx(5.0, abs=1e-6)
+
+
+def test_moving_line_gives_the_wait_from_90_percent():
+    time, supply = record()
+    lines = bias_lines(time, 1.0e-6)
+    lines["v(xdut.vbn_q)"] = settling(time, 1.0e-6, 0.68, tau=3e-6)
+    with pytest.raises(startup.NotReady, match="still moves") as caught:
+        ready(time, supply, lines)
+    assert caught.value.bound_us == pytest.approx(6.1, abs=1e-6)
+
 
 def test_ready_fails_when_a_line_still_moves():
     # a 3 us time constant has not settled to a tenth of the band in a 7 us record
@@ -292,7 +332,7 @@ def test_ready_fails_when_a_line_still_moves():
 def test_ready_fails_for_a_dead_line():
     time, supply = record(ramp=0)
     lines = bias_lines(time, 0.1e-6)
-    lines["v(xdut.vbn)"] = np.full_like(time, 1e-4)
+    lines["v(xdut.vbn_i)"] = np.full_like(time, 1e-4)
     with pytest.raises(startup.StartupError, match="never came up"):
         ready(time, supply, lines)
 
@@ -308,7 +348,7 @@ def test_ready_fails_on_nan():
 def test_ready_fails_on_unequal_lengths():
     time, supply = record(ramp=0)
     lines = bias_lines(time, 0.1e-6)
-    lines["v(xdut.vbn)"] = lines["v(xdut.vbn)"][:-1]
+    lines["v(xdut.vbn_q)"] = lines["v(xdut.vbn_q)"][:-1]
     with pytest.raises(startup.StartupError, match="length"):
         ready(time, supply, lines)
 
