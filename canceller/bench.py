@@ -14,7 +14,7 @@ from . import spice
 from .measure import FREQUENCY, fundamental, tap_peak_volts
 
 PERIOD = 1.0 / FREQUENCY
-POINTS_PER_PERIOD = 100
+POINTS_PER_PERIOD = 64
 RAMP = 1e-9
 SETTLE = 6e-9
 PERIODS = 20

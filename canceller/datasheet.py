@@ -131,6 +131,10 @@ def number(value, digits=3):
     return f"{value:.{digits}g}" if abs(value) < 10 ** digits else f"{value:.0f}"
 
 
+# rows that the specification or the configuration binds at the typical corner only
+TYPICAL_ONLY = {"supply_current", "powerdown_current"}
+
+
 def electrical_rows(sources, run_name, limits):
     ci = f"{EXTRACTED}, {run_name}"
     measured = f"{EXTRACTED}, make characterise"
@@ -142,14 +146,20 @@ def electrical_rows(sources, run_name, limits):
          "full_scale"),
         ("Full scale, I", "0 dBm, peak", sources.printed("linearity", "full_scale_i_ma"), min, "mA", ci),
         ("Full scale, Q", "0 dBm, peak", sources.printed("linearity", "full_scale_q_ma"), min, "mA", ci),
+        ("Full scale, fine range, weaker axis", "0 dBm, peak, fine high, code +63",
+         sources.printed("linearity", "full_scale_fine_ma"), min, "mA", ci),
+        ("Fine over coarse full scale", "weaker axis in the fine range", sources.row("fine_range"), max, "", ci,
+         "fine_range"),
         ("Gain compression", "0 dBm against -30 dBm, full-scale weights", sources.row("compression"), max, "dB", ci,
          "compression"),
         ("Sign error", "negative full-scale weight against positive, turned by 180 deg",
          sources.row("sign_reversal"), max, "deg", ci, "sign_reversal"),
         ("Output noise current", "2.44 GHz, full-scale weights, .noise", sources.row("noise"), max, "pA/rtHz", ci,
          "noise"),
+        ("Output noise current", "10 kHz from the carrier, 0 dBm, I at +63 (estimate)",
+         sources.printed("carrier_noise", "noise_10khz_pa"), max, "pA/rtHz", ci),
         ("Output noise current", "100 kHz from the carrier, 0 dBm, I at +63 (estimate)",
-         sources.printed("carrier_noise", "noise_100khz_pa"), max, "pA/rtHz", ci),
+         sources.row("carrier_noise_100khz"), max, "pA/rtHz", ci, "carrier_noise_100khz"),
         ("Output noise current", "1 MHz from the carrier, 0 dBm, I at +63 (estimate)",
          sources.row("carrier_noise_1mhz"), max, "pA/rtHz", ci, "carrier_noise_1mhz"),
         ("Output noise current", "10 MHz from the carrier, 0 dBm, I at +63 (estimate)",
@@ -164,10 +174,20 @@ def electrical_rows(sources, run_name, limits):
          ci, "weight_crosstalk"),
         ("Supply current", "full-scale weights, 0 dBm, bound at typical only", sources.measured("supply_ma"), max,
          "mA", measured, "supply_current"),
+        ("Supply current, powered down", "en low, output bias included, bound at typical only",
+         sources.printed("powerdown", "off_ua"), max, "uA", ci, "powerdown_current"),
+        ("Wake-up time", "from en rising to ready, after a long power-down", sources.row("wake_time"), max, "us", ci,
+         "wake_time"),
+        ("Wake-up time", "from en rising after a 200 ns en-low pulse", sources.row("wake_after_pulse"), max, "us", ci,
+         "wake_after_pulse"),
+        ("Ready time", "en rising during a 10 us supply ramp, from 90 % of the supply",
+         sources.row("ready_during_ramp"), max, "us", ci, "ready_during_ramp"),
         ("Tap insertion loss", "tap across a matched 50 ohm line, full-scale weights",
          sources.measured("insertion_loss_db"), max, "dB", measured),
         ("Model error vector", "full-scale I and Q gains at 0 dBm against the transistors",
          sources.row("model_agreement"), max, "%", f"{MODEL} against {EXTRACTED}, {run_name}", "model_agreement"),
+        ("Model error vector, fine range", "fine full-scale gains at 0 dBm against the transistors",
+         sources.printed("model", "model_error_fine_pct"), max, "%", f"{MODEL} against {EXTRACTED}, {run_name}"),
         ("Two-tone IM3", "-6 dBm tones at 2.43 and 2.45 GHz, full-scale weights", sources.row("im3"), max, "dBc",
          f"{MODEL}, {run_name}", "im3"),
     ]
@@ -180,7 +200,7 @@ def electrical_rows(sources, run_name, limits):
         if row and limit is None:
             raise MeasurementError(f"no limit for the row {row[0]}")
         bound = limit_text(limit) if limit else ""
-        if limit and row[0] != "supply_current" and misses(limit, low, high):
+        if limit and row[0] not in TYPICAL_ONLY and misses(limit, low, high):
             worst_corner = min(per_corner, key=per_corner.get) if worst is min else max(per_corner, key=per_corner.get)
             unmet.append(f"{label} ({condition}) misses {bound} at {worst_corner}: {number(per_corner[worst_corner])} {unit}.")
         lines.append(f"| {label} | {condition} | {number(low)} | {number(typical)} | {number(high)} | {unit} "

@@ -7,10 +7,16 @@ from functools import partial
 from pathlib import Path
 
 from . import bench, spice
-from .measure import MeasurementError, db, tap_peak_volts
+from .measure import FREQUENCY, MeasurementError, db, tap_peak_volts
 
 CASES = {"i_pos": (63, 0), "i_neg": (-63, 0), "q_pos": (0, 63), "q_neg": (0, -63), "both": (63, 63)}
 LEVELS_DBM = {"m30": -30.0, "p0": 0.0}
+
+# -30 dBm puts about 1.5 mV on the lower-pair gates, so its currents come from one AC session
+# scaled to that level, where a transient per case would cost a minute each on the extracted
+# core. Compression then reads about 0.015 dB higher than against a -30 dBm transient,
+# because the 0 dBm transient's discretisation is no longer divided out.
+SMALL_LEVEL = "m30"
 
 # fine range: each axis at +63 with fine high, 0 dBm only
 FINE_CASES = {"i_fine": (63, 0), "q_fine": (0, 63)}
@@ -28,6 +34,28 @@ def canceller_current(header, cells, workdir, name, i_code, q_code, dbm, fine=0)
     )
     spice.run(deck, workdir, name)
     return bench.read_fundamental(Path(workdir) / f"{name}.txt")
+
+
+def small_signal_currents(header, cells, workdir, dbm):
+    """Canceller current of every case at a small tap level, from AC at 2.44 GHz.
+
+    The AC source of 1 V stands for the open-circuit peak, so each phasor is scaled by the
+    level's peak voltage. Its phase reference differs from the transient's by the same angle
+    in every case, and only magnitudes and ratios within one level are used.
+    """
+    vdd = bench.vdd_value(header)
+    steps = []
+    for case, codes in CASES.items():
+        steps.append(bench.code_steps(*codes, vdd) + f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
+        steps.append(bench.echo_complex(case, "i(vsense_p) - i(vsense_n)") + "destroy all\n")
+    deck = (
+        "* linearity small signal\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
+        + bench.tx_source(ac=True) + bench.HELD_OUTPUTS + bench.code_sources() + bench.SOLVER
+        + ".control\n" + "".join(steps) + ".endc\n.end\n"
+    )
+    log = spice.run(deck, workdir, "small_signal")
+    values = bench.parse_complex(log, list(CASES))
+    return {case: value * tap_peak_volts(dbm) for case, value in values.items()}
 
 
 def sign_reversal_deg(positive, negative):
@@ -113,13 +141,17 @@ def measure(workdir):
         (case, level): partial(canceller_current, header, cells, workdir, f"{case}_{level}", *codes, dbm)
         for case, codes in CASES.items()
         for level, dbm in LEVELS_DBM.items()
+        if level != SMALL_LEVEL
     }
+    jobs[SMALL_LEVEL] = partial(small_signal_currents, header, cells, workdir, LEVELS_DBM[SMALL_LEVEL])
     for case, codes in FINE_CASES.items():
         name = f"{case}_{FINE_LEVEL}"
         jobs[case, FINE_LEVEL] = partial(
             canceller_current, header, cells, workdir, name, *codes, LEVELS_DBM[FINE_LEVEL], fine=1
         )
     currents = bench.run_all(jobs)
+    for case, value in currents.pop(SMALL_LEVEL).items():
+        currents[case, SMALL_LEVEL] = value
     return {**figures(currents), **fine_figures(currents)}
 
 

@@ -26,6 +26,10 @@ SHAPE_CODES = TABLE_CODES + (-63,)
 
 # level of the fine pin, and the suffix of that range's names in the model card
 RANGES = {"coarse": 0, "fine": 1}
+
+# axes with a large-signal run of their own. The fine knees of I and Q agreed within 0.1 %
+# at tt_27C_1v80 (extracted core), so the fine range measures I only.
+KNEE_AXES = {"coarse": ("i", "q"), "fine": ("i",)}
 CARD_SUFFIX = {"coarse": "", "fine": "_fine"}
 
 FULL_SCALE_DBM = 0.0
@@ -211,13 +215,18 @@ def core_large_signal(header, cells, workdir, impedance, axis, amplitude, fine=0
     return current / gate, abs(gate)
 
 
-def chain_gain(header, cells, workdir, axis, name=None, fine=0):
-    """Whole-chain canceller current per volt of tap at 0 dBm, one axis at +63."""
-    name = name or f"chain_{axis}" + ("_fine" if fine else "")
+# codes of each whole-chain run: one axis at full scale, or both in the fine range
+CHAIN_CODES = {"i": (63, 0, 0), "q": (0, 63, 0), "fine": (63, 63, 1)}
+
+
+def chain_gain(header, cells, workdir, axis, name=None):
+    """Whole-chain canceller current per volt of tap at 0 dBm, at the codes of CHAIN_CODES[axis]."""
+    name = name or f"chain_{axis}"
+    i_code, q_code, fine = CHAIN_CODES[axis]
     deck = (
-        f"* model agreement, whole chain, {axis} at full scale{', fine' if fine else ''}\n" + header + cells
+        f"* model agreement, whole chain, {axis}\n" + header + cells
         + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n" + bench.tx_source(FULL_SCALE_DBM) + bench.HELD_OUTPUTS
-        + bench.code_sources(*((63, 0) if axis == "i" else (0, 63)), fine=fine) + bench.transient_lines("1e-5")
+        + bench.code_sources(i_code, q_code, fine=fine) + bench.transient_lines("1e-5")
         + ".control\nrun\nlet current = i(vsense_p) - i(vsense_n)\nlet tapv = v(tap)\nlinearize current tapv\n"
         + f"wrdata {name}_current.txt current\nwrdata {name}_tap.txt tapv\n.endc\n.end\n"
     )
@@ -298,10 +307,18 @@ def range_parameters(load, core, large):
         rho = (gain[-63] - gain[0]) / (gain[63] - gain[0])
         card[f"rho{axis}_re"] = rho.real
         card[f"rho{axis}_im"] = rho.imag
-        big, amplitude = large[axis]
-        card[f"knee{axis}"] = compression_knee(amplitude, abs(big) / abs(gain[63]))
+        if axis in large:
+            big, amplitude = large[axis]
+            card[f"knee{axis}"] = compression_knee(amplitude, abs(big) / abs(gain[63]))
         card[f"idc{axis}"] = core[axis]["dc_full_scale"]
         y_out.append(core[axis]["y_out"])
+
+    # an axis without its own large-signal run takes the other's knee
+    measured = [axis for axis in bench.AXES if axis in large]
+    if not measured:
+        raise ModelError("no large-signal run gives the compression knee")
+    for axis in bench.AXES:
+        card.setdefault(f"knee{axis}", card[f"knee{measured[0]}"])
     mean_out = sum(y_out) / len(y_out)
     card["gout"] = max(mean_out.real, 0.0)
     card["cout"] = mean_out.imag / OMEGA
@@ -446,6 +463,8 @@ def block_parameters(header, cells, workdir, extra_jobs=None):
     jobs = {("core", axis): partial(core_small_signal, header, cells, workdir, impedance, axis) for axis in bench.AXES}
     for scale, fine in RANGES.items():
         for axis, corner in (("i", "10"), ("q", "01")):
+            if axis not in KNEE_AXES[scale]:
+                continue
             full_scale = load[scale][corner]
             tap_volts = tap_peak_volts(FULL_SCALE_DBM) / abs(1.0 + 50.0 * full_scale["y_tap"])
             amplitude = abs(full_scale[f"h_{axis}"]) * tap_volts
@@ -456,7 +475,7 @@ def block_parameters(header, cells, workdir, extra_jobs=None):
     results = bench.run_all(jobs)
 
     core = {scale: {axis: results["core", axis][scale] for axis in bench.AXES} for scale in RANGES}
-    large = {scale: {axis: results["large", scale, axis] for axis in bench.AXES} for scale in RANGES}
+    large = {scale: {axis: results["large", scale, axis] for axis in KNEE_AXES[scale]} for scale in RANGES}
     card = parameters({scale: load[scale] for scale in RANGES}, core, large, bench.vdd_value(header))
     (workdir / "model_card.txt").write_text("".join(f"{key} = {value:.9g}\n" for key, value in sorted(card.items())))
     return card, {key: results[key] for key in (extra_jobs or {})}
@@ -481,38 +500,35 @@ def two_tone_im3(header, cells, workdir):
     return im3_dbc(np.interp(uniform, record[:, 0], record[:, 1]), TONE_RECORD)
 
 
-def range_figures(scale, model_gains, transistor_gains):
-    """Error vector of one range, worst axis and each axis, with the transistors' gain magnitudes."""
-    infix = "" if scale == "coarse" else f"_{scale}"
-    figures = {f"model_error{infix}_pct": agreement_pct(model_gains, transistor_gains)}
+def axis_figures(model_gains, transistor_gains):
+    """Error vector of the worst axis and of each axis, with the transistors' gain magnitudes."""
+    figures = {"model_error_pct": agreement_pct(model_gains, transistor_gains)}
     for axis in bench.AXES:
-        figures[f"model_error{infix}_{axis}_pct"] = error_pct(model_gains[axis], transistor_gains[axis])
-        figures[f"gain{infix}_{axis}_ms"] = float(abs(transistor_gains[axis]) * 1e3)
+        figures[f"model_error_{axis}_pct"] = error_pct(model_gains[axis], transistor_gains[axis])
+        figures[f"gain_{axis}_ms"] = float(abs(transistor_gains[axis]) * 1e3)
     return figures
 
 
 def measure(workdir):
+    """Coarse agreement axis by axis, fine agreement on both axes at once, all at 0 dBm.
+
+    The fine figure takes one whole-chain transient with both axes at +63, which checks the
+    fine tables and knees together for half the time of one run per axis.
+    """
     header, cells = bench.cells_and_header()
-    chain = {
-        ("chain", scale, axis): partial(chain_gain, header, cells, workdir, axis, None, fine)
-        for scale, fine in RANGES.items() for axis in bench.AXES
-    }
+    chain = {("chain", axis): partial(chain_gain, header, cells, workdir, axis) for axis in CHAIN_CODES}
     card, results = block_parameters(header, cells, workdir, chain)
 
     cells_model = model_netlist(card, workdir)
-    runs = {
-        (scale, axis): partial(chain_gain, header, cells_model, workdir, axis, f"model_{axis}{CARD_SUFFIX[scale]}", fine)
-        for scale, fine in RANGES.items() for axis in bench.AXES
-    }
+    runs = {axis: partial(chain_gain, header, cells_model, workdir, axis, f"model_{axis}") for axis in CHAIN_CODES}
     model_gains = bench.run_all(runs)
 
-    figures = {}
-    for scale in RANGES:
-        figures.update(range_figures(
-            scale,
-            {axis: model_gains[scale, axis] for axis in bench.AXES},
-            {axis: results["chain", scale, axis] for axis in bench.AXES},
-        ))
+    figures = axis_figures(
+        {axis: model_gains[axis] for axis in bench.AXES},
+        {axis: results["chain", axis] for axis in bench.AXES},
+    )
+    figures["model_error_fine_pct"] = error_pct(model_gains["fine"], results["chain", "fine"])
+    figures["gain_fine_ms"] = float(abs(results["chain", "fine"]) * 1e3)
     figures["im3_dbc"] = two_tone_im3(header, cells_model, workdir)
     return figures
 

@@ -132,7 +132,8 @@ bench.
 Reference noise beside the carrier
 ----------------------------------
 
-Each tail is the reference current mirrored up 252 times, and the first cut had no filter
+Each full-scale tail is the reference current mirrored up about 220 times (221 at
+tt_27C_1v80 in the signed-off design), and the first cut had no filter
 on the way. With the TX on, the Gilbert cell mixes the tail's noise current into sidebands
 around 2.44 GHz, where ``.noise`` without a carrier cannot see it. We put a 200 kohm
 ``res_high_po`` in series with ``vbn`` and with ``vcasc``, into their existing MIM
@@ -524,22 +525,109 @@ leakage path by 0.02 %, which ``make check-fixture`` caught.
 Weight settling after a code change
 -----------------------------------
 
-``make characterise`` steps each axis from 0 to +63 and back and takes the time until the
-DC weight current stays within half an LSB of its final value (runs of 2026-12-20,
-extracted core). The falling step settles in 10 to 14 ns, but the rising one takes 20.7 us
-at tt_27C_1v80 and 16.9 to 24.6 us over the corners. Turning every bit on connects the DAC
-gate lines, about 6 pF on the MSB alone, to ``vbn`` at once. Charge sharing pulls ``vbn``
-from 0.66 to 0.71 V down to 0.25 to 0.32 V, the weight current is near zero for about the
-first microsecond, and ``vbn`` then recovers through its 200 kohm filter with a time
-constant of 2.7 to 3.6 us (fitted from 4 to 13 us after the edge), not the 2 us of the
-first hand estimate. No row binds it, and the datasheet gives the figure, but a
-calibration loop that steps codes must wait about 25 us. A larger capacitor on ``vbn``, or
-a gate line held at ``vbn`` by its own replica while off, would shorten it and is left for
-the next pass over the DAC.
+In the signed-off design (gate-switched DAC units on one shared ``vbn``), ``make
+characterise`` stepped each axis from 0 to +63 and back with the other axis at 0 and took
+the time until the DC weight current stayed within half an LSB of its final value (runs of
+2026-12-20, extracted core). The falling step settled in 10 to 14 ns, but the rising one
+took 16.9 to 24.6 us over the corners. Turning every bit on connected the DAC gate lines,
+about 6 pF on the MSB alone, to ``vbn`` at once, charge sharing pulled ``vbn`` from 0.66 to
+0.71 V down to 0.25 to 0.32 V, and ``vbn`` recovered through its 200 kohm filter. Those
+figures hold only with the other axis at 0, and the final value was a late-window mean.
+With the other axis at +32 the held axis fell to 0.09 LSB and took 24 to 29 us to return,
+and a one-LSB step at the major carry dropped the stepping axis to about 0 for 10 us
+(finding R7 of the design review, extracted core, runs outside CI). The
+steered DAC below replaces that design, and the ``settling`` bench now measures against
+operating points.
 
 The same runs give the tap across a matched 50 ohm line. Full scale falls to 0.54 to 0.55
 of the bench figure at every corner (0.425 mA on I at ss_n40C_1v62), compression to 0.06
 to 0.11 dB, and the tap's insertion loss is 0.60 to 0.70 dB.
+
+Weights that change in operation
+--------------------------------
+
+The signed-off DAC switched each unit's gate between ``vbn`` and ``vss``, so a code step
+drew the gate charge from the one filtered ``vbn`` line and collapsed both axes for tens of
+microseconds (see the weight settling above). The rebuilt DAC keeps every unit on and only
+steers its drain current, through an ``lvt`` switch pair, either to the output cascode or
+to a dump. Each DAC has its own filtered gate line (``vbn_i``, ``vbn_q``). The ``settling``
+bench judges the step set against an operating point of each segment's pins. The design
+failures on the way, all at tt_27C_1v80 on the schematic (``signoff sim ... settling
+--schematic``, runs of 2026-12-20):
+
+1. The dump went to ``vdd`` through a copy of the output cascode. The cascode's drain then
+   sat at ``vdd`` instead of near 0.42 V, and drain-induced barrier lowering put the dump
+   node 60 mV above ``i_dac`` at full scale. A step from 0 to 63 moved every unit's drain by
+   60 mV, the drains pulled ``vbn_i`` through their Cgd, and the axis stayed 1.06 LSB low
+   for the whole 2 us segment, recovering with the filter's time constant. Fix: the dump
+   path repeats the path to the tail, the cascode and then both lower-pair devices of a
+   cell with their gates on ``vcm``. The two nodes then agree within 3 mV.
+2. The path nodes still move with the current they carry, about 40 mV between 31 and 63
+   units, because the cascode's Vgs does. The 0.7 pF of unit Cgd per DAC, on 56 pF of line
+   capacitance, left Q 0.76 LSB low after a 0 to 63 step and I 0.31 LSB high after a step
+   from 0 to 31, both for the rest of the run. Fix: 110 pF of NMOS gate capacitance on each
+   DAC line, under the 40 pF MIM, which takes the worst excursion to 0.21 LSB.
+3. The larger lines charged too slowly from the replica. A switched fast replica, eight
+   more units while the start-up timer runs, charged them in 0.3 us, but cutting its PMOS
+   source at the end of the timer kicked ``pgate`` through 2.6 pF of gate capacitance, and
+   ``vcm`` jumped by 12.8 % 4.9 us after start-up, so ``ready_us`` read 5.6 us. Fix: no
+   switching. The quiet replica is twelve units and the cascode generator eight, which
+   costs 0.5 mA of supply and gives a ready time of 0.59 us at tt and 0.70 us at
+   ss_n40C_1v62 (startup bench, schematic).
+
+The fine range splits each unit into four 8/1 um quarters. One quarter follows its bit,
+and three follow it only while ``fine`` is low, so ``fine`` changes the steering and never
+the gate lines. The switches are 1.2 um per quarter, about 12 mV at ss_85C_1v62, and the
+least unit margin of ``make headroom`` fell from 98 to 86 mV there and from 72 to 70 mV at
+ss_n40C_1v62. The cascode keeps its 54 mV (schematic).
+
+A quiet reference
+-----------------
+
+The noise beside the carrier came from the reference's flicker through the gate lines.
+Filtering only the DAC lines at about 700 Hz gave 347, 108 and 17 pA/rtHz at 10 kHz,
+100 kHz and 1 MHz (carrier_noise, tt_27C_1v80, schematic), where the 100 kHz figure must
+be at most 80. The cascode line carried the reference noise instead, 1.1 uV/rtHz at
+10 kHz, and the units sit so close to the edge of saturation that their output conductance
+is about 1 mS at full scale, so ``vcasc`` reaches the tail almost as strongly as ``vbn``
+does. The cascode line now has the same 4 Mohm filter into 40 pF, and the beta
+multiplier's NMOS are 8/2 um instead of 4/1 um at the same W/L, with the reference resistor
+trimmed from 244 to 232 um to keep the current. That gave 152, 24 and 10 pA/rtHz, and the
+larger line capacitors of the settling fix 75, 20 and 9 pA/rtHz (same bench and corner).
+The filter resistors are counted: the bench splits the tail's noise power by block from
+the per-device ``.noise`` vectors and fails when the parts do not add up to the total or
+when the filter resistors make no noise. At 10 kHz they give 39 % of it, the DAC units 39 %
+and the reference 21 %.
+
+A planted fault that was not caught
+-----------------------------------
+
+The first fault for the power-down logic deleted ``xmte``, the transistor by which ``en``
+resets the filter-bypass timer, expecting a slow wake-up after a short ``en``-low pulse.
+It was not caught at any corner (pulse wake-up 0.48 to 0.74 us, powerdown bench,
+schematic). At every restart ``kick`` rises for about 30 ns before the reference runs, and
+``xmtr`` empties the timer through it. The fault was replaced by one that the benches see:
+the gate of the start-up pull-up's enable switch wired to ``en`` instead of ``en_b``. The
+pull-up then draws 1.4 uA against ``xmkd`` while powered down, and the reference never
+starts at a power-on with ``en`` rising during the supply ramp (``ramp_ready_us`` read as
+a failing bound of 9 us at tt_27C_1v80, schematic).
+
+Common-mode oscillation with the bench load
+-------------------------------------------
+
+The first settling bench loaded the outputs with the bench's tank, and its transient on the
+extracted core never finished: after the I step from 0 to 63 the outputs oscillated in
+common mode at 6.95 GHz with 1.8 V peak to peak, and the solver took 6 ps steps. The
+fixture's tank has two separate 1.63 nH inductors to ``vdd`` and its 400 ohm resistor only
+across the outputs, so the common mode sees an undamped resonance with the core's output
+capacitance (about 630 fF for both pins together). The extracted core gives it a negative
+common-mode conductance, -0.26 mS at 3 GHz to -0.69 mS at 11 GHz, where the schematic core
+gives +1.1 to +6.4 mS (AC with both outputs driven together, I +63, Q +32, tt_27C_1v80).
+The release's netlists and fixture oscillate the same way after the same kick, so the cause
+is in the drawn core and not in the new DAC. The settling bench now holds the outputs at
+``vdd``, as the linearity bench does, because it judges the DAC currents. The oscillation
+itself is not mended: it needs the drawn core's output coupling found and a load with
+realistic common-mode damping, and it is listed under open points.
 
 Coverage of the leakage plane
 -----------------------------

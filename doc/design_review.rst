@@ -222,3 +222,128 @@ tail current.
      - minor
      - The record reader is one of the shared bench pieces.
      - ``tests/test_commands.py``.
+
+Findings of the review of the signed-off design
+-----------------------------------------------
+
+The release (every row met at four corners with ``vm_core`` extracted) was read as a
+designer would and measured outside CI: code-step transients, a per-device ``.noise``
+breakdown of the tail near the carrier, a coupling path with delay across the ISM band and
+compression under mismatch at a crossing of the corner ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Q held at +32 while I steps from 0 to +63: ``vbn`` sags from 676 to 364 mV, Q falls
+       to 0.09 LSB and needs 24.3 us (tt) and 28.6 us (ss_n40C_1v62) to return within
+       0.5 LSB. A one-LSB step at the major carry drops I to about 0 for 10.9 us. The DAC
+       gate lines draw their charge from the one filtered ``vbn``.
+     - serious
+     - Current-steering DACs whose unit gates never switch, a filtered gate line for each
+       DAC, and a dump path that repeats the path to the tail so that a steered unit's
+       drain hardly moves. The design notes give the three failures on the way.
+     - The ``settling`` bench at every corner with the own rows ``weight_settling`` (at
+       most 1 us) and ``weight_crosstalk`` (at most 0.5 LSB), each segment judged against
+       an operating point of its pins. @SETTLE@
+   * - R8
+     - Beside a 0 dBm carrier the output noise is 1480, 392 and 46 pA/rtHz at 10 kHz,
+       100 kHz and 1 MHz (tt, estimate). The beta multiplier gives 87 % at 10 kHz, the
+       filter corner is near 48 kHz.
+     - serious
+     - A 4 Mohm filter into about 150 pF on each DAC line and into 40 pF on the cascode
+       line, whose noise reaches the tails through the units' output conductance, and
+       larger reference devices.
+     - The own rows ``carrier_noise_100khz`` (at most 80 pA/rtHz) and
+       ``carrier_noise_1mhz`` at every corner, and ``noise_10khz_pa`` printed at every
+       corner against the aim of 200 pA/rtHz. @NOISE@
+   * - R9
+     - A coupling path with 1 ns of group delay keeps only 13 dB at the band edges with one
+       code calibrated at 2.44 GHz.
+     - serious for the band
+     - A channel mode in the calibration, a code table across the band.
+     - The calibration-modes step that follows. Not built yet.
+   * - R10
+     - Documentation errors: the current density of ``xmn1`` in ``bias.spice``, the tail
+       ratio of 252 in the design notes (221 at tt), the settling figure of the datasheet
+       (taken with the other axis at 0), the weights-change comment of ``weight_dac.spice``
+       and the coverage plot's colour bar over two panels.
+     - minor
+     - The comments of both rebuilt blocks are new, the design notes give the ratio at tt,
+       the datasheet takes settling from the ``settling`` bench, and the colour bar has its
+       own column in the plot's layout.
+     - ``tests/test_plots.py`` checks that no panel overlaps the colour bar. The recorded
+       ``doc/coverage.png`` is of the signed-off design and was not regenerated.
+   * - R11
+     - At slow transistors, -40 C, 1.62 V and low-resistance, low-capacitance passives,
+       compression is 0.430 to 0.568 dB over 10 mismatch samples.
+     - serious
+     - Mend at the cause, and keep the crossing as a fifth corner with a mismatch run of
+       the linearity bench.
+     - The calibration-modes step that follows. Not built yet.
+
+Review of the plan for weights that change in operation, the fine range, the quiet bias and power-down
+-------------------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - One node, ``kick``, both turns the start-up device on and resets the timer, and its
+       pull-up runs whenever the reference is off. Held off by clamping ``kick`` low, the
+       pull-up's current flows into the clamp and the timer is never reset, so a wake-up
+       charges the lines through the slow filter.
+     - serious
+     - The pull-up is gated by ``en`` through ``xmke``, ``kick`` is held low while powered
+       down, and ``en`` resets the timer directly through ``xmte``.
+     - The ``powerdown`` bench at every corner with the own rows ``powerdown_current`` (at
+       most 1 uA, tt_27C_1v80), ``wake_time``, ``wake_after_pulse`` and
+       ``ready_during_ramp`` (each at most 1 us), and the planted fault
+       ``tests/faults/pullup_gate_inverted.patch``, which must fail
+       ``ready_during_ramp``. @POWERDOWN@
+   * - P2
+     - For a 1 kHz corner on 15.6 pF the filter resistor is 10 Mohm, whose thermal noise
+       reaches the output as about 255 pA/rtHz at 10 kHz, and two such lines charged from
+       the replica take about 1.8 us at ss_n40C_1v62.
+     - serious
+     - 4 Mohm into about 150 pF per DAC line, and the replica and cascode generators run
+       at twelve and eight unit currents, so the lines charge in well under a microsecond
+       without a switched source. The ``carrier_noise`` bench splits the tail noise by
+       block and fails if the filter resistors make no noise.
+     - ``tests/test_carrier_noise.py`` (a silent filter and a left-out device fail), the
+       noise rows above, and ``ready_us`` of the startup bench.
+   * - P3
+     - Dividing the replica current by four moves ``vbn``, which then settles with the
+       filter's time constant, so just after a switch to fine the output is about 3.3
+       times the intended vector.
+     - serious
+     - ``fine`` steers three quarters of every unit to the dump inside the DAC, and the
+       gate lines never move.
+     - The fine steps of the ``settling`` bench, and the own row ``fine_range`` (fine over
+       coarse full scale between 0.2 and 0.4) at every corner. @FINE@
+   * - P4
+     - A final value taken as the mean of a late window passes a tail of several LSB with a
+       time constant of 159 us.
+     - serious
+     - Every segment of the ``settling`` bench is judged against an operating point of its
+       pins.
+     - ``tests/test_settling.py`` (a record that sits 0.6 LSB off its operating point never
+       settles).
+   * - P5
+     - Drawing the DAC arrays and the other blocks goes beyond the specification and costs
+       CI time.
+     - serious for CI
+     - The plan says so, draws the units with few fingers and cuts CI time first.
+     - The step that draws the blocks. Not built yet.

@@ -187,15 +187,18 @@ def test_declared_parameters_reads_lists_and_refuses_garbage(tmp_path):
         model.declared_parameters(source)
 
 
-def test_range_figures_keep_the_ranges_apart():
+def test_axis_figures_take_the_worst_axis():
     transistors = {"i": 1e-3 + 0j, "q": 1j * 1e-3}
-    coarse = model.range_figures("coarse", {"i": 1.01e-3, "q": 1.04j * 1e-3}, transistors)
-    fine = model.range_figures("fine", {"i": 0.25e-3 * 1.02, "q": 0.25j * 1e-3}, {"i": 0.25e-3, "q": 0.25j * 1e-3})
+    coarse = model.axis_figures({"i": 1.01e-3, "q": 1.04j * 1e-3}, transistors)
     assert coarse["model_error_pct"] == pytest.approx(4.0) and coarse["model_error_i_pct"] == pytest.approx(1.0)
     assert coarse["gain_q_ms"] == pytest.approx(1.0)
-    assert fine["model_error_fine_pct"] == pytest.approx(2.0) and fine["model_error_fine_q_pct"] == pytest.approx(0.0)
-    assert fine["gain_fine_i_ms"] == pytest.approx(0.25)
-    assert not set(coarse) & set(fine)
+    swapped = model.axis_figures({"i": 1.04e-3, "q": 1.01j * 1e-3}, transistors)
+    assert swapped["model_error_pct"] == pytest.approx(4.0) and swapped["model_error_q_pct"] == pytest.approx(1.0)
+
+
+def test_chain_codes_hold_both_ranges():
+    assert model.CHAIN_CODES["i"] == (63, 0, 0) and model.CHAIN_CODES["q"] == (0, 63, 0)
+    assert model.CHAIN_CODES["fine"] == (63, 63, 1)
 
 
 # the compiled model against its own card
@@ -254,3 +257,13 @@ def test_model_cells_refuse_an_incomplete_card(tmp_path):
     del card["kneeq_fine"]
     with pytest.raises(MeasurementError):
         model.model_cells(card, tmp_path / "canceller.osdi")
+
+
+def test_an_axis_without_a_large_signal_run_takes_the_other_knee():
+    load, core, large = both_ranges()
+    del large["fine"]["q"]
+    card = model.parameters(load, core, large, 1.8)
+    assert card["kneeq_fine"] == card["kneei_fine"] == pytest.approx(0.15, rel=1e-3)
+    large["fine"].clear()
+    with pytest.raises(MeasurementError, match="knee"):
+        model.parameters(load, core, large, 1.8)
