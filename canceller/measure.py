@@ -1,6 +1,7 @@
 """Waveform measurements: DFT fundamental, decibels and tap levels."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -73,3 +74,17 @@ def number_rows(lines, count, source, error=MeasurementError, first=1):
     if len(rows) < 2:
         raise error(f"{source} holds fewer than two samples")
     return np.array(rows).T
+
+
+def named_record(path, columns, error=MeasurementError):
+    """Columns of a wrdata file written with wr_vecnames, whose header must name `columns`."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise error(f"{path} is empty")
+    names = tuple(name.lower() for name in lines[0].split())
+    if names != tuple(columns):
+        raise error(f"{path}: expected columns {' '.join(columns)}, found {' '.join(names)!r}")
+    return number_rows(lines[1:], len(columns), path, error, first=2)

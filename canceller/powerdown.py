@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import number_rows
+from .measure import named_record
 from .startup import LINES, NotReady, StartupError, ready_time
 
 RECORD = "powerdown.txt"
@@ -149,16 +149,7 @@ def measure(time, supply, current, en, lines):
 
 def read_record(path):
     """The columns of the wrdata file, in COLUMNS order."""
-    path = Path(path)
-    if not path.is_file():
-        raise PowerdownError(f"{path} is missing")
-    text = path.read_text().splitlines()
-    if not text:
-        raise PowerdownError(f"{path} is empty")
-    names = tuple(name.lower() for name in text[0].split())
-    if names != COLUMNS:
-        raise PowerdownError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(names)!r}")
-    return number_rows(text[1:], len(COLUMNS), path, PowerdownError, first=2)
+    return named_record(path, COLUMNS, PowerdownError)
 
 
 def run_powerdown(path):

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, spice
-from .measure import MeasurementError, number_rows
+from .measure import MeasurementError, named_record
 
 # a judged step gets a segment that outlasts the 1 us limit, a step that only sets up the next one less
 JUDGED = 1.5e-6
@@ -174,13 +174,7 @@ def record(header, cells, workdir, vdd):
 
 def read_record(path):
     """Time, I current and Q current of a wrdata record with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettlingError(f"missing record {path}")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(word.lower() for word in lines[0].split()) != COLUMNS:
-        raise SettlingError(f"{path}: expected columns {' '.join(COLUMNS)}")
-    time, i_current, time_q, q_current = number_rows(lines[1:], 4, path, SettlingError, first=2)
+    time, i_current, time_q, q_current = named_record(path, COLUMNS, SettlingError)
     if not np.array_equal(time, time_q):
         raise SettlingError(f"{path}: the two time columns differ")
     return time, {"i": i_current, "q": q_current}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, number_rows
+from .measure import MeasurementError, named_record
 
 # reference current at tt_27C_1v80
 REFERENCE_TYPICAL = 12.8e-6
@@ -196,16 +196,7 @@ def _cross(time, values, level, index):
 
 def read_record(path):
     """The columns of one wrdata file, in COLUMNS order."""
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise StartupError(f"{path} is empty")
-    names = lines[0].split()
-    if tuple(name.lower() for name in names) != COLUMNS:
-        raise StartupError(f"{path}: expected columns {' '.join(COLUMNS)}, found {' '.join(names)!r}")
-    return number_rows(lines[1:], len(COLUMNS), path, StartupError, first=2)
+    return named_record(path, COLUMNS, StartupError)
 
 
 def run_startup(path):

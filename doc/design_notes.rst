@@ -599,6 +599,13 @@ the per-device ``.noise`` vectors and fails when the parts do not add up to the 
 when the filter resistors make no noise. At 10 kHz they give 39 % of it, the DAC units 39 %
 and the reference 21 %.
 
+The longer reference devices also moved the corners a little. Against the release, the
+weaker axis's full scale at ss_n40C_1v62 fell from 0.774 to 0.739 mA, compression there rose
+from 0.388 to 0.414 dB (0.015 dB of it from the linearity bench's new small-signal
+reference, see the CI time below) and the 0 dBm cancellation fell from 26.2 to 25.1 dB, all
+still within their rows (CI runs of 2026-12-20, extracted core). The aims of the corner work
+above (0.75 mA, 0.3 dB, 29 dB) are missed by more than before.
+
 A planted fault that was not caught
 -----------------------------------
 
@@ -624,10 +631,43 @@ capacitance (about 630 fF for both pins together). The extracted core gives it a
 common-mode conductance, -0.26 mS at 3 GHz to -0.69 mS at 11 GHz, where the schematic core
 gives +1.1 to +6.4 mS (AC with both outputs driven together, I +63, Q +32, tt_27C_1v80).
 The release's netlists and fixture oscillate the same way after the same kick, so the cause
-is in the drawn core and not in the new DAC. The settling bench now holds the outputs at
+is in the drawn core and not in the new DAC. The calibrated codes (I +28, Q +29) oscillate
+too after a 200 uA, 50 ps common-mode kick, reaching 1.74 V peak to peak within 20 ns
+(tt_27C_1v80, extracted core, no TX). The extraction shows the likely cause: each
+output couples about 25 fF to every lower-pair drain (``i_dp``, ``i_dn``, ``q_dp``,
+``q_dn``), where the met3 output buses cross the quads' source straps. That is a
+drain-to-source capacitance of the common-gate quad, which with the drain nodes'
+capacitance to ground forms a Colpitts divider. The settling bench now holds the outputs at
 ``vdd``, as the linearity bench does, because it judges the DAC currents. The oscillation
 itself is not mended: it needs the drawn core's output coupling found and a load with
 realistic common-mode damping, and it is listed under open points.
+
+CI time with the rebuilt DACs
+----------------------------
+
+The first whole run of the canceller's configuration with the new benches took 40 min 34 s
+on 8 cores (1530 s of spec rows and 903 s of planted faults, ``signoff run`` in the work
+tree, 2026-12-20), against 24 min for the release. The two steered DACs and the bias have
+143 more transistor instances than before (128 and 15), beside the extracted core's 438,
+so every whole-chain simulation got slower, and the settling, power-down and fine runs
+came on top. A DNL sample now takes about 51 CPU-seconds against 31. Three changes
+brought it back:
+
+* The Python benches take 64 points per carrier period instead of 100. At ss_n40C_1v62 the
+  linearity bench moved by 0.1 % in full scale and 0.0001 dB in compression, and at
+  tt_27C_1v80 the calibration picked the same codes with 42.04 against 41.97 dB (extracted
+  core, runs of 2026-12-20).
+* The linearity bench takes its -30 dBm currents from one AC session instead of five
+  transients. Compression then reads about 0.015 dB higher (0.418 against 0.403 dB at
+  ss_n40C_1v62, 0.284 against 0.270 dB at tt_27C_1v80, extracted core), because the 0 dBm
+  transient's discretisation is no longer divided out. The figure errs on the safe side.
+* The model bench compares the fine range on one whole-chain run with both axes at +63,
+  and measures the fine compression knee on the I axis only, whose knee agreed with Q's
+  within 0.1 % at tt_27C_1v80 (extracted core).
+
+``.ci/run`` then took 24 min 25 s on a clean clone with an empty HOME (commit 1023c6f), with
+1022 s of spec rows and 369 s of planted faults, and both configurations ended in SIGNOFF
+PASS.
 
 Coverage of the leakage plane
 -----------------------------
@@ -769,11 +809,21 @@ These are not failures of a row, but the next passes over the blocks should know
   NMOS at W/L = 16/4 um only narrowed the tail to 1.49 to 1.78 mA, so the PMOS mirrors and
   the DAC replica share the blame. No row judges full scale under mismatch, and the mismatch
   sweep above gives its worst figure.
-* Noise 100 kHz from the carrier stays near 400 pA/rtHz, because the bias filter's corner
-  is close to that offset.
-* A 0 to 63 code step takes 17 to 25 us to settle, because the DAC gate lines share their
-  charge with ``vbn`` behind its filter (see the weight settling above).
-* Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.4 dBc),
+* The drawn core has a negative common-mode output conductance, and with the bench's tank,
+  whose common mode is undamped, the outputs oscillate at 6.95 GHz after a kick, at the
+  calibrated codes (I +28, Q +29) as well as at full scale (see the common-mode oscillation
+  above). No row judges the common mode. In the calibrate bench's -10 dBm transient at
+  tt_27C_1v80 it grows from 6 to 17 mV peak to peak over the 15 ns record while the
+  differential residual stays at 0.7 mV, so the cancellation figures are taken while the
+  oscillation starts. The core's output coupling and a load with realistic common-mode
+  damping are the next things to look at, before the drawn blocks are signed off again.
+* ``fine_ratio`` is taken on the axis weaker in the fine range, so a ``fine`` input dead in
+  one DAC alone would leave the other axis as the weaker one and pass the row. The linearity
+  bench prints both axes' fine full scale, which shows it.
+* The units' drain-to-gate charge still moves the held axis by up to a quarter of an LSB
+  after a step of the other, recovering over about a millisecond through the line filter.
+* Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.1 dBc
+  in the CI run of commit 1023c6f),
   and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
   same small overdrive at the cold slow corner that sets the 0 dBm row.
 * At the crossing of slow transistors, -40 C and fast passives, compression reaches

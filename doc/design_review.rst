@@ -251,7 +251,8 @@ compression under mismatch at a crossing of the corner ranges.
        drain hardly moves. The design notes give the three failures on the way.
      - The ``settling`` bench at every corner with the own rows ``weight_settling`` (at
        most 1 us) and ``weight_crosstalk`` (at most 0.5 LSB), each segment judged against
-       an operating point of its pins. @SETTLE@
+       an operating point of its pins. In the CI run of 2026-12-20 (commit 1023c6f, extracted core) every step settled within
+       3.8 ns and the held axis moved by 0.244 LSB at most.
    * - R8
      - Beside a 0 dBm carrier the output noise is 1480, 392 and 46 pA/rtHz at 10 kHz,
        100 kHz and 1 MHz (tt, estimate). The beta multiplier gives 87 % at 10 kHz, the
@@ -262,7 +263,8 @@ compression under mismatch at a crossing of the corner ranges.
        larger reference devices.
      - The own rows ``carrier_noise_100khz`` (at most 80 pA/rtHz) and
        ``carrier_noise_1mhz`` at every corner, and ``noise_10khz_pa`` printed at every
-       corner against the aim of 200 pA/rtHz. @NOISE@
+       corner against the aim of 200 pA/rtHz. In the same run, 65 to 86 pA/rtHz at 10 kHz and at most 21.7 pA/rtHz at 100 kHz
+       (estimates, extracted core).
    * - R9
      - A coupling path with 1 ns of group delay keeps only 13 dB at the band edges with one
        code calibrated at 2.44 GHz.
@@ -312,7 +314,7 @@ Review of the plan for weights that change in operation, the fine range, the qui
        most 1 uA, tt_27C_1v80), ``wake_time``, ``wake_after_pulse`` and
        ``ready_during_ramp`` (each at most 1 us), and the planted fault
        ``tests/faults/pullup_gate_inverted.patch``, which must fail
-       ``ready_during_ramp``. @POWERDOWN@
+       ``ready_during_ramp``. In the same run, 0.034 uA at tt_27C_1v80 and ready times of 0.70 us at most.
    * - P2
      - For a 1 kHz corner on 15.6 pF the filter resistor is 10 Mohm, whose thermal noise
        reaches the output as about 255 pA/rtHz at 10 kHz, and two such lines charged from
@@ -332,7 +334,8 @@ Review of the plan for weights that change in operation, the fine range, the qui
      - ``fine`` steers three quarters of every unit to the dump inside the DAC, and the
        gate lines never move.
      - The fine steps of the ``settling`` bench, and the own row ``fine_range`` (fine over
-       coarse full scale between 0.2 and 0.4) at every corner. @FINE@
+       coarse full scale between 0.2 and 0.4) at every corner. In the same run, ``fine_ratio`` 0.241 to 0.286 and the fine steps settled
+       within 3.8 ns.
    * - P4
      - A final value taken as the mean of a late window passes a tail of several LSB with a
        time constant of 159 us.

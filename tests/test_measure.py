@@ -47,3 +47,18 @@ def test_rejection_direction():
 def test_db_refuses(bad):
     with pytest.raises(MeasurementError):
         db(bad)
+
+
+def test_named_record_reads_columns_by_name(tmp_path):
+    from canceller.measure import named_record
+    path = tmp_path / "record.txt"
+    path.write_text(" time  v(a)  v(b)\n 0 1.0 2.0\n 1e-9 1.5 2.5\n")
+    time, first, second = named_record(path, ("time", "v(a)", "v(b)"))
+    assert list(time) == [0, 1e-9] and list(first) == [1.0, 1.5] and list(second) == [2.0, 2.5]
+    with pytest.raises(MeasurementError, match="expected columns"):
+        named_record(path, ("time", "v(b)", "v(a)"))
+    with pytest.raises(MeasurementError, match="missing"):
+        named_record(tmp_path / "absent.txt", ("time",))
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        named_record(tmp_path / "empty.txt", ("time",))

@@ -4,10 +4,13 @@ An active transmit-leakage canceller for a 2.44 GHz full-duplex transceiver on S
 (sky130A). It samples the transmitter output through a resistive tap, splits the sample into
 I and Q with a single RC-CR section, weights each path with a double-balanced Gilbert cell
 and injects the sum as a differential current at the LNA output, anti-phase to the leakage.
-The sign bit of each axis steers its upper quad, and a 6-bit binary NMOS current DAC sets
-its tail current through an output cascode. A beta-multiplier reference with start-up biases
-the DACs, the cascodes and the lower-pair common mode, and the DAC and cascode bias lines
-are low-pass filtered so that the reference's noise is not mixed around the carrier. The
+The sign bit of each axis steers its upper quad, and a 6-bit binary current-steering DAC
+sets its tail current through an output cascode. The DAC units are always on and a code
+only steers their current between the cascode and a dump, so the weights can change while
+the receiver listens. A `fine` pin divides every unit's output current by four, and `en`
+powers the canceller down. A beta-multiplier reference with start-up biases the DACs, the
+cascodes and the lower-pair common mode, and each DAC line and the cascode line are
+filtered near 1 kHz so that the reference's noise is not mixed around the carrier. The
 weight codes are pins, and the codes are chosen off chip by a Python calibration. The
 vector-modulator core (`vm_core`) is drawn and signed off on its extracted netlist, and the
 other blocks are schematics.
@@ -19,9 +22,9 @@ other blocks are schematics.
                                             --q--> |     vm_core      | --outn--> (tank at vdd)
  i_mag[5:0] --> weight_dac (I) --i_dac-----------> | 2 Gilbert cells  |
  q_mag[5:0] --> weight_dac (Q) --q_dac-----------> | sign drivers     |
-                     ^                             | DAC cascodes     |
-                     | vbn                         +------------------+
- bias (beta multiplier, start-up) --vbn, vcasc, vcm--> every block
+ fine --------------^   ^                          | DAC cascodes     |
+                        | vbn_i, vbn_q             +------------------+
+ en --> bias (beta multiplier, start-up, power-down) --vbn_i, vbn_q, vcasc, vcm--> every block
 ```
 
 | Port | Direction | Meaning |
@@ -30,6 +33,8 @@ other blocks are schematics.
 | outp, outn | out | differential current into the LNA output, whose load feeds their DC from vdd |
 | i_sign, q_sign | in | 1.8 V CMOS, low for a positive weight |
 | i_mag5 to i_mag0, q_mag5 to q_mag0 | in | unsigned magnitude, bit 5 is the MSB |
+| en | in | 1.8 V CMOS, high for on. Low holds the reference off and pulls every bias line to vss |
+| fine | in | 1.8 V CMOS, high divides every DAC unit's output current by four |
 | vdd, vss | supply | 1.8 V within 10 %, -40 to 85 C |
 
 ## Calibration
@@ -41,7 +46,7 @@ pair whose summed effects leave the least residual. The lower-pair gate load of 
 changes the drive of the other, so the sum is off by a few percent of the leakage, and we
 settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
-At tt_27C_1v80 it picks I +28 and Q +29 (CI run of 2026-12-20, extracted core).
+The codes are in the coarse range, with `en` high. At tt_27C_1v80 it picks I +28 and Q +29 (CI run of 2026-12-20, extracted core).
 It prints its progress on stderr and its figures on stdout. `--fixture FILE` calibrates
 against a user's own LNA-output load and coupling path in the form of
 `bench/fixture.spice`, and a file without the sense sources or the tank nodes, or one that
@@ -53,57 +58,93 @@ pins, the code format, the tap-level convention and the figures at every corner.
 `model/canceller.va` is a Verilog-A model of the whole canceller at 2.44 GHz for OpenVAF:
 the tap's admittance, a complex transfer to each gate, a tanh compression law and a complex
 transconductance against the signed code, summed into the differential output current,
-with the output capacitance. The `model` bench (`python3 -m canceller.model`) takes its
-parameters from block runs at the same corner (the input network loaded by the core, and
-the core with its DACs driven at its gates from the network's output impedance), compiles
-the model in its run folder, and compares its full-scale gain per volt of tap at 0 dBm with
-a whole-chain transistor run of the same bench. It also prints two-tone IM3 on the model.
-The design notes describe the model and its first failures.
+with the output capacitance. Each code-dependent table has a second copy for the fine
+range, and with `en` low the output current and the DACs' DC current are zero. The `model`
+bench (`python3 -m canceller.model`) takes its parameters from block runs at the same
+corner (the input network loaded by the core, and the core with its DACs driven at its
+gates from the network's output impedance), compiles the model in its run folder, and
+compares its full-scale gain per volt of tap at 0 dBm with a whole-chain transistor run of
+the same bench. The `model_agreement` row judges the coarse range axis by axis
+(`model_error_pct`). The fine range is compared on one run with both axes at +63
+(`model_error_fine_pct`), which is printed and not judged. The bench also prints two-tone
+IM3 on the model. The design notes describe the model and its first failures.
 
-## Start-up and ready time
+## Start-up, power-down and ready time
 
-The reference starts within 0.031 us of the supply reaching 90 % at every corner. The
-DAC and cascode bias lines are filtered by 200 kohm into their MIM capacitors, and a timer
-shorts the filter resistors for about 10 us after the reference starts, so the lines come
-up fast. The canceller is ready when `vcm`, `vcasc` and `vbn` are all within 1 % of their
-settled values. The startup bench prints that time as `ready_us`, from 90 % of the supply,
-and it is at most 0.65 us at every corner, for both supply ramps and from the
-zero-current state (CI run of 2026-12-20, extracted core).
+The reference starts within 0.067 us of the supply reaching 90 % at every corner. The
+DAC and cascode lines are filtered by 4 Mohm into about 150 pF (DAC lines) and 40 pF
+(cascode line), and a timer shorts the filter resistors for about 5 us after the reference
+starts. The DAC replica runs at twelve unit currents and the cascode generator at eight,
+so the lines charge in a few hundred nanoseconds with no switched source. The canceller is
+ready when `vcm`, `vcasc`, `vbn_i` and `vbn_q` are all within 1 % of their settled values.
 
-| Corner | ready_us, 0.1 us ramp | ready_us, 10 us ramp |
+`en` low gates the start-up pull-up off, holds the reference off, resets the timer and
+pulls every bias line to `vss`. The canceller then draws 0.034 uA at tt_27C_1v80 and at most
+4.40 uA (ff_85C_1v98), all of it leakage, output bias included. The ready time is
+measured from 90 % of the supply (`ready_us`, both ramps and the zero-current state), from
+`en` rising after a long power-down (`wake_us`) and after a 200 ns `en`-low pulse
+(`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en` rises
+(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-20, extracted
+core):
+
+| Corner | ready_us | wake_us | pulse_wake_us | ramp_ready_us |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.594 | 0.535 | 0.570 | 0.306 |
+| ss_n40C_1v62 | 0.697 | 0.550 | 0.660 | 0.697 |
+| ss_85C_1v62 | 0.542 | 0.491 | 0.525 | 0.470 |
+| ff_85C_1v98 | 0.510 | 0.529 | 0.510 | 0.333 |
+
+## Weights that change in operation
+
+A code change, or a change of `fine`, only steers DAC current, so no bias line supplies its
+charge and each DAC has its own gate line. The `settling` bench steps each axis from 0 to
++63 and back, and from +31 to +32 and back, with the other axis at +32, and toggles `fine`
+with both axes at +40, with 1 ns edges through 1 kohm. Each segment is judged against an
+operating point of its pins, so a slow tail cannot hide. `settle_us` is the worst time until
+the stepping axis stays within 0.5 LSB, and `cross_lsb` the held axis's largest excursion
+(CI run of 2026-12-20, extracted core):
+
+| Corner | settle_us | cross_lsb |
 |---|---|---|
-| tt_27C_1v80 | 0.470 | 0.460 |
-| ss_n40C_1v62 | 0.650 | 0.622 |
-| ss_85C_1v62 | 0.401 | 0.538 |
-| ff_85C_1v98 | 0.360 | 0.415 |
+| tt_27C_1v80 | 0.0029 | 0.233 |
+| ss_n40C_1v62 | 0.0038 | 0.230 |
+| ss_85C_1v62 | 0.0033 | 0.181 |
+| ff_85C_1v98 | 0.0025 | 0.244 |
 
-A change of weight code takes its gate charge from `vbn`, which sags by charge sharing and
-then recovers through the filter in about 3 us. A step from code 0 to 63 settles to half an
-LSB in 16.9 to 24.6 us over the corners, and the step back in about 12 ns (`make
-characterise`, extracted core, runs of 2026-12-20). A calibration loop on silicon must wait for it.
+What is left of `cross_lsb` is the units' drain-to-gate charge: the cascode's Vgs, and so
+the units' drains, move with the current that a path carries, and the DAC line gives that
+charge back through its filter over about a millisecond. The 110 pF of gate capacitance on
+each DAC line keeps it near a fifth of an LSB.
+
+With `fine` high each DAC gives a quarter of its current. The fine full scale of the weaker
+axis is 0.178 to 0.292 mA at 0 dBm, 0.24 to 0.29 of the coarse one (linearity bench,
+same run). The calibration stays in the coarse range.
 
 ## Noise beside the carrier
 
 With the TX on, the Gilbert cells mix the noise of their tail currents into sidebands on
 either side of 2.44 GHz. ngspice has no periodic noise analysis, so the `carrier_noise`
-bench gives an estimate from `.noise`: the I tail's noise current at 100 kHz, 1 MHz and
-10 MHz from `.noise` (I at +63), times the conversion from tail current to one output
-sideband that it measures at the same corner in a transient with a 0 dBm tap and a small
-tail modulation. The figures are pA/rtHz of differential output current (CI run of
-2026-12-20, extracted core). The bias filter's corner is near 90 kHz, so the 100 kHz figure
-stays high.
+bench gives an estimate from `.noise`: the I tail's noise current at 10 kHz, 100 kHz,
+1 MHz and 10 MHz from `.noise` (I at +63), times the conversion from tail current to one
+output sideband that it measures at the same corner in a transient with a 0 dBm tap and a
+small tail modulation. Every device is counted, the filter resistors too, and the bench
+prints each block's share of the tail noise. The figures are pA/rtHz of differential output
+current (estimates, CI run of 2026-12-20, extracted core). The 10 kHz aim is 200 pA/rtHz,
+the offset of the receiver in "A 4.6-5.35GHz Transceiver with 38dB On-Chip
+Self-Interference Cancellation at 10kHz Offset Frequency".
 
-| Corner | 100 kHz | 1 MHz | 10 MHz | Conversion |
-|---|---|---|---|---|
-| tt_27C_1v80 | 392 | 45.6 | 8.2 | 0.156 |
-| ss_n40C_1v62 | 364 | 42.9 | 8.7 | 0.182 |
-| ss_85C_1v62 | 404 | 51.1 | 9.3 | 0.131 |
-| ff_85C_1v98 | 437 | 54.9 | 8.4 | 0.138 |
+| Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | Conversion |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 74 | 19.9 | 9.2 | 6.2 | 0.157 |
+| ss_n40C_1v62 | 65 | 18.8 | 8.5 | 5.6 | 0.186 |
+| ss_85C_1v62 | 77 | 18.7 | 8.8 | 6.0 | 0.130 |
+| ff_85C_1v98 | 86 | 21.7 | 10.1 | 6.6 | 0.136 |
 
 ## Results
 
 Every figure below is from the `signoff run signoff/canceller.toml` that `.ci/run` made on
-a clean clone on 2026-12-20, taken from `build/signoff/canceller/spec/table.md`.
+a clean clone on 2026-12-20 (commit 1023c6f), taken from
+`build/signoff/canceller/spec/table.md`.
 Every bench there simulates the whole canceller with the extracted netlist of the drawn
 core `vm_core` and the schematics of the other four blocks, so each row is an extracted-core
 figure, and the model rows compare the Verilog-A model with it. `signoff` words the status
@@ -113,53 +154,63 @@ PASS, with every planted fault caught.
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Cancellation of a -10 dBm leakage, typical corner | at least 25 | 39.5 | dB | tt_27C_1v80 | extracted core |
-| Cancellation of a -10 dBm leakage, every corner | at least 25 | 39.5 | dB | tt_27C_1v80 | extracted core |
-| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 39.9 | dB | tt_27C_1v80 | extracted core |
-| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 26.2 | dB | ss_n40C_1v62 | extracted core |
-| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.774 | mA | ss_n40C_1v62 | extracted core |
-| Gain compression at 0 dBm with full-scale weights | at most 0.5 | 0.388 | dB | ss_n40C_1v62 | extracted core |
-| Differential output noise current at 2.44 GHz, full-scale weights | at most 80 | 73.0 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Weight DAC DNL under mismatch, 30 samples, untrimmed | at most 0.5 | 0.164 | LSB | tt_27C_1v80 sample 27 | DAC schematic, through the extracted cascodes |
-| Reference start-up, both ramps and the zero-current state | at most 1 | 0.030 | us | ss_n40C_1v62, 0.1 us ramp | bias schematic, extracted core as its load |
-| Supply current with full-scale weights, output bias included | at most 9 | 5.83 | mA | tt_27C_1v80 | extracted core |
-| Model against transistors, error vector of the full-scale gains | at most 5 | 0.29 | % | ss_n40C_1v62 | model against extracted core |
-| Two-tone IM3 on the model (stretch) | at most -40 | -39.4, missed | dBc | ss_n40C_1v62 | model |
-| Cancellation at typical, 35 dB goal (stretch) | at least 35 | 39.5 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, typical corner | at least 25 | 42 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, extracted core | at least 25 | 37.5 | dB | ss_85C_1v62 | extracted core |
+| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 35.9 | dB | ss_85C_1v62 | extracted core |
+| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 25.1 | dB | ss_n40C_1v62 | extracted core |
+| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.739 | mA | ss_n40C_1v62 | extracted core |
+| Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.414 | dB | ss_n40C_1v62 | extracted core |
+| Differential output noise current at 2.44 GHz with full-scale weights, from .noise, extracted core | at most 80 | 73.6 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.224 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
+| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0672 | us | ss_85C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
+| Supply current with full-scale weights, output bias included | at most 9 | 6.52 | mA | tt_27C_1v80 | extracted core |
+| Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.316 | % | ss_n40C_1v62 | model against extracted core |
+| Two-tone IM3, -6 dBm tones at 2.43 and 2.45 GHz, on the model | at most -40 | -39.1, missed | dBc | ss_n40C_1v62 | model |
+| Cancellation of a -10 dBm leakage, extracted core, typical corner | at least 35 | 42 | dB | tt_27C_1v80 | extracted core |
 
-The stretch row for IM3 is printed and gates nothing. It is met at the other three corners
-(-42.9 to -45.5 dBc) and missed by 0.6 dB at ss_n40C_1v62.
+The stretch row for IM3 is printed and gates nothing. It is met at the other corners
+(-45.4 to -42.8 dBc) and missed at ss_n40C_1v62 (-39.1 dBc).
 
-Rows of our own check the bench, the sign bits and the noise beside the carrier:
+Rows of our own check the bench, the sign bits, the noise beside the carrier, the weight
+steps, the fine range and the power-down:
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Share of full scale that cancels the bench leakage | 65 to 75 | 69.0 | % | tt_27C_1v80 | extracted core |
-| Angle between the I and Q weights that cancel it | 25 to 35 | 29.5 | deg | tt_27C_1v80 | extracted core |
-| Phase error of each negative full-scale weight | at most 5 | 0.029 | deg | ss_85C_1v62 | extracted core |
-| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63 (estimate) | at most 80 | 54.9 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Share of full scale that cancels the bench leakage, from the AC map | at least 65 and at most 75 | 69 | % | tt_27C_1v80 | extracted core |
+| Angle between the I and Q weights that cancel the bench leakage, from the AC map | at least 25 and at most 35 | 29.6 | deg | tt_27C_1v80 | extracted core |
+| Phase error of each negative full-scale weight against the positive one turned by 180 degrees | at most 5 | 0.0192 | deg | ss_85C_1v62 | extracted core |
+| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 10.1 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Output noise 100 kHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 21.7 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Worst settling to 0.5 LSB of the operating point after a full-scale, major-carry or fine step, other axis at +32 | at most 1 | 0.00378 | us | ss_n40C_1v62 | extracted core |
+| Largest excursion of the held axis during a step of the other, against its operating point | at most 0.5 | 0.244 | LSB | ff_85C_1v98 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, on the axis weaker in the fine range | at least 0.2 and at most 0.4 | 0.241 |  | ss_n40C_1v62 | extracted core |
+| Supply current with en low, output bias included, from a transient | at most 1 | 0.0342 | uA | tt_27C_1v80 | extracted core |
+| Ready time from en rising, after a long power-down | at most 1 | 0.55 | us | ss_n40C_1v62 | extracted core |
+| Ready time from en rising at the end of a 200 ns en-low pulse | at most 1 | 0.66 | us | ss_n40C_1v62 | extracted core |
+| Ready time from 90 % of a 10 us supply ramp, with en rising during the ramp | at most 1 | 0.697 | us | ss_n40C_1v62 | extracted core |
 
-The full-scale current of each axis, as the linearity bench prints it (mA peak at 0 dBm,
-extracted core), with the schematic's figures from `signoff sim signoff/canceller.toml
-calibrate linearity noise --schematic` on the same circuit (an earlier run of 2026-12-20):
+The full-scale current of each axis in both ranges, as the linearity bench prints it (mA
+peak at 0 dBm, same run):
 
-| Corner | I extracted | Q extracted | I schematic | Q schematic | Noise extracted, pA/rtHz | Noise schematic, pA/rtHz |
-|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.051 | 0.937 | 1.092 | 0.978 | 59.9 | 60.6 |
-| ss_n40C_1v62 | 0.774 | 0.816 | 0.806 | 0.852 | 45.5 | 46.1 |
-| ss_85C_1v62 | 1.212 | 0.913 | 1.260 | 0.952 | 69.1 | 69.9 |
-| ff_85C_1v98 | 1.351 | 1.006 | 1.402 | 1.049 | 73.0 | 73.9 |
+| Corner | I coarse | Q coarse | I fine | Q fine | fine_ratio |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 1.034 | 0.923 | 0.272 | 0.245 | 0.265 |
+| ss_n40C_1v62 | 0.739 | 0.780 | 0.178 | 0.188 | 0.241 |
+| ss_85C_1v62 | 1.203 | 0.908 | 0.335 | 0.256 | 0.281 |
+| ff_85C_1v98 | 1.364 | 1.019 | 0.386 | 0.292 | 0.286 |
 
 `signoff run signoff/vm_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
-extracted netlist in the whole canceller. In the same CI run it ended in SIGNOFF PASS, with
-noise from 45.5 pA/rtHz (ss_n40C_1v62) to 73.0 pA/rtHz (ff_85C_1v98).
+extracted netlist in the whole canceller. In the same CI run it ended in SIGNOFF PASS.
 
-The corner work aimed at a weaker-axis full scale of at least 0.75 mA and a noise of at most
-72 pA/rtHz at every corner, with compression at most 0.3 dB and the 0 dBm cancellation at
-least 29 dB. Full scale (0.774 mA) meets its aim. Noise misses it by 1.0 pA/rtHz, and
-compression (0.388 dB) and the 0 dBm cancellation (26.3 dB) are worse than their aims, all
-at the corners named in the table. The design notes give the attempts and the trade.
+`make headroom` gives a least Vds - Vdsat of 54 mV, on the I cascode at ss_85C_1v62, and the
+DAC units keep at least 70 mV with their steering switches in series (schematic, run of
+2026-12-20).
+
+The drawn core has a common-mode defect that no row judges: with the bench's tank, whose
+common mode is undamped, its outputs oscillate at 6.95 GHz after a kick, at the calibrated
+codes as well as at full scale. The design notes give the failing case and the likely
+cause in the layout, and it is the first open point for the next pass over the core.
 
 ## The drawn core
 
@@ -181,7 +232,8 @@ on the machine with ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine, calibration and cancellation at the typical corner (it draws the core
-first, because the benches simulate its extracted netlist):
+first, because the benches simulate its extracted netlist, shows the calibration's progress
+on the terminal and leaves its run in `build/calibrate/`):
 
 ```
 python3 -m pip install -r requirements.txt && make calibrate
@@ -194,9 +246,10 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 24 min 47 s on a clean clone with an empty HOME (commit ddebb63,
-2026-12-20), and both configurations ended in SIGNOFF PASS with `signoff/pending` empty.
-`signoff run --release` on the same commit ended in SIGNOFF PASS for both as well.
+On 8 cores it took 24 min 25 s on a clean clone with an empty HOME (commit 1023c6f,
+2026-12-20): the canceller's spec rows 1022 s and its four planted faults 369 s, and both
+configurations ended in SIGNOFF PASS with `signoff/pending` empty. `signoff run --release`
+was not run on this design.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
@@ -212,7 +265,8 @@ Other targets:
 | `make headroom` | prints the stack headroom at both slow corners (schematic) |
 | `make sense` | compares the full-scale current read with held outputs and through the fixture |
 | `make mismatch` | the mismatch sweep at the slow corners, recorded in `doc/design_notes.rst` |
-| `make characterise` | weight settling, the tap on a matched line and the supply current at every corner, into `build/characterise/` |
+| `make characterise` | the tap on a matched line and the supply current at every corner, into `build/characterise/` |
+| `make output-capacitance` | the output capacitance with `en` high and low and the move of the bench tank, every corner, into `build/characterise/` |
 | `make coverage` | cancellation over the leakage plane at every corner, into `build/coverage/` |
 | `make tap-sweep` | cancellation against tap level on the model, with the extracted core's three CI levels, into `build/sweeps/` |
 | `make ism` | cancellation across the ISM band with the 2.44 GHz code, model and extracted core |

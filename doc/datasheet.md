@@ -4,7 +4,9 @@ The canceller takes a sample of the TX output at `tap`, splits it into I and Q w
 RC-CR section, weights each axis with a Gilbert cell whose tail current is set by a sign
 bit and a 6-bit magnitude DAC, and injects the sum as a differential current at the LNA
 output (`outp`, `outn`). A calibration picks the two signed codes that make this current
-cancel the TX leakage at 2.44 GHz. The block is built on SKY130 at 1.8 V. Every figure
+cancel the TX leakage at 2.44 GHz. The DACs steer always-on unit currents, so the codes
+can change while the receiver listens, and the block has a fine range and a power-down
+pin. The block is built on SKY130 at 1.8 V. Every figure
 below says whether it comes from the extracted core (the drawn `vm_core` with the other
 blocks as schematics), the schematic or the Verilog-A model, and names the run that made it.
 
@@ -29,11 +31,16 @@ connections.
 | i_sign, q_sign | in | 1.8 V CMOS, low for a positive weight |
 | i_mag5 to i_mag0 | in | I magnitude, unsigned, i_mag5 is the MSB |
 | q_mag5 to q_mag0 | in | Q magnitude, unsigned, q_mag5 is the MSB |
+| en | in | 1.8 V CMOS, high for on, low for power-down |
+| fine | in | 1.8 V CMOS, high for the fine range: every DAC unit gives a quarter of its current |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 A weight is a signed code from -63 to +63: the sign pin high makes it negative, and the
-magnitude pins give its size. Code 0 turns the axis's tail current off. Code pins are
-static CMOS inputs with no DC load.
+magnitude pins give its size. Code 0 steers the axis's whole DAC current to the dump, so its
+tail carries none. With `fine` high the same codes give about a quarter of the current
+(0.24 to 0.29 of full scale over the corners), and the phase of each axis turns a little,
+because the lower pairs run closer to weak inversion. Code, mode and enable pins are static
+CMOS inputs with no DC load.
 
 ## Operating conditions
 
@@ -52,20 +59,34 @@ ss_85C_1v62 and ff_85C_1v98 (resistors and capacitors low).
 
 ### Start-up and ready time
 
-The beta-multiplier reference starts by itself once the supply rises. Its start-up time
-is a row of the specification. A timer then shorts the 200 kohm filters of the DAC and
-cascode bias lines for about 10 us, so the lines come up fast, and the block is ready
-when `vcm`, `vcasc` and `vbn` are within 1 % of their settled values (`ready_us`,
-from 90 % of the supply). Codes can be applied before that, and the weights follow the
-bias lines.
+The beta-multiplier reference starts by itself once the supply rises with `en` high, or
+once `en` rises. Its start-up time is a row of the specification. A timer then shorts the
+4 Mohm filters of the DAC and cascode lines for about 5 us, so the lines come up in a few
+hundred nanoseconds, and the block is ready when `vcm`, `vcasc`, `vbn_i` and `vbn_q` are
+within 1 % of their settled values. Codes can be applied before that, and the weights
+follow the bias lines. The ready times from the supply, from `en` and after a short
+`en`-low pulse are all under 1 us at every corner (table below).
+
+### Power-down
+
+With `en` low the reference is held off with its start-up circuit disabled, every bias
+line is pulled to `vss`, and the supply current is leakage only, output bias included
+(0.03 uA at tt_27C_1v80 and 4.4 uA at ff_85C_1v98, powerdown bench, CI run of
+2026-12-20, extracted core). The code pins may stay driven. The canceller's output
+capacitance changes with the state, which moves the LNA-output tank. Against full-scale
+weights, powering down removes 15 to 20 fF of differential output capacitance (about
+200 fF off, 215 to 222 fF on), which raises the centre of the bench's tank by 14 to
+19 MHz (`make output-capacitance`, AC at 2.44 GHz, extracted core, run of 2026-12-20). With
+the codes at zero the capacitance is the same as when powered down, within 2 fF.
 
 ### Weight settling
 
-A code change charges the DAC gate lines from `vbn`, which recovers through its 200 kohm
-filter once the start-up timer has run out. The weight settling time below is the time
-from a code edge until the weight's current stays within half an LSB of its final value,
-for the largest steps (0 to 63 and back on each axis). A calibration loop on silicon must
-wait at least that long between a code change and its reading.
+A code change, or a change of `fine`, only steers DAC current between the output and a
+dump, so no bias line supplies charge and each DAC has its own gate line. The new weight
+settles within a few nanoseconds, and the other axis moves by about a fifth of an LSB at
+most while its own line gives back the units' drain charge over about a millisecond.
+The settling bench judges every step against an operating point of its code (table below).
+A calibration loop can read the residual a microsecond after a code change.
 
 ### Calibration
 
@@ -83,7 +104,7 @@ minutes on the extracted core.
 
 A file that is missing, lacks the sense sources or the tank nodes, or does not parse, is
 refused with a message and no figures. The printed codes `code_i` and `code_q` are the
-signed weights to set on the pins.
+signed weights to set on the pins, in the coarse range with `en` high.
 
 ## Electrical characteristics
 
@@ -93,29 +114,42 @@ the specification binds at one corner only is still given at all four.
 <!-- generated by make datasheet: electrical -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|
-| Cancellation after calibration | -10 dBm tap | 39.5 | 39.5 | 58.9 | dB | >= 25 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Cancellation, same code | -30 dBm tap | 39.9 | 39.9 | 47.9 | dB | >= 20 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Cancellation, same code | 0 dBm tap | 26.2 | 28.1 | 30.5 | dB | >= 20 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Full scale, weaker axis | 0 dBm, peak, outputs held | 0.774 | 0.937 | 1.01 | mA | >= 0.6 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Full scale, I | 0 dBm, peak | 0.774 | 1.05 | 1.35 | mA |  | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Full scale, Q | 0 dBm, peak | 0.816 | 0.937 | 1.01 | mA |  | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Gain compression | 0 dBm against -30 dBm, full-scale weights | 0.214 | 0.266 | 0.388 | dB | <= 0.5 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Sign error | negative full-scale weight against positive, turned by 180 deg | 0.0163 | 0.0163 | 0.0287 | deg | <= 5 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Output noise current | 2.44 GHz, full-scale weights, .noise | 45.5 | 59.9 | 73 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Output noise current | 100 kHz from the carrier, 0 dBm, I at +63 (estimate) | 365 | 392 | 437 | pA/rtHz |  | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Output noise current | 1 MHz from the carrier, 0 dBm, I at +63 (estimate) | 42.9 | 45.6 | 54.9 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Output noise current | 10 MHz from the carrier, 0 dBm, I at +63 (estimate) | 8.16 | 8.16 | 9.29 | pA/rtHz |  | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Reference start-up | 0.1 and 10 us ramps and the zero-current state | 0.0137 | 0.0195 | 0.0305 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Ready time | bias lines within 1 %, from 90 % of the supply | 0.415 | 0.47 | 0.65 | us |  | extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Weight settling | 0 to 63 and back, either axis, to 0.5 LSB | 16.9 | 20.7 | 24.6 | us |  | extracted core, make characterise |
-| Supply current | full-scale weights, 0 dBm, bound at typical only | 3.83 | 5.84 | 8.07 | mA | <= 9 | extracted core, make characterise |
+| Cancellation after calibration | -10 dBm tap | 37.5 | 42 | 42 | dB | >= 25 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Cancellation, same code | -30 dBm tap | 35.9 | 42.3 | 44.8 | dB | >= 20 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Cancellation, same code | 0 dBm tap | 25.1 | 28.3 | 32.6 | dB | >= 20 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Full scale, weaker axis | 0 dBm, peak, outputs held | 0.739 | 0.923 | 1.02 | mA | >= 0.6 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Full scale, I | 0 dBm, peak | 0.739 | 1.03 | 1.36 | mA |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Full scale, Q | 0 dBm, peak | 0.78 | 0.923 | 1.02 | mA |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Full scale, fine range, weaker axis | 0 dBm, peak, fine high, code +63 | 0.178 | 0.245 | 0.292 | mA |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Fine over coarse full scale | weaker axis in the fine range | 0.241 | 0.265 | 0.286 |  | >= 0.2 and <= 0.4 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Gain compression | 0 dBm against -30 dBm, full-scale weights | 0.225 | 0.284 | 0.414 | dB | <= 0.5 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Sign error | negative full-scale weight against positive, turned by 180 deg | 0.0118 | 0.0153 | 0.0192 | deg | <= 5 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Output noise current | 2.44 GHz, full-scale weights, .noise | 44.3 | 59.3 | 73.6 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Output noise current | 10 kHz from the carrier, 0 dBm, I at +63 (estimate) | 64.7 | 73.8 | 85.7 | pA/rtHz |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Output noise current | 100 kHz from the carrier, 0 dBm, I at +63 (estimate) | 18.7 | 19.9 | 21.7 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Output noise current | 1 MHz from the carrier, 0 dBm, I at +63 (estimate) | 8.48 | 9.2 | 10.1 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Output noise current | 10 MHz from the carrier, 0 dBm, I at +63 (estimate) | 5.58 | 6.24 | 6.62 | pA/rtHz |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Reference start-up | 0.1 and 10 us ramps and the zero-current state | 0.0343 | 0.0376 | 0.0672 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Ready time | bias lines within 1 %, from 90 % of the supply | 0.51 | 0.594 | 0.697 | us |  | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Weight settling | full-scale, major-carry and fine steps, to 0.5 LSB of the operating point | 0.00253 | 0.00293 | 0.00378 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Weight cross-talk | held axis during a step of the other | 0.181 | 0.233 | 0.244 | LSB | <= 0.5 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Supply current | full-scale weights, 0 dBm, bound at typical only | 4.3 | 6.52 | 9.33 | mA | <= 9 | extracted core, make characterise |
+| Supply current, powered down | en low, output bias included, bound at typical only | 0.0133 | 0.0342 | 4.4 | uA | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Wake-up time | from en rising to ready, after a long power-down | 0.491 | 0.535 | 0.55 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Wake-up time | from en rising after a 200 ns en-low pulse | 0.51 | 0.57 | 0.66 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Ready time | en rising during a 10 us supply ramp, from 90 % of the supply | 0.306 | 0.306 | 0.697 | us | <= 1 | extracted core, CI run of 2026-12-20 (commit 1023c6f) |
 | Tap insertion loss | tap across a matched 50 ohm line, full-scale weights | 0.598 | 0.65 | 0.702 | dB |  | extracted core, make characterise |
-| Model error vector | full-scale I and Q gains at 0 dBm against the transistors | 0.187 | 0.242 | 0.295 | % | <= 5 | model against extracted core, CI run of 2026-12-20 (commit cd1da0e) |
-| Two-tone IM3 | -6 dBm tones at 2.43 and 2.45 GHz, full-scale weights | -45.5 | -42.9 | -39.4 | dBc | <= -40 (stretch) | model, CI run of 2026-12-20 (commit cd1da0e) |
-| DAC DNL | 30 mismatch samples at tt_27C_1v80, untrimmed | | | 0.164 | LSB | <= 0.5 | DAC schematic through the extracted cascodes, CI run of 2026-12-20 (commit cd1da0e) |
+| Model error vector | full-scale I and Q gains at 0 dBm against the transistors | 0.201 | 0.266 | 0.316 | % | <= 5 | model against extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Model error vector, fine range | fine full-scale gains at 0 dBm against the transistors | 0.0255 | 0.316 | 1.04 | % |  | model against extracted core, CI run of 2026-12-20 (commit 1023c6f) |
+| Two-tone IM3 | -6 dBm tones at 2.43 and 2.45 GHz, full-scale weights | -45.4 | -42.8 | -39.1 | dBc | <= -40 (stretch) | model, CI run of 2026-12-20 (commit 1023c6f) |
+| DAC DNL | 30 mismatch samples at tt_27C_1v80, untrimmed | | | 0.224 | LSB | <= 0.5 | DAC schematic through the extracted cascodes, CI run of 2026-12-20 (commit 1023c6f) |
 
-Two-tone IM3 (-6 dBm tones at 2.43 and 2.45 GHz, full-scale weights) misses <= -40 (stretch) at ss_n40C_1v62: -39.4 dBc.
+Two-tone IM3 (-6 dBm tones at 2.43 and 2.45 GHz, full-scale weights) misses <= -40 (stretch) at ss_n40C_1v62: -39.1 dBc.
 <!-- end of generated block -->
+
+The supply current with full-scale weights is bound at the typical corner only. At
+ff_85C_1v98 it is 9.33 mA (`make characterise`, extracted core), because the bias replicas
+that charge the filtered lines run at twelve and eight DAC unit currents.
 
 ## Full scale and compression by connection
 
@@ -126,31 +160,37 @@ drives it and for the tap across a matched 50 ohm line.
 <!-- generated by make datasheet: connection -->
 | Corner | I, bench (mA) | Q, bench (mA) | Compression, bench (dB) | I, line (mA) | Q, line (mA) | Compression, line (dB) | Insertion loss (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.051 | 0.937 | 0.266 | 0.576 | 0.511 | 0.077 | 0.65 |
-| ss_n40C_1v62 | 0.774 | 0.816 | 0.388 | 0.425 | 0.449 | 0.111 | 0.60 |
-| ss_85C_1v62 | 1.212 | 0.913 | 0.215 | 0.664 | 0.496 | 0.062 | 0.69 |
-| ff_85C_1v98 | 1.351 | 1.006 | 0.214 | 0.741 | 0.548 | 0.062 | 0.70 |
+| tt_27C_1v80 | 1.034 | 0.923 | 0.284 | 0.567 | 0.504 | 0.078 | 0.65 |
+| ss_n40C_1v62 | 0.739 | 0.780 | 0.414 | 0.406 | 0.430 | 0.116 | 0.60 |
+| ss_85C_1v62 | 1.203 | 0.908 | 0.230 | 0.659 | 0.493 | 0.063 | 0.69 |
+| ff_85C_1v98 | 1.364 | 1.019 | 0.225 | 0.748 | 0.554 | 0.061 | 0.70 |
 
-Bench columns from the CI run of 2026-12-20 (commit cd1da0e), line columns from `make characterise`, both on the extracted core.
+Bench columns from the CI run of 2026-12-20 (commit 1023c6f), line columns from `make characterise`, both on the extracted core.
 <!-- end of generated block -->
 
 ## Figures by corner
 
-Weight settling after the largest code steps, ready time and supply current with
-full-scale weights at 0 dBm, at each corner.
+Weight settling and cross-talk of the settling bench's step set, ready time and supply
+current with full-scale weights at 0 dBm, at each corner.
 
 <!-- generated by make datasheet: corners -->
-| Corner | Settling 0 to 63, I / Q (us) | Settling 63 to 0, I / Q (ns) | Ready time (us) | Supply (mA) |
+| Corner | Weight settling (us) | Cross-talk (LSB) | Ready time (us) | Supply (mA) |
 |---|---|---|---|---|
-| tt_27C_1v80 | 20.7 / 20.7 | 11 / 11 | 0.470 | 5.84 |
-| ss_n40C_1v62 | 24.6 / 24.6 | 14 / 14 | 0.650 | 3.83 |
-| ss_85C_1v62 | 16.9 / 16.9 | 14 / 14 | 0.538 | 7.46 |
-| ff_85C_1v98 | 17.9 / 17.9 | 10 / 10 | 0.415 | 8.07 |
+| tt_27C_1v80 | 0.003 | 0.233 | 0.594 | 6.52 |
+| ss_n40C_1v62 | 0.004 | 0.230 | 0.697 | 4.30 |
+| ss_85C_1v62 | 0.003 | 0.181 | 0.542 | 8.45 |
+| ff_85C_1v98 | 0.003 | 0.244 | 0.510 | 9.33 |
 
-Ready time from the CI run of 2026-12-20 (commit cd1da0e), the rest from `make characterise`, all on the extracted core.
+Settling, cross-talk and ready time from the CI run of 2026-12-20 (commit 1023c6f), supply from `make characterise`, all on the extracted core.
 <!-- end of generated block -->
 
 ## Curves
+
+The curves are recorded sweeps of the design before the DACs were rebuilt for steering
+(gate-switched units on one `vbn`, runs of 2026-12-20), and were not rerun with the steered
+DACs. The full scale of each axis differs from the older design's by at most 4.5 %
+(ss_n40C_1v62, CI runs of 2026-12-20), so the curves show the shapes but not today's
+figures.
 
 Gain of each axis against its signed code (extracted core, with the model's dots):
 
