@@ -669,6 +669,12 @@ brought it back:
 1022 s of spec rows and 369 s of planted faults, and both configurations ended in SIGNOFF
 PASS.
 
+The bias replicas cost supply current: 6.52 mA at tt_27C_1v80 and 9.33 mA at ff_85C_1v98
+with full-scale weights (``make characterise``, extracted core). The specification binds
+supply at the typical corner only, but ``signoff sim --corner`` applies that row at every
+corner it is asked for, so ``make characterise`` now exits 1 at ff_85C_1v98 with its
+records complete.
+
 Coverage of the leakage plane
 -----------------------------
 
