@@ -667,7 +667,8 @@ brought it back:
 
 ``.ci/run`` then took 24 min 25 s on a clean clone with an empty HOME (commit 1023c6f), with
 1022 s of spec rows and 369 s of planted faults, and both configurations ended in SIGNOFF
-PASS.
+PASS. A second run on commit c990288 took 27 min 31 s (1052 s and 502 s) with the same
+verdicts, so the margin to the 30 minute aim is about three minutes.
 
 The bias replicas cost supply current: 6.52 mA at tt_27C_1v80 and 9.33 mA at ff_85C_1v98
 with full-scale weights (``make characterise``, extracted core). The specification binds

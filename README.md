@@ -248,8 +248,11 @@ bash .ci/run
 
 On 8 cores it took 24 min 25 s on a clean clone with an empty HOME (commit 1023c6f,
 2026-12-20): the canceller's spec rows 1022 s and its four planted faults 369 s, and both
-configurations ended in SIGNOFF PASS with `signoff/pending` empty. `signoff run --release`
-was not run on this design.
+configurations ended in SIGNOFF PASS with `signoff/pending` empty. A second run on commit
+c990288, which adds only docs and one shared record reader, took 27 min 31 s (1052 s of
+spec rows, 502 s of faults) with the same verdicts and figures, apart from two model
+figures at ss_85C_1v62 that moved by 0.06 dB and 0.002 %. `signoff run --release` was not
+run on this design.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
