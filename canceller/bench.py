@@ -80,6 +80,16 @@ def code_steps(i_code, q_code, vdd):
     return pin_steps([(1 if code < 0 else 0, abs(int(code))) for code in (i_code, q_code)], vdd)
 
 
+def mode_steps(vdd, **levels):
+    """Control lines that set the mode pins of code_sources (en, fine) to 0 or 1 between analyses."""
+    steps = []
+    for pin, level in levels.items():
+        if pin not in ("en", "fine") or level not in (0, 1):
+            raise ValueError(f"no mode pin {pin} at level {level!r}")
+        steps.append(f"alter vc_{pin} dc = {level * vdd:g}\n")
+    return "".join(steps)
+
+
 def echo_complex(label, expression):
     """Control lines that print a complex AC value as 'label real imaginary'."""
     return (

@@ -76,7 +76,7 @@ def network_load(header, cells, workdir):
     points.update({f"i{code}": (code, 0) for code in TABLE_CODES[1:-1]})
     points.update({f"q{code}": (0, code) for code in TABLE_CODES[1:-1]})
     for scale, fine in RANGES.items():
-        steps.append(f"alter vc_fine dc = {fine * vdd:g}\n")
+        steps.append(bench.mode_steps(vdd, fine=fine))
         for key, codes in points.items():
             steps.append(bench.code_steps(*codes, vdd))
             steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
@@ -160,7 +160,7 @@ def core_small_signal(header, cells, workdir, impedance, axis):
     steps = []
     labels = []
     for scale, fine in RANGES.items():
-        steps.append(f"alter vc_fine dc = {fine * vdd:g}\nalter vdrive_{axis} acmag = 1\nalter vsense_p acmag = 0\n")
+        steps.append(bench.mode_steps(vdd, fine=fine) + f"alter vdrive_{axis} acmag = 1\nalter vsense_p acmag = 0\n")
         for code in SHAPE_CODES:
             codes = (code, 0) if axis == "i" else (0, code)
             steps.append(bench.code_steps(*codes, vdd))

@@ -27,7 +27,7 @@ DRIVE = (
 def admittance_deck(header, cells, vdd):
     steps = []
     for label, i_code, q_code, en in CASES:
-        steps.append(bench.code_steps(i_code, q_code, vdd) + f"alter vc_en dc = {en * vdd:g}\n")
+        steps.append(bench.code_steps(i_code, q_code, vdd) + bench.mode_steps(vdd, en=en))
         steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n")
         # current into the canceller at each pin flows out of the sense source's negative node
         steps.append(bench.echo_complex(label, "(-i(vsense_p) + i(vsense_n)) / 2"))

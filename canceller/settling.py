@@ -127,7 +127,7 @@ def operating_points(header, cells, workdir, vdd):
     """DAC currents at every state, from one ngspice session of operating points."""
     lines = []
     for index, (i_code, q_code, fine) in enumerate(states()):
-        lines.append(bench.code_steps(i_code, q_code, vdd) + f"alter vc_fine dc = {fine * vdd:g}\nop\n")
+        lines.append(bench.code_steps(i_code, q_code, vdd) + bench.mode_steps(vdd, fine=fine) + "op\n")
         lines.append(
             f'echo "state {index} $&@v.xdut.vsense_i_dac[i] $&@v.xdut.vsense_q_dac[i]"\ndestroy all\n'
         )

@@ -64,3 +64,13 @@ def test_run_all_raises_a_failed_simulation():
 
     with pytest.raises(spice.SimulationError, match="deck x failed"):
         bench.run_all({"good": lambda: 1.0, "bad": failing})
+
+
+def test_mode_steps_set_the_sources_of_code_sources():
+    sources = bench.code_sources(fine=1, en=0)
+    assert "vc_fine c_fine 0 dc {vdd*1}" in sources and "vc_en c_en 0 dc {vdd*0}" in sources
+    assert bench.mode_steps(1.8, fine=1, en=0) == "alter vc_fine dc = 1.8\nalter vc_en dc = 0\n"
+    with pytest.raises(ValueError, match="mode pin"):
+        bench.mode_steps(1.8, fine=2)
+    with pytest.raises(ValueError, match="mode pin"):
+        bench.mode_steps(1.8, sign=1)
