@@ -74,13 +74,19 @@ set pfet sky130_fd_pr__pfet_01v8
 # Poly contacts alternate top and bottom at this length, so every gate is joined on both sides.
 device lower_pair $lvt {w 6 l 0.15 nf 64 guard 0}
 device lower_dummy $lvt {w 6 l 0.15 nf 1 guard 0}
-device quad_half $lvt {w 6 l 0.15 nf 10 guard 0}
+# The quad fingers get no full-length metal 1: each source finger has its contact and metal only
+# under the source band and each drain finger only under the drain band, because full-length
+# metal on every finger couples the outputs to the lower-pair drains by about 25 fF.
+device quad_half $lvt {w 6 l 0.15 nf 10 guard 0 viasrc 0 viadrn 0}
 device cascode $nfet {w 4 l 0.15 nf 63 guard 0}
 device drv_n1 $nfet {w 1 l 0.15 nf 1 guard 0 topc 0}
 device drv_n4 $nfet {w 4 l 0.15 nf 1 guard 0 topc 0}
 device drv_p2 $pfet {w 2 l 0.15 nf 1 guard 0 botc 0}
 device drv_p8 $pfet {w 8 l 0.15 nf 1 guard 0 botc 0}
 device decap sky130_fd_pr__cap_mim_m3_1 {w 16 l 16}
+device gate_resistor sky130_fd_pr__res_high_po_0p35 {l 13.7 nx 8 snake 1 guard 0}
+device damping_cap sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
+device damping_resistor sky130_fd_pr__res_generic_po {w 1 l 6 guard 0}
 
 load vm_core
 box values 0 0 0 0
@@ -93,6 +99,10 @@ set y_cap 10.5
 set y_casc 29.5
 set y_lower 37.5
 set y_quad 47.5
+
+# gate resistor row below the driver
+set y_res -10.0
+set y_term [expr {$y_res - 5.77}]
 
 # corridor lines below the cascodes
 set y_posneg 20.0
@@ -175,10 +185,23 @@ proc tile {index} {
     r m3 [expr {$xg(1) - 0.42}] [expr {$y_sb - 0.19}] [expr {$xg(4) + 1.0}] [expr {$y_sb + 0.19}]
     r m3 [expr {$xg(3) + 0.6}] [expr {$y_sd - 0.19}] [expr {$xg(2) - 0.02}] [expr {$y_sd + 0.19}]
 
-    # driver outputs up to the corridor, pos to the left and neg to the right
-    foreach inv {3 4} {
-        r m2 [expr {$xg($inv) - 0.4}] 12.5 [expr {$xg($inv) - 0.04}] $y_posneg
-        via 23 [expr {$xg($inv) - 0.22}] $y_posneg
+    # Gate resistors below the driver, each from a driver output to a riser up to the corridor
+    # the resistor cell's li terminals sit at its lower corners, 2.905 um either side of its centre
+    global y_res y_term
+    # the risers keep 1.4 um from the decaps' bottom plates
+    foreach {inv xc side} [list 3 [expr {$ox + 23.155}] 1 4 [expr {$ox + 32.795}] -1] {
+        place gate_resistor $xc $y_res
+        set x_drive [expr {$xc + $side * 2.905}]
+        set x_rise [expr {$xc - $side * 2.905}]
+        foreach x [list $x_drive $x_rise] {
+            r mcon [expr {$x - 0.085}] [expr {$y_term - 0.85}] [expr {$x + 0.085}] [expr {$y_term + 0.85}]
+            via 1 $x $y_term 0.26 1.8
+        }
+        set xo [expr {$xg($inv) - 0.22}]
+        r m2 [expr {$xo - 0.18}] [expr {$y_term - 0.18}] [expr {$xo + 0.18}] 2.4
+        r m2 [expr {min($xo, $x_drive) - 0.18}] [expr {$y_term - 0.18}] [expr {max($xo, $x_drive) + 0.18}] [expr {$y_term + 0.18}]
+        r m2 [expr {$x_rise - 0.18}] [expr {$y_term - 0.18}] [expr {$x_rise + 0.18}] $y_posneg
+        via 23 $x_rise $y_posneg
     }
     r m4 [expr {$ox + 1.0}] [expr {$y_posneg - 0.4}] [expr {$xg(3) + 0.0}] [expr {$y_posneg + 0.4}]
     r m4 [expr {$xg(4) - 0.44}] [expr {$y_posneg - 0.4}] [expr {$ox + 55.0}] [expr {$y_posneg + 0.4}]
@@ -319,10 +342,12 @@ proc tile {index} {
         for {set c 0} {$c <= 10} {incr c} {
             set x [expr {$xh + ($c - 5) * $pitch}]
             if {$c % 2 == 0} {
-                via 1 $x [expr {($s_lo + $s_hi) / 2.0}] 0.26 2.5
+                set y [expr {($s_lo + $s_hi) / 2.0}]
             } else {
-                via 1 $x [expr {($d_lo + $d_hi) / 2.0}] 0.26 2.5
+                set y [expr {($d_lo + $d_hi) / 2.0}]
             }
+            r mcon [expr {$x - 0.085}] [expr {$y - 1.15}] [expr {$x + 0.085}] [expr {$y + 1.15}]
+            via 1 $x $y 0.26 2.5
         }
 
         # gate rows: the pos track runs above the quad and the neg track below it, equally far,
@@ -391,12 +416,32 @@ r m3 $left $outn_lo $right $outn_hi
 set shield_lo [list [expr {$outp_lo - 0.9}] [expr {$outp_lo - 0.6}]]
 set shield_hi [list [expr {$outn_hi + 0.6}] [expr {$outn_hi + 0.9}]]
 
+# Common-mode damping above the buses, in the gap between the tiles' drain straps
+# a cap from each output to one node, and a resistor from it to vss; in differential mode
+# that node is a virtual ground, so the LNA sees only the caps in series
+set x_mid [expr {$core_width / 2.0}]
+set y_damp 66.5
+foreach {bus xc xs y_bus} [list outp [expr {$x_mid - 5.5}] [expr {$x_mid - 4.5}] [expr {($outp_lo + $outp_hi) / 2.0}] \
+                                outn [expr {$x_mid + 4.0}] [expr {$x_mid + 1.7}] [expr {($outn_lo + $outn_hi) / 2.0}]] {
+    place damping_cap $xc $y_damp
+    r m4 [expr {$xs - 0.5}] [expr {$y_bus - 1.4}] [expr {$xs + 0.5}] [expr {$y_damp - 2.0}]
+    via 3 $xs $y_bus 0.6 2.6
+}
+r m3 [expr {$x_mid - 8.93}] 69.0 [expr {$x_mid + 7.43}] 70.4
+set y_rd 76.0
+place damping_resistor $x_mid $y_rd
+via 1 $x_mid [expr {$y_rd - 4.5}] 0.26 1.0
+via 2 $x_mid [expr {$y_rd - 4.5}] 0.28 1.0
+r m3 [expr {$x_mid - 0.4}] 69.0 [expr {$x_mid + 0.4}] [expr {$y_rd - 3.8}]
+r m1 [expr {$x_mid - 0.45}] [expr {$y_rd + 3.1}] [expr {$x_mid + 0.45}] 83.0
+
 # Guard ring, p taps on vss
 set gx1 -2.0
-set gy1 -1.0
+set gy1 -18.8
 set gx2 [expr {$core_width + 2.0}]
-set gy2 [expr {$outn_hi + 2.2}]
+set gy2 83.0
 tie p $gx1 $gy1 $gx2 [expr {$gy1 + 0.17}]
+tie p $gx1 -1.0 $gx2 -0.83
 tie p $gx1 [expr {$gy2 - 0.17}] $gx2 $gy2
 tie p $gx1 $gy1 [expr {$gx1 + 0.17}] $gy2
 tie p [expr {$gx2 - 0.17}] $gy1 $gx2 $gy2

@@ -32,25 +32,42 @@ XMCQ q_tail vcasc q_dac vss sky130_fd_pr__nfet_01v8 w=252 l=0.15 nf=63 ad=73.1 a
 
 * I sign driver
 * A low sign pin raises i_pos, which steers i_dp to outp. Two small inverters make both
-* phases, then 8/4 um stages hold the quad gates with about 1 kohm at DC.
+* phases, then 8/4 um stages drive the quad gates through the gate resistors below.
 XDI1N i_sign_b i_sign vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDI1P i_sign_b i_sign vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDI2N i_sign_d i_sign_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDI2P i_sign_d i_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDI3N i_pos i_sign_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDI3P i_pos i_sign_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XDI4N i_neg i_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDI4P i_neg i_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDI3N i_pos_drive i_sign_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDI3P i_pos_drive i_sign_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDI4N i_neg_drive i_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDI4P i_neg_drive i_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Q sign driver
 XDQ1N q_sign_b q_sign vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDQ1P q_sign_b q_sign vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDQ2N q_sign_d q_sign_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDQ2P q_sign_d q_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDQ3N q_pos q_sign_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDQ3P q_pos q_sign_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XDQ4N q_neg q_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDQ4P q_neg q_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDQ3N q_pos_drive q_sign_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDQ3P q_pos_drive q_sign_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XDQ4N q_neg_drive q_sign_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDQ4P q_neg_drive q_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* quad gate resistors
+* About 100 kohm between each driver and its quad gates. Through the quads' gate-to-drain
+* capacitance a driver of low resistance gives the outputs a negative common-mode conductance
+* below about 1.3 GHz, because the conducting quads' sources follow their gates.
+XRIP i_pos_drive i_pos vss sky130_fd_pr__res_high_po_0p35 l=106.35
+XRIN i_neg_drive i_neg vss sky130_fd_pr__res_high_po_0p35 l=106.35
+XRQP q_pos_drive q_pos vss sky130_fd_pr__res_high_po_0p35 l=106.35
+XRQN q_neg_drive q_neg vss sky130_fd_pr__res_high_po_0p35 l=106.35
+
+* output common-mode damping
+* The quads' drain-to-source capacitance makes a Colpitts divider with the lower-pair drains,
+* so the outputs' common mode needs loss of its own. The node between the caps stays still in
+* differential mode, where the LNA sees only 25 fF across its pins.
+XCMP outp cm_damp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCMN outn cm_damp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XRCM cm_damp vss sky130_fd_pr__res_generic_po w=1 l=6
 
 * quad gate decoupling
 * 0.5 pF is about 130 ohm at 2.44 GHz. The driver alone would let the on-quad gates follow
