@@ -109,6 +109,9 @@ def figures(currents):
 def fine_figures(currents):
     """Full scale with fine high (weaker axis and each axis) and its ratio to the coarse range.
 
+    Each axis also gets its own ratio, because a fine input dead in one DAC leaves the other
+    axis the weaker one in the fine range and the weaker-axis ratio looks good.
+
     We take the ratio on the axis that is weaker in the fine range, against that same
     axis's coarse +63 current. Within one axis the I/Q split and the cell's gain cancel,
     and they differ between the axes, so the ratio shows the DAC's division alone. The
@@ -132,6 +135,8 @@ def fine_figures(currents):
         "full_scale_fine_i_ma": fine["i"] * 1e3,
         "full_scale_fine_q_ma": fine["q"] * 1e3,
         "fine_ratio": fine[weaker] / coarse[weaker],
+        "fine_ratio_i": fine["i"] / coarse["i"],
+        "fine_ratio_q": fine["q"] / coarse["q"],
     }
 
 

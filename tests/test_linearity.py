@@ -123,3 +123,18 @@ def test_unusable_fine_run_fails(value):
     data["q_fine", "p0"] = value
     with pytest.raises(MeasurementError, match="no usable"):
         fine_figures(data)
+
+
+def test_each_axis_has_its_own_fine_ratio():
+    result = fine_figures(fine_currents(i_coarse=0.9e-3, q_coarse=0.8e-3, i_fine=0.27e-3, q_fine=0.16e-3))
+    assert result["fine_ratio_i"] == pytest.approx(0.3)
+    assert result["fine_ratio_q"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("dead", ["i", "q"])
+def test_a_dead_fine_pin_in_one_dac_shows_on_its_own_axis(dead):
+    # the dead DAC keeps its coarse current, so the other axis stays the weaker one
+    currents = fine_currents(i_fine=0.9e-3, q_fine=0.2e-3) if dead == "i" else fine_currents(i_fine=0.2e-3, q_fine=0.8e-3)
+    result = fine_figures(currents)
+    assert result[f"fine_ratio_{dead}"] == pytest.approx(1.0)
+    assert 0.2 <= result["fine_ratio"] <= 0.4
