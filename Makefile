@@ -47,6 +47,11 @@ calibrate: layout
 headroom:
 	$(PYTHON) -m canceller.headroom
 
+# Capacitance from each output to each lower-pair drain in the extracted core
+.PHONY: coupling
+coupling: extract
+	$(PYTHON) -m canceller.coupling --core $(EXTRACTED)
+
 sense:
 	$(PYTHON) -m canceller.sense
 
