@@ -105,7 +105,7 @@ gain-sweep: extract
 
 # doc/*.png are generated from the recorded sweeps by canceller/plots.py
 plots: layout-picture
-	$(PYTHON) -m canceller.plots --sweeps $(SWEEPS) --coverage build/coverage --out doc
+	$(PYTHON) -m canceller.plots --sweeps $(SWEEPS) --coverage build/coverage --characterise $(CHARACTERISE) --out doc
 
 # Cancellation over the leakage plane at the four corners, extracted core
 .PHONY: coverage
@@ -142,6 +142,12 @@ output-capacitance: extract
 	    > $(CHARACTERISE)/outcap_$$corner.txt || status=1; \
 	  echo "$$corner"; cat $(CHARACTERISE)/outcap_$$corner.txt; \
 	done; exit $$status
+
+# Output admittance against frequency, on and off, every corner, for the datasheet plot
+.PHONY: admittance
+admittance: extract
+	$(PYTHON) -m canceller.admittance --core $(EXTRACTED) --out $(CHARACTERISE)/admittance.csv \
+	  --workdir $(CHARACTERISE)/admittance $(CHARACTERISE_CORNERS)
 
 # Short benches at crossings of the supply, temperature, process and passive ranges, outside CI
 .PHONY: crossed

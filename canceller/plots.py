@@ -33,7 +33,7 @@ def read_rows(path, columns):
         raise PlotError(f"{path} lacks the columns {', '.join(sorted(missing))}")
     for number, row in enumerate(rows, 2):
         for column in columns:
-            if column in ("corner", "source", "axis"):
+            if column in ("corner", "source", "axis", "state"):
                 continue
             try:
                 row[column] = float(row[column])
@@ -170,10 +170,40 @@ def coverage_figure(rows_by_corner, plt):
     return figure
 
 
+def admittance_plot(rows, target, plt):
+    figure, panels = plt.subplots(2, 2, figsize=(8, 7), sharex=True)
+    quantities = (("g_cm_us", "common-mode conductance (uS)"), ("c_cm_ff", "common-mode capacitance (fF)"),
+                  ("g_dm_us", "differential conductance (uS)"), ("c_dm_ff", "differential capacitance (fF)"))
+    styles = {"full": ("-", "I, Q +63"), "zero": ("--", "codes 0"), "off": (":", "en low")}
+    for axes, (column, title) in zip(panels.flat, quantities):
+        for corner, (color, label) in CORNER_STYLE.items():
+            for state, (style, state_label) in styles.items():
+                points = sorted((row["frequency_ghz"], row[column]) for row in rows
+                                if row["corner"] == corner and row["state"] == state)
+                if points:
+                    axes.plot(*zip(*points), style, color=color, linewidth=1, label=f"{label}, {state_label}")
+        axes.set_xscale("log")
+        if column.startswith("g_"):
+            axes.set_yscale("symlog", linthresh=1.0)
+        axes.set_title(title, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    for axes in panels[1]:
+        axes.set_xlabel("frequency (GHz)", fontsize=8)
+    handles, labels = panels[0, 0].get_legend_handles_labels()
+    figure.suptitle("Output admittance, outputs held at vdd, extracted core", fontsize=9)
+    footer(figure, "build/characterise/admittance.csv")
+    figure.subplots_adjust(bottom=0.25)
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=6, bbox_to_anchor=(0.5, 0.04))
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m canceller.plots", description=__doc__)
     parser.add_argument("--sweeps", default="build/sweeps")
     parser.add_argument("--coverage", default="build/coverage")
+    parser.add_argument("--characterise", default="build/characterise")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
@@ -191,6 +221,8 @@ def main(argv=None):
         gain = read_rows(sweeps / "gain.csv", ("corner", "source", "axis", "code", "gain_ms", "phase_deg"))
         tap = read_rows(sweeps / "tap.csv", ("corner", "source", "tap_dbm", "cancel_db"))
         ism = read_rows(sweeps / "ism.csv", ("corner", "source", "frequency_ghz", "cancel_db"))
+        admittance = read_rows(Path(args.characterise) / "admittance.csv",
+                               ("corner", "state", "frequency_ghz", "g_cm_us", "c_cm_ff", "g_dm_us", "c_dm_ff"))
         coverage = defaultdict(list)
         for corner in CORNER_STYLE:
             for row in read_rows(Path(args.coverage) / f"{corner}.csv",
@@ -204,7 +236,9 @@ def main(argv=None):
     tap_plot(tap, out / "cancel_vs_tap.png", plt)
     ism_plot(ism, out / "ism_band.png", plt)
     coverage_plot(coverage, out / "coverage.png", plt)
-    print(f"wrote {', '.join(str(out / name) for name in ('gain_vs_code.png', 'cancel_vs_tap.png', 'ism_band.png', 'coverage.png'))}")
+    admittance_plot(admittance, out / "output_admittance.png", plt)
+    names = ("gain_vs_code.png", "cancel_vs_tap.png", "ism_band.png", "coverage.png", "output_admittance.png")
+    print(f"wrote {', '.join(str(out / name) for name in names)}")
     return 0
 
 

@@ -50,3 +50,15 @@ def test_colour_bar_is_hidden_without_records():
 def test_missing_record_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="no record"):
         plots.read_rows(tmp_path / "tt_27C_1v80.csv", ("corner", "magnitude_pct", "angle_deg", "direct_db"))
+
+
+def test_admittance_state_is_text_and_values_are_numbers(tmp_path):
+    path = tmp_path / "admittance.csv"
+    path.write_text("corner,state,frequency_ghz,g_cm_us,c_cm_ff,g_dm_us,c_dm_ff\n"
+                    "tt_27C_1v80,full,0.01,1.7,726,97,221\n")
+    columns = ("corner", "state", "frequency_ghz", "g_cm_us", "c_cm_ff", "g_dm_us", "c_dm_ff")
+    (row,) = plots.read_rows(path, columns)
+    assert row["state"] == "full" and row["c_dm_ff"] == 221.0
+    path.write_text(path.read_text().replace("726", "lots"))
+    with pytest.raises(plots.PlotError, match="c_cm_ff"):
+        plots.read_rows(path, columns)
