@@ -35,12 +35,15 @@ signoff: layout
 # signoff sim keeps the calibration's progress in its run log and prints only the figures at
 # the end, so we follow that log while it runs. Its own summary is held back until the log
 # has been followed to the end, so that it comes last. The exit status is signoff's.
+# It runs one corner, so its AC sessions and transients take every core (CALIBRATE_JOBS at
+# once); the bench's own default, for CI's four corners at once, is two.
 CALIBRATE_OUT ?= build/calibrate
 CALIBRATE_LOG = $(CALIBRATE_OUT)/spec/calibrate/$(CORNER)/command.log
+CALIBRATE_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
 calibrate: layout
 	@rm -f $(CALIBRATE_LOG); summary=$$(mktemp); \
-	signoff sim signoff/canceller.toml calibrate --corner $(CORNER) --out $(CALIBRATE_OUT) >$$summary & sim=$$!; \
+	CALIBRATE_JOBS=$(CALIBRATE_JOBS) signoff sim signoff/canceller.toml calibrate --corner $(CORNER) --out $(CALIBRATE_OUT) >$$summary & sim=$$!; \
 	tail -F -n +1 --pid=$$sim $(CALIBRATE_LOG) 2>/dev/null & \
 	wait $$sim; status=$$?; wait; cat $$summary; rm -f $$summary; exit $$status
 

@@ -165,9 +165,9 @@ def transient_lines(reltol="1e-5", stop=STOP):
     return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
 
 
-def run_all(jobs):
-    """Run independent simulations, `jobs` mapping a key to a callable; the first error is raised."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+def run_all(jobs, workers=WORKERS):
+    """Run independent simulations, `jobs` mapping a key to a callable, `workers` at once; the first error is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(job) for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
 

@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,7 +94,7 @@ def run(deck, workdir, name="run", timeout=3600):
         raise SimulationError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_init(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -111,6 +112,24 @@ def run(deck, workdir, name="run", timeout=3600):
     return log
 
 
+def write_init(workdir):
+    """Put SPICEINIT in `workdir` for ngspice to read, never leaving it empty or half written.
+
+    Runs started at once in one folder each call this. A plain rewrite truncates the file
+    first, and an ngspice starting at that moment read an empty one and ran without hsa
+    compatibility (seen with eight AC sessions at once), so the new text is swapped in whole.
+    """
+    path = Path(workdir) / ".spiceinit"
+    try:
+        if path.read_text() == SPICEINIT:
+            return
+    except OSError:
+        pass
+    temporary = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, path)
+
+
 def _is_error(line):
     text = line.lower()
     return (
@@ -123,4 +142,6 @@ def _is_error(line):
         or "not available or has zero length" in text
         or "no such variable" in text
         or "simulation(s) aborted" in text
+        # SPICEINIT selects hsa compatibility; without it the run did not read the file
+        or "no compatibility mode selected" in text
     )

@@ -24,12 +24,49 @@ def signed(levels, axis):
     return -magnitude if levels.get(f"{axis}_sign") else magnitude
 
 
+# the stand-in's output common mode: 0.9 V with a 4 mV peak-to-peak ripple during the first ns
+# after the ramp, and 1 mV peak-to-peak at the end
+CM_START_MV = 4.0
+CM_END_MV = 1.0
+
+OP_RAW = """Title: * calibration start point
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(tap)\tvoltage
+\t1\tv(xdut.vcm)\tvoltage
+\t2\tv(c_i_mag0)\tvoltage
+\t3\tv(m.xdut.xbias.xenn.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t4\ti(vsense_p)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t9.000000000000000e-01
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t-1.000000000000000e-03
+
+"""
+
+
+def common_mode_record():
+    step = bench.PERIOD / bench.POINTS_PER_PERIOD
+    time = np.arange(int(round(bench.STOP / step)) + 1) * step
+    ripple = np.where(time < bench.RAMP + 1e-9, CM_START_MV, CM_END_MV) * 1e-3 / 2
+    return np.column_stack([time, 0.9 + ripple * np.sin(2 * np.pi * bench.FREQUENCY * time)])
+
+
 def fake_run(decks):
     """A spice.run that answers AC points and writes transient records from the linear stand-in."""
 
     def run(deck, workdir, name="run", timeout=3600):
         decks.append(deck)
         Path(workdir).mkdir(parents=True, exist_ok=True)
+        raw = re.search(r"^write (\S+) all$", deck, re.M)
+        if raw:
+            (Path(workdir) / raw.group(1)).write_text(OP_RAW)
         levels = {}
         for match in re.finditer(r"^vc_(\w+?_\w+) \S+ 0 dc \{vdd\*(\d)\}$", deck, re.M):
             levels[match.group(1)] = int(match.group(2))
@@ -53,6 +90,8 @@ def fake_run(decks):
             value = residual(signed(levels, "i"), signed(levels, "q")) * float(amplitude.group(1))
             wave = np.real(value * np.exp(1j * phase))
             np.savetxt(Path(workdir) / f"{name}.txt", np.column_stack([np.arange(count) * 1e-12, wave]))
+            if f"wrdata {name}_cm.txt" in deck:
+                np.savetxt(Path(workdir) / f"{name}_cm.txt", common_mode_record())
         return "\n".join(lines) + "\n"
 
     return run
@@ -72,8 +111,9 @@ def figures(text):
 
 
 def test_every_deck_runs_enabled_in_the_coarse_range(simulated, tmp_path):
-    assert calibrate.main(["--workdir", str(tmp_path)]) == 0
-    assert len(simulated) == 8
+    assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "1"]) == 0
+    # start point, map, one refine round, six transients
+    assert len(simulated) == 9
     for deck in simulated:
         assert "vc_en c_en 0 dc {vdd*1}" in deck and "rc_en c_en en 1k" in deck
         assert "vc_fine c_fine 0 dc {vdd*0}" in deck and "rc_fine c_fine fine 1k" in deck
@@ -82,11 +122,12 @@ def test_every_deck_runs_enabled_in_the_coarse_range(simulated, tmp_path):
 
 def test_user_fixture_reaches_every_deck(simulated, tmp_path, capsys):
     fixture = CASES / "fixture_good.spice"
-    assert calibrate.main(["--workdir", str(tmp_path), "--fixture", str(fixture)]) == 0
+    assert calibrate.main(["--workdir", str(tmp_path), "--fixture", str(fixture), "--jobs", "4"]) == 0
     out = figures(capsys.readouterr().out)
     assert (out["code_i"], out["code_q"]) == (28, 29)
     assert out["cancel_db"] == pytest.approx(20 * np.log10(abs(LEAKAGE) / abs(residual(28, 29))), abs=0.01)
-    assert len(simulated) == 1 + 1 + 6
+    # start point, four map sessions, four sessions of one refine round, six transients
+    assert len(simulated) == 1 + 4 + 4 + 6
     assert all("rtank tank_p tank_n 300" in deck and "413.254" not in deck for deck in simulated)
 
 
@@ -95,9 +136,9 @@ def test_progress_goes_to_stderr_only(simulated, tmp_path, capsys):
     captured = capsys.readouterr()
     assert set(figures(captured.out)) == {
         "code_i", "code_q", "leak_fs_pct", "leak_angle_deg", "predicted_db",
-        "cancel_db", "cancel_m30_db", "cancel_p0_db", "prediction_error_db",
+        "cancel_db", "cancel_m30_db", "cancel_p0_db", "prediction_error_db", "cm_start_mv", "cm_end_mv",
     }
-    assert len(captured.out.splitlines()) == 9
+    assert len(captured.out.splitlines()) == 11
     err = captured.err
     assert "AC map: 256 points" in err and "AC map: 256 of 256 points" in err and "AC map: done" in err
     assert re.search(r"refine round 1: 49 pairs around I \+28 Q \+29", err)
@@ -163,3 +204,229 @@ def test_malformed_fixture_refused(text, message):
 def test_continued_and_commented_cards_are_read():
     cards = calibrate.fixture_cards("* title\nr1 a b ; note\n+ 1k\nc1 a 0 $ trailing\n+ 1p\n")
     assert cards == [(2, ["r1", "a", "b", "1k"]), (4, ["c1", "a", "0", "1p"])]
+
+
+# the map's sessions
+
+
+def test_map_sessions_start_from_the_zero_code_op(simulated, tmp_path):
+    assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "3"]) == 0
+    start, *ac = [deck for deck in simulated if "ac lin" in deck or "write start_op.raw" in deck]
+    assert "\nop\n" in start and ".nodeset" not in start
+    assert len(ac) == 3 + 3
+    for deck in ac:
+        assert ".options reltol=1e-5" in deck
+        assert ".nodeset v(xdut.vcm)=0.9\n" in deck and ".nodeset v(tap)=0\n" in deck
+        assert re.findall(r"^\.nodeset .*$", deck, re.M) == [".nodeset v(tap)=0", ".nodeset v(xdut.vcm)=0.9"]
+    # the map's points, each once, over the three sessions in order
+    numbers = [int(n) for deck in ac[:3] for n in re.findall(r'^echo "point (\d+) ', deck, re.M)]
+    assert numbers == list(range(256))
+
+
+def test_map_is_in_code_order_whatever_the_sessions(simulated, tmp_path):
+    header, cells = HEADER, "* no cells\n"
+    maps = [calibrate.ac_map(header, cells, tmp_path / str(jobs), jobs=jobs) for jobs in (1, 2, 5, 8)]
+    codes = [calibrate.code_value(*code) for code in calibrate.signed_codes()]
+    expected_i = np.array([residual(code, 0) for code in codes])
+    expected_q = np.array([residual(0, code) for code in codes])
+    for i_map, q_map in maps:
+        assert np.allclose(i_map, expected_i, atol=1e-8) and np.allclose(q_map, expected_q, atol=1e-8)
+
+
+@pytest.mark.parametrize("count, parts", [(256, 1), (256, 2), (256, 4), (256, 8), (49, 8), (49, 6), (3, 8), (1, 1)])
+def test_split_points_covers_each_point_once_in_order(count, parts):
+    chunks = calibrate.split_points(count, parts)
+    assert len(chunks) == min(count, parts)
+    assert [index for chunk in chunks for index in chunk] == list(range(count))
+    sizes = [len(chunk) for chunk in chunks]
+    assert min(sizes) >= 1 and max(sizes) - min(sizes) <= 1
+
+
+def test_four_sessions_are_the_sign_quadrants():
+    pairs = calibrate.map_pairs()
+    quadrants = [{(pairs[i][0][0], pairs[i][1][0], pairs[i][0][1] == 0) for i in chunk}
+                 for chunk in calibrate.split_points(256, 4)]
+    assert quadrants[0] == {(0, 0, False), (0, 0, True)}  # I positive (with the zero code)
+    assert quadrants[1] == {(1, 0, False), (1, 0, True)}  # I negative
+    assert all(pairs[i][0] == (0, 0) for chunk in calibrate.split_points(256, 4)[2:] for i in chunk)
+
+
+@pytest.mark.parametrize("count, parts", [(0, 2), (5, 0)])
+def test_split_points_refuses_nothing(count, parts):
+    with pytest.raises(ValueError):
+        calibrate.split_points(count, parts)
+
+
+def test_merge_points_orders_by_index():
+    chunks = [[2, 3], [0, 1]]
+    merged = calibrate.merge_points(chunks, [[2j, 3j], [0j, 1j]], 4, "map")
+    assert list(merged) == [0j, 1j, 2j, 3j]
+
+
+@pytest.mark.parametrize(
+    "chunks, values, message",
+    [
+        ([[0, 1], [1, 2]], [[0, 1], [1, 2]], "point 1 comes from two sessions"),
+        ([[0, 1], [3]], [[0, 1], [3]], "3 of 4 points"),
+        ([[0, 1], [2, 3, 4]], [[0, 1], [2, 3, 4]], "5 of 4 points"),
+        ([[0, 1], [2, 3]], [[0, 1], [2]], "gave 1 values for 2 points"),
+    ],
+    ids=["doubled", "missing", "extra", "short"],
+)
+def test_merge_points_refuses_missing_and_doubled(chunks, values, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        calibrate.merge_points(chunks, values, 4, "map")
+
+
+def test_merge_points_refuses_a_missing_session():
+    with pytest.raises(ValueError):
+        calibrate.merge_points([[0, 1], [2, 3]], [[0, 1]], 4, "map")
+
+
+def test_read_points_of_one_session_by_its_indices():
+    log = "point 5 1 0\npoint 4 0 1\n"
+    assert list(calibrate.read_points(log, 8, "s", [4, 5])) == [1j, 1]
+    with pytest.raises(spice.SimulationError, match="2 of 3 points"):
+        calibrate.read_points(log, 8, "s", [4, 5, 6])
+    with pytest.raises(spice.SimulationError, match="2 of 1 points"):
+        calibrate.read_points(log, 8, "s", [4])
+
+
+def test_point_steps_echo_the_given_numbers():
+    steps = calibrate.point_steps([((0, 1), (0, 0)), ((1, 2), (0, 0))], 1.8, "v(a)", "c.progress", [7, 9])
+    assert re.findall(r'echo "point (\d+) ', steps) == ["7", "9"]
+    assert re.findall(r'echo "(\d+)" >> c.progress', steps) == ["7", "9"]
+    with pytest.raises(ValueError):
+        calibrate.point_steps([((0, 1), (0, 0))], 1.8, "v(a)", None, [1, 2])
+
+
+def test_a_failed_session_fails_the_map(simulated, tmp_path, monkeypatch):
+    run = spice.run
+
+    def flaky(deck, workdir, name="run", timeout=3600):
+        if name == "ac_map_1":
+            raise spice.SimulationError("ac_map_1.sp: simulation(s) aborted")
+        return run(deck, workdir, name, timeout)
+
+    monkeypatch.setattr(spice, "run", flaky)
+    with pytest.raises(spice.SimulationError, match="aborted"):
+        calibrate.ac_map(HEADER, "* no cells\n", tmp_path, jobs=4)
+
+
+def test_a_session_losing_a_point_fails_the_map(simulated, tmp_path, monkeypatch):
+    run = spice.run
+
+    def lossy(deck, workdir, name="run", timeout=3600):
+        log = run(deck, workdir, name, timeout)
+        return re.sub(r"^point 70 .*\n", "", log, flags=re.M)
+
+    monkeypatch.setattr(spice, "run", lossy)
+    with pytest.raises(spice.SimulationError, match="ac_map_1 gave 63 of 64 points"):
+        calibrate.ac_map(HEADER, "* no cells\n", tmp_path, jobs=4)
+
+
+def test_an_op_from_the_transient_fallback_is_refused(simulated, tmp_path, monkeypatch):
+    run = spice.run
+
+    def fallback(deck, workdir, name="run", timeout=3600):
+        log = run(deck, workdir, name, timeout)
+        return ("Note: Transient op started\n" if name == "ac_map_2" else "") + log
+
+    monkeypatch.setattr(spice, "run", fallback)
+    with pytest.raises(spice.SimulationError, match="ac_map_2: an operating point failed and came from a transient"):
+        calibrate.ac_map(HEADER, "* no cells\n", tmp_path, jobs=4)
+
+
+def test_gmin_stepping_is_counted():
+    assert calibrate.check_ops("Note: Starting dynamic gmin stepping\npoint 0 1 1\n" * 3, "s") == 3
+    assert calibrate.check_ops("point 0 1 1\n", "s") == 0
+
+
+def test_read_operating_point_known_answer(tmp_path):
+    (tmp_path / "op.raw").write_text(OP_RAW)
+    values = calibrate.read_operating_point(tmp_path / "op.raw")
+    assert values["v(xdut.vcm)"] == 0.9 and values["i(vsense_p)"] == -1e-3 and len(values) == 5
+    assert calibrate.nodeset_lines(values) == ".nodeset v(tap)=0\n.nodeset v(xdut.vcm)=0.9\n"
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "missing operating point"),
+        ("garbage\n", "not an ascii raw file"),
+        (OP_RAW.replace("Operating Point", "AC Analysis"), "not one operating point"),
+        (OP_RAW.replace("\t-1.000000000000000e-03\n", ""), "4 values for 5 vectors"),
+        (OP_RAW.replace("9.000000000000000e-01", "nan"), "not finite"),
+    ],
+)
+def test_read_operating_point_refuses_bad_files(text, message, tmp_path):
+    if text is not None:
+        (tmp_path / "op.raw").write_text(text)
+    with pytest.raises(spice.SimulationError, match=message):
+        calibrate.read_operating_point(tmp_path / "op.raw")
+
+
+def test_jobs_from_the_environment(monkeypatch, simulated, tmp_path, capsys):
+    monkeypatch.setenv(calibrate.JOBS_VARIABLE, "5")
+    assert calibrate.main(["--workdir", str(tmp_path)]) == 0
+    assert "5 simulations at once" in capsys.readouterr().err
+    assert sum("ac_map_4" in deck for deck in simulated) == 1
+    monkeypatch.setenv(calibrate.JOBS_VARIABLE, "0")
+    with pytest.raises(SystemExit):
+        calibrate.main(["--workdir", str(tmp_path)])
+
+
+def test_default_jobs_fit_four_corners_on_eight_cores(monkeypatch):
+    monkeypatch.delenv(calibrate.JOBS_VARIABLE, raising=False)
+    assert calibrate.DEFAULT_JOBS * 4 <= 8
+
+
+# the output common mode of the -10 dBm record
+
+
+def test_common_mode_figures_from_the_calibrated_record(simulated, tmp_path, capsys):
+    assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "2"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["cm_start_mv"] == pytest.approx(CM_START_MV, rel=0.01)
+    assert out["cm_end_mv"] == pytest.approx(CM_END_MV, rel=0.01)
+    cm = [deck for deck in simulated if "_cm.txt" in deck]
+    assert len(cm) == 1 and "* calibration transient tran_code_m10" in cm[0]
+    assert ".save v(tank_p) v(tank_n) v(outp) v(outn)\n" in cm[0]
+    assert "wrdata tran_code_m10_cm.txt (v(outp)+v(outn))/2" in cm[0]
+    others = [deck for deck in simulated if "* calibration transient" in deck and deck not in cm]
+    assert len(others) == 5 and all(".save v(tank_p) v(tank_n)\n" in deck for deck in others)
+
+
+def test_cm_swings_known_answer(tmp_path):
+    step = bench.PERIOD / bench.POINTS_PER_PERIOD
+    time = np.arange(int(round(bench.STOP / step)) + 1) * step
+    # a ramp before 1 ns must not count; 3 mV pk-pk in [1, 3] ns; a 0.5 mV step inside the last 2 ns
+    values = np.where(time < bench.RAMP - step, 0.5, 0.9)
+    values = values + np.where((time > bench.RAMP + 0.5e-9) & (time < bench.RAMP + 1.5e-9), 3e-3, 0)
+    values = values + np.where(time > bench.STOP - 1e-9, 0.5e-3, 0)
+    np.savetxt(tmp_path / "cm.txt", np.column_stack([time, values]))
+    start, end = calibrate.cm_swings(tmp_path / "cm.txt")
+    assert start == pytest.approx(3.0, abs=1e-6)
+    assert end == pytest.approx(0.5, abs=1e-6)
+
+
+def test_cm_swings_refuses_missing_short_and_gapped(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        calibrate.cm_swings(tmp_path / "absent.txt")
+    step = bench.PERIOD / bench.POINTS_PER_PERIOD
+    time = np.arange(int(round(bench.STOP / step)) + 1) * step
+    short = time[time < bench.STOP - 1e-9]
+    np.savetxt(tmp_path / "short.txt", np.column_stack([short, np.zeros_like(short)]))
+    with pytest.raises(spice.SimulationError, match="short of"):
+        calibrate.cm_swings(tmp_path / "short.txt")
+    late = time[time > bench.RAMP + 0.1e-9]
+    np.savetxt(tmp_path / "late.txt", np.column_stack([late, np.zeros_like(late)]))
+    with pytest.raises(spice.SimulationError, match="short of"):
+        calibrate.cm_swings(tmp_path / "late.txt")
+    gapped = np.delete(time, np.arange(400, 420))
+    np.savetxt(tmp_path / "gapped.txt", np.column_stack([gapped, np.zeros_like(gapped)]))
+    with pytest.raises(spice.SimulationError, match="gap"):
+        calibrate.cm_swings(tmp_path / "gapped.txt")
+    (tmp_path / "one.txt").write_text("0 0.9\n")
+    with pytest.raises(spice.SimulationError, match="no record"):
+        calibrate.cm_swings(tmp_path / "one.txt")

@@ -41,12 +41,22 @@ other blocks are schematics.
 
 `python3 -m canceller.calibrate` calibrates at one corner. It maps the residual across the
 LNA-output tank at 2.44 GHz for all 128 signed codes of each axis with the other at zero
-(256 AC points in one ngspice session), takes the leakage from the zero code and picks the
+(256 AC points, split over `--jobs` ngspice sessions run at once), takes the leakage from the zero code and picks the
 pair whose summed effects leave the least residual. The lower-pair gate load of one axis
 changes the drive of the other, so the sum is off by a few percent of the leakage, and we
 settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
 The codes are in the coarse range, with `en` high. At tt_27C_1v80 it picks I +28 and Q +29 (CI run of 2026-12-20, extracted core).
+Every AC point starts its operating point from a nodeset of the zero-code operating point,
+which is found once, and the AC sessions run at reltol 1e-5. From ngspice's own start each
+point went through gmin stepping, 300 to 400 Newton iterations and 96 % of its time; from the
+nodeset a point takes 7 to 100. An operating point that falls back to ngspice's transient
+op is refused. `--jobs` (default `$CALIBRATE_JOBS`, else 2, since CI runs the four corners at
+once on 8 cores) sets how many AC sessions and transients run at once, and `make calibrate`
+gives its one corner every core. The bench also prints `cm_start_mv` and `cm_end_mv`, the
+peak-to-peak of the outputs' common mode, (v(outp)+v(outn))/2, in the -10 dBm transient
+with the chosen code, from 1 to 3 ns (the 2 ns after the 1 ns ramp) and over the last 2 ns of
+the record (13.2 to 15.2 ns).
 It prints its progress on stderr and its figures on stdout. `--fixture FILE` calibrates
 against a user's own LNA-output load and coupling path in the form of
 `bench/fixture.spice`, and a file without the sense sources or the tank nodes, or one that
