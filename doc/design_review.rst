@@ -350,3 +350,90 @@ Review of the plan for weights that change in operation, the fine range, the qui
      - serious for CI
      - The plan says so, draws the units with few fingers and cuts CI time first.
      - The step that draws the blocks. Not built yet.
+
+Findings of the review of the rebuilt DACs and bias
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The drawn core gave its outputs a negative common-mode conductance from 0.1 to
+       30 GHz at full scale (-0.85 mS at 11.6 GHz, tt_27C_1v80), and a 200 uA, 50 ps kick
+       at the calibrated codes grew from 47 to 619 mV peak to peak at 7.06 GHz on the bench
+       load, whose common mode only the leakage branch damps.
+     - serious
+     - The quad fingers carry metal 1 and contacts only under their own band, which takes
+       the coupling from each output to each lower-pair drain from 25.5 to 11.5 fF. A
+       100 kohm resistor feeds each quad gate pair from its driver, and two 50 fF MIM caps
+       with a 300 ohm resistor to ``vss`` damp the outputs' common mode.
+     - The ``stability`` and ``kick`` benches at every corner with the own rows
+       ``output_passivity`` (at least -1 uS) and ``kick_ringing`` (at most 0.1), the
+       planted fault ``tests/faults/gate_resistor_shorted.patch``, which must fail
+       ``output_passivity``, and ``tests/test_coupling.py`` on the extracted core.
+   * - R13
+     - ``fine_ratio`` is taken on the axis weaker in the fine range, so a ``fine`` input
+       dead in one DAC leaves the other axis the weaker one and the row passes.
+     - minor
+     - The linearity bench also prints ``fine_ratio_i`` and ``fine_ratio_q``.
+     - The own rows ``fine_range_i`` and ``fine_range_q`` (0.2 to 0.4) at every corner, and
+       ``tests/test_linearity.py`` (a dead input in either DAC reads 1.0 on its own axis).
+
+Review of the plan for a passive output
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The plan blamed the output buses crossing the source straps, which never cross, so
+       a reroute would not help and a fault that moved a bus would not be caught.
+     - serious
+     - Measured first. One quad half alone couples each source finger to its neighbouring
+       drain fingers by 0.92 fF (li 0.37 fF, metal 1 the rest), and with the output buses
+       removed each lower-pair drain still couples 51.0 fF to the quad drains, exactly as
+       with them. The mend takes the metal off the fingers where it sits, and the planted
+       fault removes the mend's gate resistors.
+     - ``make coupling`` and ``tests/test_coupling.py`` (each output to each lower-pair
+       drain under 15 fF, 11.5 fF now), and the design notes' passive-output section.
+   * - Q2
+     - Full scale and zero codes miss the states where the conducting quads' gm matches
+       the source node's reactance, near codes 4 or 5 at 1 GHz.
+     - serious
+     - The stability bench sweeps magnitudes 1, 4, 16 and 63 in both signs, each axis
+       alone and both together in all four sign pairs.
+     - ``output_passivity``, which prints the worst state and frequency.
+   * - Q3
+     - Separate common-mode and differential rows can both pass while the Hermitian part of
+       the 2 x 2 admittance has a negative eigenvalue, because the pins are not symmetric.
+     - serious
+     - Each pin is driven alone and the least eigenvalue of (Y + Y^H) / 2 is judged.
+     - ``output_passivity`` and ``tests/test_stability.py`` (an asymmetric matrix with
+       lossy modes and a negative eigenvalue fails).
+   * - Q4
+     - A bare zero limit fails on the off switches' leakage at zero codes or with ``en``
+       low, and a short span misses the extracted core's negative part up to 30 GHz.
+     - serious
+     - 10 MHz to 30 GHz at 20 points a decade, ``en`` low and zero codes among the states,
+       and a floor of -1 uS that any real load's own loss covers, stated in the datasheet.
+     - ``output_passivity`` at every corner.
+   * - Q5
+     - The bench load loses common-mode energy only through the leakage branch, so a core
+       that is just passive does not decay 10 to 1 in 8 ns.
+     - serious
+     - The damping network gives about +3.4 mS of common-mode conductance at the bench's
+       common-mode resonance near 7 GHz, where +0.2 mS is needed.
+     - ``g_cm_res_us`` of the stability bench and ``kick_ringing`` with each mode's decay
+       time, at every corner.
