@@ -642,6 +642,130 @@ capacitance to ground forms a Colpitts divider. The settling bench now holds the
 itself is not mended: it needs the drawn core's output coupling found and a load with
 realistic common-mode damping, and it is listed under open points.
 
+A passive output
+----------------
+
+The canceller drives someone else's LNA output, so its outputs must take in power at every
+frequency, in every weight state, or some passive load there can make them oscillate. We
+judge that with the ``stability`` bench: each output is driven alone from ``vdd``, the
+currents into both pins give the 2 x 2 output admittance Y from 10 MHz to 30 GHz, and the
+figure is the least eigenvalue of (Y + Y^H) / 2 over 35 states (magnitudes 1, 4, 16 and 63
+in both signs, each axis alone and both together, zero codes, full scale with ``fine``
+high and ``en`` low). The ``kick`` bench puts 10 fC into ``outp`` on the bench load and
+compares the ringing 8 to 10 ns later with the first 2 ns.
+
+Where the coupling sat
+~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted core coupled each output to each of the four lower-pair drains by 25.5 fF,
+which across a conducting common-gate quad is a Colpitts divider with the drain node's
+capacitance. We extracted one quad half (the kit's generator, ten 6 um fingers) alone:
+each source finger couples to each neighbouring drain finger by 0.92 fF, 0.37 fF of it
+through li and the rest through the metal 1 that the generator draws over the whole
+finger, so 9.2 fF a half. With the output buses removed from the core, each lower-pair
+drain still coupled 51.0 fF to the quad drains, exactly as much as with them (2 x 25.5 fF).
+The buses add nothing, and the coupling is inside the quad devices: 18.4 fF from the
+fingers of the two halves of a device and the rest from each metal 2 band lying over the
+other terminal's fingers (Magic extraction of the drawn core, 2026-12-20).
+
+The schematic core has a smaller negative part of its own at full scale, -43.5 uS at
+0.65 GHz (least eigenvalue, tt_27C_1v80), which vanishes at zero codes. Its cause is the
+sign driver. The driver's output resistance R, with the 0.5 pF gate decoupling C_d, lets
+the quad gate follow the output through the quads' gate-to-drain capacitance C_gd, and a
+conducting quad's source follows its gate, so the lower-pair drain capacitance C_2 draws
+a current out of phase. That conductance is about -w^2 C_2 C_gd R at low frequency and
+levels off near -C_2 C_gd / (R C_d^2), about -40 uS per conducting quad with the old 1 kohm
+driver.
+
+The mend
+~~~~~~~~
+
+* The quad fingers are drawn without the generator's full-length metal 1. Each source
+  finger has its contact and metal only under the source band and each drain finger only
+  under the drain band, so the metal of neighbouring fingers no longer faces. The output
+  to lower-pair drain coupling fell from 25.5 to 11.5 fF (``make coupling``). The li along
+  the whole finger stays, because it carries the current to the contacts.
+* Each quad gate pair is fed from its driver through a 100 kohm ``res_high_po_0p35``
+  (snake of eight 13.7 um segments, drawn in a new row below the drivers). The gate then
+  rests on its decoupling cap alone above about 1.6 MHz. With it and the damping below, the
+  schematic core is passive within 0.3 uS (same probe).
+* The outputs' common mode gets loss of its own: a 50 fF MIM cap from each output to one
+  node, and 300 ohm (``res_generic_po``, 1 x 6 um) from that node to ``vss``, drawn above
+  the output buses in the gap between the two tiles' drain straps. In differential mode the
+  node stays still, so the LNA sees only the two caps in series.
+
+Three attempts came before the damping network, each with the thin fingers and the gate
+resistors (AC, tt_27C_1v80, extracted core, least eigenvalue at full scale, probe decks
+built like the stability bench's, outside the project, 2026-12-20):
+
+1. 100 kohm gate resistors: -5.8 uS at 0.92 GHz. The Colpitts term of the remaining
+   11.5 fF is still larger at 1 GHz than the loss that the conducting quads give.
+2. 200 kohm: -5.6 uS, so the gate resistor was no longer the limit.
+3. Decoupling caps of 8 to 28 um square instead of 16: -20.4 uS at 8 um and -5.9 uS at
+   28 um, worse both ways.
+
+The damping network then gave -0.37 uS at worst over ten states at the four corners, and
+the stability bench -0.21 uS at tt_27C_1v80, -0.20 uS at ss_n40C_1v62, -0.39 uS at
+ss_85C_1v62 and -0.20 uS at ff_85C_1v98 (``signoff sim``, extracted core, 2026-12-20).
+Every worst case now sits at 10 MHz, the bottom of the band, where the gate RC corner is
+not yet far away. The common-mode conductance at the bench's common-mode resonance
+(7.03 GHz) went from -603 uS to +3363 uS at tt_27C_1v80.
+
+What the LNA sees at 2.44 GHz (AC, outputs held at ``vdd``, tt_27C_1v80, extracted core,
+before on the core of commit b258ea7 and after on this one):
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Differential, before
+     - Differential, after
+     - Common mode, before
+     - Common mode, after
+   * - I and Q at +63
+     - 203.8 uS, 216.5 fF
+     - 194.3 uS, 216.4 fF
+     - -170.4 uS, 618 fF
+     - +904.5 uS, 695 fF
+   * - codes 0
+     - 1.1 uS, 197.8 fF
+     - 1.1 uS, 199.0 fF
+     - +167.1 uS, 639 fF
+     - +699.7 uS, 641 fF
+   * - ``en`` low
+     - 1.1 uS, 197.9 fF
+     - 1.1 uS, 199.0 fF
+     - +166.5 uS, 639 fF
+     - +699.6 uS, 641 fF
+
+The damping caps add about 25 fF across the pins, and the thinner finger metal takes
+about as much away, so the differential load is the same within 1.2 fF and 10 uS. The
+regenerated fixture moved by 0.04 fF of tank capacitance, and its leakage network by
+2 % (``make fixture``).
+
+The gate resistors slow a change of sign. The quad gates swing rail to rail through
+100 kohm into about 1 pF, and they are within 1/128 of their swing 0.42 us after a sign
+step at tt_27C_1v80 and 0.49 us at ss_n40C_1v62 (transient of the gate nodes, extracted
+core, 2026-12-20). Magnitude steps and ``fine`` are not affected, and the settling bench
+still reads 2.95 ns at tt_27C_1v80.
+
+After the mend, at tt_27C_1v80 (``signoff sim``, extracted core, 2026-12-20):
+
+* ``kick``: ``ring_ratio`` 0.00017 against 17.5 before, the common mode decaying with
+  0.34 ns and the differential mode (the tank at 2.44 GHz) with 0.91 ns. A kick run pair
+  costs about 35 s of wall time on two cores, far less than the 12 minutes of the probe
+  that first showed the oscillation, because the bench saves only the two outputs.
+* ``calibrate``: the common mode of the -10 dBm record is 5.96 mV peak to peak at its
+  start and 5.92 mV at its end, against 6.04 and 17.39 mV before, where a 7 GHz component
+  grew through the record. Cancellation at -10 dBm is 49.5 dB against 42.0 dB before, with
+  the same codes within one step (I +28, Q +28 against Q +29).
+* The noise row of ``signoff/vm_core.toml`` is unchanged at 73.57 pA/rtHz at ff_85C_1v98.
+
+The planted fault ``tests/faults/gate_resistor_shorted.patch`` shorts the four gate
+resistors in the layout (and drops them from the schematic so that LVS still passes). The
+stability bench then reads -21.9 uS at tt_27C_1v80 with both axes at +63 (probe of the
+faulty extraction), twenty times the floor.
+
 CI time with the rebuilt DACs
 ----------------------------
 
@@ -816,17 +940,13 @@ These are not failures of a row, but the next passes over the blocks should know
   NMOS at W/L = 16/4 um only narrowed the tail to 1.49 to 1.78 mA, so the PMOS mirrors and
   the DAC replica share the blame. No row judges full scale under mismatch, and the mismatch
   sweep above gives its worst figure.
-* The drawn core has a negative common-mode output conductance, and with the bench's tank,
-  whose common mode is undamped, the outputs oscillate at 6.95 GHz after a kick, at the
-  calibrated codes (I +28, Q +29) as well as at full scale (see the common-mode oscillation
-  above). No row judges the common mode. In the calibrate bench's -10 dBm transient at
-  tt_27C_1v80 it grows from 6 to 17 mV peak to peak over the 15 ns record while the
-  differential residual stays at 0.7 mV, so the cancellation figures are taken while the
-  oscillation starts. The core's output coupling and a load with realistic common-mode
-  damping are the next things to look at, before the drawn blocks are signed off again.
-* ``fine_ratio`` is taken on the axis weaker in the fine range, so a ``fine`` input dead in
-  one DAC alone would leave the other axis as the weaker one and pass the row. The linearity
-  bench prints both axes' fine full scale, which shows it.
+* The output is passive within 0.4 uS down to 10 MHz, the bottom of the stability bench's
+  band. Below that the gate resistors' corner near 1.6 MHz lets the negative term of the
+  sign driver back in, a fraction of a microsiemens at full scale, which an LNA load's bias
+  network covers. No bench looks below 10 MHz.
+* A change of sign takes about half a microsecond, because the quad gates swing through
+  the 100 kohm gate resistors (see the passive output above). The settling bench steps
+  magnitudes and ``fine`` only.
 * The units' drain-to-gate charge still moves the held axis by up to a quarter of an LSB
   after a step of the other, recovering over about a millisecond through the line filter.
 * Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.1 dBc
