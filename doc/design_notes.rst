@@ -639,8 +639,8 @@ output couples about 25 fF to every lower-pair drain (``i_dp``, ``i_dn``, ``q_dp
 drain-to-source capacitance of the common-gate quad, which with the drain nodes'
 capacitance to ground forms a Colpitts divider. The settling bench now holds the outputs at
 ``vdd``, as the linearity bench does, because it judges the DAC currents. The oscillation
-itself is not mended: it needs the drawn core's output coupling found and a load with
-realistic common-mode damping, and it is listed under open points.
+itself was mended later in the drawn core, where the coupling turned out to sit inside the
+quad devices and not where the buses cross (see a passive output below).
 
 A passive output
 ----------------
