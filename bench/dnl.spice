@@ -9,25 +9,27 @@ vsupply vdd 0 {vdd}
 vtx txsrc 0 dc 0
 rtx txsrc tap 50
 
-* code drivers
-vi5 i_mag5_drive 0 0
-vi4 i_mag4_drive 0 0
-vi3 i_mag3_drive 0 0
-vi2 i_mag2_drive 0 0
-vi1 i_mag1_drive 0 0
-vi0 i_mag0_drive 0 0
+* code drivers, one swept code per DAC, each pin at its bit of the rounded code
+vcode_i code_i 0 0
+vcode_q code_q 0 0
+bi5 i_mag5_drive 0 v = {vdd}*(floor(nint(v(code_i))/32) - 2*floor(nint(v(code_i))/64))
+bi4 i_mag4_drive 0 v = {vdd}*(floor(nint(v(code_i))/16) - 2*floor(nint(v(code_i))/32))
+bi3 i_mag3_drive 0 v = {vdd}*(floor(nint(v(code_i))/8) - 2*floor(nint(v(code_i))/16))
+bi2 i_mag2_drive 0 v = {vdd}*(floor(nint(v(code_i))/4) - 2*floor(nint(v(code_i))/8))
+bi1 i_mag1_drive 0 v = {vdd}*(floor(nint(v(code_i))/2) - 2*floor(nint(v(code_i))/4))
+bi0 i_mag0_drive 0 v = {vdd}*(nint(v(code_i)) - 2*floor(nint(v(code_i))/2))
 ri5 i_mag5_drive i_mag5 1k
 ri4 i_mag4_drive i_mag4 1k
 ri3 i_mag3_drive i_mag3 1k
 ri2 i_mag2_drive i_mag2 1k
 ri1 i_mag1_drive i_mag1 1k
 ri0 i_mag0_drive i_mag0 1k
-vq5 q_mag5_drive 0 0
-vq4 q_mag4_drive 0 0
-vq3 q_mag3_drive 0 0
-vq2 q_mag2_drive 0 0
-vq1 q_mag1_drive 0 0
-vq0 q_mag0_drive 0 0
+bq5 q_mag5_drive 0 v = {vdd}*(floor(nint(v(code_q))/32) - 2*floor(nint(v(code_q))/64))
+bq4 q_mag4_drive 0 v = {vdd}*(floor(nint(v(code_q))/16) - 2*floor(nint(v(code_q))/32))
+bq3 q_mag3_drive 0 v = {vdd}*(floor(nint(v(code_q))/8) - 2*floor(nint(v(code_q))/16))
+bq2 q_mag2_drive 0 v = {vdd}*(floor(nint(v(code_q))/4) - 2*floor(nint(v(code_q))/8))
+bq1 q_mag1_drive 0 v = {vdd}*(floor(nint(v(code_q))/2) - 2*floor(nint(v(code_q))/4))
+bq0 q_mag0_drive 0 v = {vdd}*(nint(v(code_q)) - 2*floor(nint(v(code_q))/2))
 rq5 q_mag5_drive q_mag5 1k
 rq4 q_mag4_drive q_mag4 1k
 rq3 q_mag3_drive q_mag3 1k
@@ -48,75 +50,36 @@ rfine fine_drive fine 1k
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 + q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller
 
-.options klu
+* The cold first point of each sweep takes a little over the default 100 iterations with the
+* behavioural drivers, and the gmin stepping that would follow costs three times as much.
+.options klu itl1=200
 
 .control
-* Every vector is made before the first analysis so that it stays in the constant plot.
-* Each operating point's plot is destroyed once read. The 128 plots of the extracted core
-* otherwise pile up and slowed the run about fivefold.
-let code = vector(64)
-let current_i = vector(64)
-let current_q = vector(64)
-let high = 0
-let level = 0
-let k = 0
+set num_threads=1
 
-op
-let high = v(vdd)
+* signoff runs ngspice in HSPICE mode, in which every point of a dc sweep starts from a cold
+* operating point. Reading a one-line circuit without that mode lets the sweeps below start
+* each code from the last one, and the canceller keeps the models and the mismatch draw of its
+* own reading. The new circuit takes number 1, so the canceller is number 2.
+set ngbehavior=a
+circbyline warm dc sweeps
+circbyline vwarm warm 0 0
+circbyline .end
+setcirc 2
+save vsense_p#branch vsense_n#branch vdd i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0 q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0
 
-* I DAC sweep, Q DAC at zero
-let k = 0
-while k < 64
-  let level = high*(floor(k/32) - 2*floor(k/64))
-  alter vi5 dc = $&level
-  let level = high*(floor(k/16) - 2*floor(k/32))
-  alter vi4 dc = $&level
-  let level = high*(floor(k/8) - 2*floor(k/16))
-  alter vi3 dc = $&level
-  let level = high*(floor(k/4) - 2*floor(k/8))
-  alter vi2 dc = $&level
-  let level = high*(floor(k/2) - 2*floor(k/4))
-  alter vi1 dc = $&level
-  let level = high*(k - 2*floor(k/2))
-  alter vi0 dc = $&level
-  op
-  let code[k] = k
-  let current_i[k] = i(vsense_p) + i(vsense_n)
-  destroy all
-  let k = k + 1
-end
-alter vi5 dc = 0
-alter vi4 dc = 0
-alter vi3 dc = 0
-alter vi2 dc = 0
-alter vi1 dc = 0
-alter vi0 dc = 0
-
-* Q DAC sweep, I DAC at zero
-let k = 0
-while k < 64
-  let level = high*(floor(k/32) - 2*floor(k/64))
-  alter vq5 dc = $&level
-  let level = high*(floor(k/16) - 2*floor(k/32))
-  alter vq4 dc = $&level
-  let level = high*(floor(k/8) - 2*floor(k/16))
-  alter vq3 dc = $&level
-  let level = high*(floor(k/4) - 2*floor(k/8))
-  alter vq2 dc = $&level
-  let level = high*(floor(k/2) - 2*floor(k/4))
-  alter vq1 dc = $&level
-  let level = high*(k - 2*floor(k/2))
-  alter vq0 dc = $&level
-  op
-  let current_q[k] = i(vsense_p) + i(vsense_n)
-  destroy all
-  let k = k + 1
-end
-
-* one "code current" pair a line
-setplot const
+* I DAC with Q at zero, one "code current" pair a line, the code read back from the pins
+dc vcode_i 0 63 1
+let code = (32*v(i_mag5) + 16*v(i_mag4) + 8*v(i_mag3) + 4*v(i_mag2) + 2*v(i_mag1) + v(i_mag0))/v(vdd)
+let current = i(vsense_p) + i(vsense_n)
 setscale code
-wrdata dnl_i.txt current_i
-wrdata dnl_q.txt current_q
+wrdata dnl_i.txt current
+
+* Q DAC with I at zero
+dc vcode_q 0 63 1
+let code = (32*v(q_mag5) + 16*v(q_mag4) + 8*v(q_mag3) + 4*v(q_mag2) + 2*v(q_mag1) + v(q_mag0))/v(vdd)
+let current = i(vsense_p) + i(vsense_n)
+setscale code
+wrdata dnl_q.txt current
 .endc
 .end

@@ -12,6 +12,9 @@ from .measure import MeasurementError
 CODES = 64
 FILES = ("dnl_i.txt", "dnl_q.txt")
 
+# the deck reads each code back from the pin voltages
+CODE_TOLERANCE = 0.01
+
 
 def linearity(currents):
     """DNL (63 steps) and INL (64 codes) in LSB, end-point method."""
@@ -59,7 +62,7 @@ def read_currents(path):
 
     if len(codes) != CODES:
         raise MeasurementError(f"{path}: {len(codes)} codes, expected {CODES}")
-    if codes != list(range(CODES)):
+    if np.max(np.abs(np.array(codes) - np.arange(CODES))) > CODE_TOLERANCE:
         raise MeasurementError(f"{path}: code column is not 0, 1, ..., {CODES - 1}")
     return np.array(currents)
 

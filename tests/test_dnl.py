@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,10 @@ import pytest
 from canceller import dnl
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "dnl.spice"
 LSB = 48e-6
 OFFSET = 2e-9
+VDD = 1.8
 
 
 def ramp(size=0.3, rises=(10,), falls=(40,)):
@@ -52,6 +55,42 @@ def test_sign_of_current_does_not_matter():
     assert step[10] == pytest.approx(0.3) and integral[20] == pytest.approx(0.3)
 
 
+# deck drivers and read-back
+def drivers(axis):
+    """Pin voltage of each bit of one axis against the swept code, from the deck's sources."""
+    found = {}
+    for match in re.finditer(rf"^b{axis}(\d) {axis}_mag\1_drive 0 v = (.+)$", DECK.read_text(), re.M):
+        expression = match[2].replace("{vdd}", "vdd").replace(f"v(code_{axis})", "code")
+        found[int(match[1])] = expression
+    return found
+
+
+def read_back(axis, pins):
+    """Code the deck writes, from its read-back expression and the pin voltages."""
+    match = re.search(rf"^let code = (.*v\({axis}_mag.*)$", DECK.read_text(), re.M)
+    expression = re.sub(rf"v\({axis}_mag(\d)\)", lambda bit: f"pins[{bit[1]}]", match[1])
+    return eval(expression.replace("v(vdd)", "vdd"), {"pins": pins, "vdd": VDD})
+
+
+@pytest.mark.parametrize("axis", ["i", "q"])
+def test_deck_drives_every_code_and_reads_it_back(axis):
+    expressions = drivers(axis)
+    assert sorted(expressions) == list(range(6))
+    functions = {"floor": math.floor, "nint": lambda x: math.floor(x + 0.5), "vdd": VDD}
+    for code in range(dnl.CODES):
+        for swept in (code - 0.2, code, code + 0.2):
+            pins = {bit: eval(expressions[bit], dict(functions, code=swept)) for bit in range(6)}
+            assert pins == {bit: VDD * (code >> bit & 1) for bit in range(6)}
+            assert read_back(axis, pins) == pytest.approx(code, abs=1e-12)
+
+
+@pytest.mark.parametrize("axis", ["i", "q"])
+def test_deck_feeds_each_pin_through_1k(axis):
+    text = DECK.read_text()
+    for bit in range(6):
+        assert re.search(rf"^r{axis}{bit} {axis}_mag{bit}_drive {axis}_mag{bit} 1k$", text, re.M)
+
+
 # worst pick
 @pytest.mark.parametrize("values", [[-0.2, 0.35, 0.1], [0.2, -0.35, -0.1]])
 def test_worst_is_largest_magnitude(values):
@@ -70,6 +109,14 @@ def test_post_script_takes_worst_of_both(tmp_path, size_i, size_q, expected):
     assert result.stdout.splitlines() == expected
 
 
+def test_code_read_back_within_tolerance_passes(tmp_path):
+    write(tmp_path / "dnl_i.txt", ramp(0.2), codes=np.arange(64) + 1e-3 * np.sin(np.arange(64)))
+    write(tmp_path / "dnl_q.txt", ramp(0.1))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["dnl_lsb = 0.2000", "inl_lsb = 0.2000"]
+
+
 # garbled inputs
 @pytest.mark.parametrize(
     "garble, message",
@@ -78,6 +125,8 @@ def test_post_script_takes_worst_of_both(tmp_path, size_i, size_q, expected):
         (lambda path: write(path, [*ramp()[:20], math.nan, *ramp()[21:]]), "NaN"),
         (lambda path: write(path, ramp()[:63]), "63 codes"),
         (lambda path: write(path, ramp(), codes=[*range(30), 31, 30, *range(32, 64)]), "code column"),
+        (lambda path: write(path, ramp(), codes=[*range(40), 40.5, *range(41, 64)]), "code column"),
+        (lambda path: write(path, ramp(), codes=[*range(40), 40.02, *range(41, 64)]), "code column"),
         (lambda path: path.write_text("code current\n" + "".join(f"{k} {k}e-6\n" for k in range(64))), "expected 'code current'"),
     ],
 )
