@@ -50,8 +50,8 @@ rfine fine_drive fine 1k
 xdut tap outp outn i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 + q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en fine vdd 0 canceller
 
-* The cold first point of each sweep takes a little over the default 100 iterations with the
-* behavioural drivers, and the gmin stepping that would follow costs three times as much.
+* The cold first point of each sweep needs about 150 iterations with the behavioural drivers,
+* more than the default 100, and the gmin stepping that follows a miss takes over 340.
 .options klu itl1=200
 
 .control
