@@ -805,7 +805,7 @@ Coverage of the leakage plane
 
 ``make coverage`` picks the code pair for leakage from 5 to 100 % of the weaker axis's
 full scale, every 15 degrees, from the AC maps, and checks each pick by a direct AC run of
-that pair (extracted core, 2026-12-20). The first version swapped the fixture's own
+that pair (extracted core; the table below is the run of 2026-12-20 on the passive output). The first version swapped the fixture's own
 leakage for each synthetic one on the residual across the tank. That is biased, because
 the canceller's output admittance changes with code and with it the tank's transfer of
 the fixture's own leakage. The part of the +-63 response that did not flip with the sign
@@ -821,26 +821,26 @@ for leakage and canceller alike. There the part that does not flip is 0.05 to 0.
      - Median, direct
      - Median, map prediction
    * - tt_27C_1v80
-     - 14.9 dB (5 %, 105 deg)
-     - 31.4 dB
-     - 35.0 dB
+     - 13.4 dB (5 %, 225 deg)
+     - 31.5 dB
+     - 35.9 dB
    * - ss_n40C_1v62
-     - 15.2 dB (5 %, 255 deg)
-     - 31.8 dB
-     - 34.8 dB
+     - 14.1 dB (5 %, 120 deg)
+     - 32.4 dB
+     - 34.3 dB
    * - ss_85C_1v62
-     - 12.6 dB (5 %, 150 deg)
-     - 31.0 dB
-     - 33.2 dB
+     - 13.2 dB (5 %, 240 deg)
+     - 31.8 dB
+     - 34.0 dB
    * - ff_85C_1v98
-     - 11.4 dB (5 %, 60 deg)
-     - 30.8 dB
-     - 33.6 dB
+     - 11.7 dB (5 %, 315 deg)
+     - 30.3 dB
+     - 32.8 dB
 
 At 5 % the leakage is about three code steps of the weaker axis, and the code step sets
 the worst figure (a hand estimate gives 11 to 12 dB). At 100 % one code sits at +-63 and
-full scale sets it (17 to 19 dB at the worst angle). The direct check lies a median 1.1 to
-1.8 dB under the map's prediction because of the interaction between the axes, which the
+full scale sets it (18 to 19 dB at the worst angle). The direct check lies a median 1.9 to
+4.4 dB under the map's prediction because of the interaction between the axes, which the
 calibration's refine step corrects and this sweep does not run.
 
 Cancellation against tap level and across the band
@@ -849,7 +849,7 @@ Cancellation against tap level and across the band
 ``make tap-sweep`` builds the model at each corner from its block runs, calibrates the
 model itself at -10 dBm (the same AC map and refine as the calibration), and runs model
 transients from -40 to +5 dBm with that code. Beside it, the calibrate bench runs on the
-extracted core at the three levels that CI runs (runs of 2026-12-20):
+extracted core at the three levels that CI runs (runs of 2026-12-20 on the passive output):
 
 .. list-table::
    :header-rows: 1
@@ -858,28 +858,29 @@ extracted core at the three levels that CI runs (runs of 2026-12-20):
      - Model, -40 / -10 / 0 / +5 dBm
      - Extracted, -30 / -10 / 0 dBm
    * - tt_27C_1v80
-     - 35.9 / 36.7 / 33.5 / 23.2 dB
-     - 39.8 / 39.5 / 28.2 dB
+     - 37.7 / 36.1 / 28.2 / 21.0 dB
+     - 51.3 / 49.5 / 28.5 dB
    * - ss_n40C_1v62
-     - 40.1 / 38.4 / 27.2 / 18.8 dB
-     - 41.4 / 41.2 / 26.2 dB
+     - 40.6 / 40.6 / 28.1 / 19.0 dB
+     - 42.8 / 38.5 / 25.1 dB
    * - ss_85C_1v62
-     - 35.3 / 36.0 / 36.9 / 26.3 dB
-     - 42.0 / 43.0 / 30.3 dB
+     - 44.3 / 42.2 / 32.2 / 24.1 dB
+     - 38.7 / 36.5 / 27.0 dB
    * - ff_85C_1v98
-     - 35.6 / 34.6 / 28.8 / 22.5 dB
-     - 47.4 / 57.6 / 30.5 dB
+     - 36.1 / 37.3 / 44.2 / 27.0 dB
+     - 45.5 / 46.1 / 29.9 dB
 
 Below -15 dBm the figure is flat, and compression takes it down above -5 dBm, to under
-20 dB at +5 dBm at ss_n40C_1v62. The model's own pick sits one code away from the
-transistors' at tt_27C_1v80 and ss_85C_1v62, and its table is linear between 16, 32 and 48,
-where the transconductance is not (1 to 3 % off the extracted gain between table codes,
-``make gain-sweep``), so its depth at -10 dBm is 35 to 38 dB where the transistors reach 39
-to 58 dB. Its slope against level is the point of the sweep.
+20 dB at +5 dBm at ss_n40C_1v62. The model's own pick sits one or two codes away from the
+transistors' at ss_n40C_1v62, ss_85C_1v62 and ff_85C_1v98, and its table is linear between
+16, 32 and 48, where the transconductance is not (1 to 3 % off the extracted gain between
+table codes, ``make gain-sweep``), so its depth at -10 dBm is 36 to 42 dB where the
+transistors reach 37 to 50 dB. Its slope against level is the point of the sweep.
 
 ``make ism`` calibrates at 2.44 GHz and sweeps the residual across 2.400 to 2.4835 GHz in
-AC, on the model and on the extracted core. The extracted core keeps 38.0 to 48.1 dB across
-the band at every corner and the model 34.4 to 41.9 dB. The bench leakage passes the same
+AC, on the model and on the extracted core. The extracted core keeps 36.4 to 63.7 dB across
+the band at every corner and the model 35.0 to 48.9 dB (runs of 2026-12-20 on the passive
+output). The bench leakage passes the same
 tank as the canceller current, and its series path and the RC-CR arms turn by similar
 amounts over 3.4 % of bandwidth, so one code holds. A coupling path with delay, such as
 an antenna and duplexer, will not be so kind, and a wideband mode has to be judged on such

@@ -86,7 +86,27 @@ dump, so no bias line supplies charge and each DAC has its own gate line. The ne
 settles within a few nanoseconds, and the other axis moves by about a fifth of an LSB at
 most while its own line gives back the units' drain charge over about a millisecond.
 The settling bench judges every step against an operating point of its code (table below).
-A calibration loop can read the residual a microsecond after a code change.
+A change of sign is slower, because each quad gate pair swings rail to rail through its
+100 kohm gate resistor. The gates are within 1/128 of their swing 0.42 us after a sign step
+at tt_27C_1v80 and 0.49 us at ss_n40C_1v62 (transient of the gate nodes, extracted core,
+run of 2026-12-20). A calibration loop can read the residual a microsecond after any code
+change.
+
+### Output admittance and stability
+
+The outputs are passive: in every weight state, with `fine` high and with `en` low, the
+least eigenvalue of the Hermitian part of the 2 x 2 output admittance is at least -1 uS
+from 10 MHz to 30 GHz (table below). So the canceller cannot make a passive LNA load
+oscillate if that load, seen at the two pins, has at least 1 uS of loss in every mode,
+which any real load's bias network and losses give. The outputs' common mode is damped by
+a network of its own, about 3.4 mS at the bench tank's common-mode resonance near 7 GHz,
+and a 10 fC kick into one output on the bench load dies away within a few nanoseconds.
+
+The plot gives the admittance that an LNA designer needs to check a load, both pins held
+at `vdd` (`make admittance`, extracted core, run of 2026-12-20). The common mode is both
+pins driven together, and the differential figures are per volt across the pins.
+
+![output admittance](output_admittance.png)
 
 ### Calibration
 
@@ -94,13 +114,14 @@ The calibration is `python3 -m canceller.calibrate`. It maps the residual on the
 output at 2.44 GHz for all 128 signed codes of each axis with the other at zero, picks the
 pair whose effects sum to the least residual, refines that pick by direct AC runs of the
 neighbouring pairs, and confirms it with transients at -10, -30 and 0 dBm. It prints its
-progress on stderr and its figures on stdout, and a run at one corner takes a few
-minutes on the extracted core.
+progress on stderr and its figures on stdout, and a run at one corner takes about a minute
+on the extracted core with 8 cores (`--jobs`, default `$CALIBRATE_JOBS` or 2).
 
 | Option | Meaning |
 |---|---|
 | `--fixture FILE` | the LNA-output load and leakage network to calibrate against, in the form of `bench/fixture.spice` (sense sources `vsense_p` from `tank_p` to `outp` and `vsense_n` from `tank_n` to `outn`, a load between `tank_p` and `tank_n`, and a coupling path from `tap`); default `bench/fixture.spice` |
 | `--workdir DIR` | run folder, default `build/calibrate` |
+| `--jobs N` | AC sessions and transients run at once, default `$CALIBRATE_JOBS` or 2 |
 
 A file that is missing, lacks the sense sources or the tank nodes, or does not parse, is
 refused with a message and no figures. The printed codes `code_i` and `code_q` are the
@@ -186,11 +207,9 @@ Settling, cross-talk and ready time from the CI run of 2026-12-20 (commit 1023c6
 
 ## Curves
 
-The curves are recorded sweeps of the design before the DACs were rebuilt for steering
-(gate-switched units on one `vbn`, runs of 2026-12-20), and were not rerun with the steered
-DACs. The full scale of each axis differs from the older design's by at most 4.5 %
-(ss_n40C_1v62, CI runs of 2026-12-20), so the curves show the shapes but not today's
-figures.
+The curves are recorded sweeps of this design, with the steered DACs and the passive
+output (`make gain-sweep`, `make tap-sweep`, `make coverage`, `make ism`, runs of
+2026-12-20, extracted core and model as each plot says).
 
 Gain of each axis against its signed code (extracted core, with the model's dots):
 
