@@ -406,6 +406,34 @@ missed. The summary itself fails only on a missing sample or figure. An earlier,
 interrupted run on an intermediate state of the design (bias and input network partly
 changed) gave full scale down to 0.502 mA in one of seven linearity samples.
 
+The same sweep on the passive output (``make mismatch``, run of 2026-12-20, extracted core,
+the other blocks schematic, DNL with the swept deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Worst figures
+   * - dnl, ss_n40C_1v62, 30 samples
+     - DNL 0.226 LSB (sample 16), INL 0.686 LSB (sample 24)
+   * - dnl, ss_85C_1v62, 30 samples
+     - DNL 0.149 LSB (sample 16), INL 0.477 LSB (sample 24)
+   * - linearity, ss_n40C_1v62, 10 samples
+     - full scale 0.665 mA (sample 2), compression 0.431 dB (sample 10), sign error
+       0.045 deg, fine ratio 0.239 to 0.256 on either axis
+   * - calibrate, ss_n40C_1v62, 3 samples
+     - cancellation 39.3 dB at -10 dBm, 43.3 dB at -30 dBm and 25.8 dB at 0 dBm (all
+       sample 2), with codes from I +36 to +43 and Q +37 to +43, and the common mode of the
+       -10 dBm record at 5.88 to 5.99 mV peak to peak at its start and end
+
+Every figure again holds its row's limit, and the target again exits with an error only
+because ``leak_share_typical`` is judged at ss_n40C_1v62 (90.4 % without mismatch). The
+first table is of the design before the DACs were rebuilt, so its samples do not compare
+one by one with these. The calibrate bench's AC prediction is 0.9 to 5.7 dB more optimistic
+than its transient over these samples, and 2.2 dB at tt_27C_1v80 without mismatch, where it
+was 0.19 dB before the mend. The transients now reach 38 to 55 dB, and at that depth the
+record's discretisation probably weighs more. No row judges the prediction.
+
 The Verilog-A model
 -------------------
 
