@@ -56,6 +56,8 @@ BENCHES = {
         ),
         command="canceller.linearity",
     ),
+    "stability": Bench(("g_min_us", "g_cm_res_us"), command="canceller.stability"),
+    "kick": Bench(("ring_ratio", "tau_cm_ns", "tau_dm_ns"), command="canceller.kick"),
     "calibrate": Bench(
         ("code_i", "code_q", "leak_fs_pct", "cancel_db", "cancel_m30_db", "cancel_p0_db"),
         command="canceller.calibrate",
@@ -467,6 +469,15 @@ def main(argv=None):
             print(f"{name} linearity: {_brief(results[key])}", flush=True)
             if not isinstance(results[key], Exception):
                 linearity[name] = results[key]
+    for bench_name in ("stability", "kick"):
+        if bench_name not in benches:
+            continue
+        for name in names:
+            key = (name, bench_name)
+            results[key] = attempt(
+                lambda: run_command(name, bench_name, out / name / bench_name, *paths[name])
+            )
+            print(f"{name} {bench_name}: {_brief(results[key])}", flush=True)
     if "calibrate" in benches:
         try:
             if not linearity:

@@ -944,6 +944,18 @@ points on the schematic). The mismatch sweep added about 0.05 dB of compression 
 ss_n40C_1v62, so this crossing would probably miss 0.5 dB under mismatch, which is an
 estimate and was not run.
 
+``make crossed`` ran again on the passive output (run of 2026-12-20, extracted core, other
+blocks schematic, 17.6 min), now with the ``stability`` and ``kick`` benches at every
+crossing (those two alone took 4.9 min). One figure misses its limit: compression at
+ss_n40C_1v62 with passives low reads 0.513 dB against 0.5 dB (I full scale 1.358 mA), with
+0 dBm cancellation at 20.9 dB against 20 dB and 32.7 dB at -10 dBm. The steered DACs had
+already taken it from 0.484 dB to 0.517 dB before this change, and the compression mend is
+the next step's work at that crossing. Every other figure holds. The output is passive
+within 0.41 uS at every crossing (worst at the same cold crossing), and the kick's ring
+ratio is 0.00014 to 0.00019. The other extremes are noise 70.4 pA/rtHz and supply 8.84 mA
+(ff, 85 C, 1.62 V), the weakest full scale 0.724 mA (ff, 85 C, 1.98 V, passives high),
+start-up 0.061 us, ready time 0.78 us and DNL 0.043 LSB.
+
 Release check
 -------------
 
