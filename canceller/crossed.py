@@ -52,7 +52,7 @@ BENCHES = {
     "linearity": Bench(
         (
             "full_scale_ma", "full_scale_i_ma", "full_scale_q_ma", "compression_db", "sign_error_deg",
-            "full_scale_fine_ma", "fine_ratio",
+            "full_scale_fine_ma", "fine_ratio", "fine_ratio_i", "fine_ratio_q",
         ),
         command="canceller.linearity",
     ),
