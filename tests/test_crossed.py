@@ -141,7 +141,7 @@ def test_missing_figure_fails():
 
 def test_linearity_figures_include_the_fine_range():
     text = (CASES / "linearity_output.txt").read_text()
-    text += "sign_error_deg = 0.03\nfull_scale_fine_ma = 0.21\nfine_ratio = 0.27\n"
+    text += "sign_error_deg = 0.03\nfull_scale_fine_ma = 0.21\nfine_ratio = 0.27\nfine_ratio_i = 0.28\nfine_ratio_q = 0.27\n"
     figures = crossed.read_figures(text, LINEARITY, "linearity")
     assert figures["full_scale_fine_ma"] == pytest.approx(0.21) and figures["fine_ratio"] == pytest.approx(0.27)
 
