@@ -74,9 +74,10 @@ line is pulled to `vss`, and the supply current is leakage only, output bias inc
 (0.03 uA at tt_27C_1v80 and 4.4 uA at ff_85C_1v98, powerdown bench, CI run of
 2026-12-20, extracted core). The code pins may stay driven. The canceller's output
 capacitance changes with the state, which moves the LNA-output tank. Against full-scale
-weights, powering down removes 15 to 20 fF of differential output capacitance (about
-200 fF off, 215 to 222 fF on), which raises the centre of the bench's tank by 14 to
-19 MHz (`make output-capacitance`, AC at 2.44 GHz, extracted core, run of 2026-12-20). With
+weights, powering down removes 14.5 to 18.5 fF of differential output capacitance (192 to
+209 fF off, 210 to 224 fF on), which raises the centre of the bench's tank by 13 to
+17 MHz (`make output-capacitance`, AC at 2.44 GHz, extracted core, run of 2026-12-20 on the
+passive output). With
 the codes at zero the capacitance is the same as when powered down, within 2 fF.
 
 ### Weight settling
