@@ -1,11 +1,11 @@
 import numpy as np
 import pytest
 
-from canceller import bench, calibrate, linearity, spice
+from canceller import bench, calibrate, kick, linearity, spice, stability
 from canceller.measure import MeasurementError
 
 
-@pytest.mark.parametrize("command", [calibrate.main, linearity.main])
+@pytest.mark.parametrize("command", [calibrate.main, linearity.main, stability.main, kick.main])
 def test_command_fails_when_simulation_fails(command, tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* broken models\n.include /nonexistent/models.spice\n.param vdd=1.8\n")
@@ -14,10 +14,11 @@ def test_command_fails_when_simulation_fails(command, tmp_path, monkeypatch, cap
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert command(["--workdir", str(tmp_path / "run")]) == 1
-    assert capsys.readouterr().err.strip()
+    output = capsys.readouterr()
+    assert output.err.strip() and " = " not in output.out
 
 
-@pytest.mark.parametrize("command", [calibrate.main, linearity.main])
+@pytest.mark.parametrize("command", [calibrate.main, linearity.main, stability.main, kick.main])
 def test_command_fails_without_header_file(command, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))

@@ -161,16 +161,3 @@ def test_record_file_round_trip_and_garbled_files(tmp_path):
     write(tmp_path / "shifted.txt", shifted)
     with pytest.raises(KickError, match="time columns"):
         kick.read_record(tmp_path / "shifted.txt")
-
-
-# command
-
-def test_command_fails_when_simulation_fails(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* broken models\n.include /nonexistent/models.spice\n.param vdd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(spice.leaf_netlist())
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert kick.main(["--workdir", str(tmp_path / "run")]) == 1
-    assert "ring_ratio" not in capsys.readouterr().out

@@ -174,16 +174,3 @@ def test_figures_report_the_worst_state_and_full_scale_resonance():
     assert result["f_cm_res_ghz"] == pytest.approx(1e-9 / (2 * math.pi * math.sqrt(0.8e-9 * 600e-15)), rel=1e-3)
     with pytest.raises(StabilityError, match="i\\+63_q\\+63"):
         stability.figures({"i+0_q+0": quiet}, 0.8e-9, 0.0)
-
-
-# command
-
-def test_command_fails_when_simulation_fails(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* broken models\n.include /nonexistent/models.spice\n.param vdd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(spice.leaf_netlist())
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert stability.main(["--workdir", str(tmp_path / "run")]) == 1
-    assert "g_min_us" not in capsys.readouterr().out
