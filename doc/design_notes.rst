@@ -828,6 +828,129 @@ supply at the typical corner only, but ``signoff sim --corner`` applies that row
 corner it is asked for, so ``make characterise`` now exits 1 at ff_85C_1v98 with its
 records complete.
 
+CI time with a passive output
+-----------------------------
+
+The two largest costs of the CI run of commit b258ea7 were the calibrate bench's AC map
+(212 to 481 s per corner) and the DNL bench's 30 samples at tt_27C_1v80. Both were cut
+without changing what they measure:
+
+* The map was 96 % operating points, each failing plain Newton and going through gmin
+  stepping (300 to 400 iterations). Every point now starts from a nodeset of the zero-code
+  operating point, solved once, and the sessions run at reltol 1e-5, because Newton from a
+  close start stops at the first point inside the tolerance, which at 1e-3 left code +32
+  0.3 % of full scale off. The map is also split into consecutive runs of points in
+  parallel sessions. Over the 256 points the new map agrees with the single-session one
+  within 6.4e-6 V/V (0.002 % of the I full scale), with the same codes and figures at
+  tt_27C_1v80. ``signoff sim ... calibrate`` at tt_27C_1v80 went from 236 to 91 s with two
+  sessions, beside other runs.
+* The DNL deck sweeps each DAC's code in one ``.dc`` analysis, each magnitude pin driven by
+  a behavioural source at its bit of the rounded code, and the code read back from the pins.
+  In HSPICE mode, which ``signoff`` sets, every sweep point starts from a cold operating
+  point, so after the canceller is read the deck reads a one-line circuit without that mode
+  and runs the sweeps on the canceller from there (``setcirc 2``). The canceller keeps the
+  models and the mismatch draw of its own reading. A sample went from about 24 to 7
+  CPU-seconds, and over the 30 samples at tt_27C_1v80 each code's current moved by at most
+  1.4e-3 LSB against the old deck (on the core before this change). The core's new devices
+  shift the draw order, so the sample figures moved with the new layout: the worst DNL at
+  tt_27C_1v80 is now 0.176 LSB (sample 16), where it was 0.224 LSB.
+* A race in the scripts' own runs came up on the way: every run rewrote ``.spiceinit`` in a
+  shared folder, and a session that started while another truncated it ran without
+  ``ngbehavior=hsa`` (4 of 8 map sessions in one run, points up to 1.6e-5 V/V off). The file
+  is now replaced whole, and a log without a compatibility mode is an error.
+
+``.ci/run`` then took 16 min 44 s on 8 cores on a clean clone with an empty HOME (commit
+5481f7d), with the stability and kick benches and the gate-resistor fault in: 566 s of spec
+rows and 372 s of planted faults for the canceller, 27 s for ``signoff/vm_core.toml``, and
+the rest building, extracting and the unit tests. An earlier run on commit 552d2e6 failed
+its fault check on a patch that had lost its header while being regenerated (428 s of spec
+rows, 326 s of faults, 13 min 14 s in all, and the core's configuration did not run).
+The share of each bench and fault, from the file times of that run's folders
+(``python3 -m canceller.runtimes build/signoff/canceller``; the runs overlap, so the sums
+exceed the wall time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Sum of run times
+     - Longest run
+   * - calibrate
+     - 4
+     - 1145 s
+     - 389 s
+   * - linearity
+     - 4
+     - 942 s
+     - 241 s
+   * - model
+     - 4
+     - 668 s
+     - 182 s
+   * - startup
+     - 8
+     - 438 s
+     - 77 s
+   * - carrier_noise
+     - 4
+     - 267 s
+     - 76 s
+   * - dnl
+     - 30
+     - 265 s
+     - 13 s
+   * - stability
+     - 4
+     - 187 s
+     - 57 s
+   * - settling
+     - 4
+     - 170 s
+     - 47 s
+   * - powerdown
+     - 4
+     - 146 s
+     - 40 s
+   * - kick
+     - 4
+     - 99 s
+     - 27 s
+   * - supply
+     - 1
+     - 57 s
+     - 57 s
+   * - noise
+     - 4
+     - 15 s
+     - 5 s
+   * - fault dac_outputs_swapped (model_agreement)
+     - 1
+     - 369 s
+     - 369 s
+   * - fault sign_driver_stuck (full_scale)
+     - 1
+     - 346 s
+     - 346 s
+   * - fault no_startup (startup)
+     - 1
+     - 324 s
+     - 324 s
+   * - fault gate_resistor_shorted (output_passivity)
+     - 1
+     - 147 s
+     - 147 s
+   * - fault pullup_gate_inverted (ready_during_ramp)
+     - 1
+     - 128 s
+     - 128 s
+
+The calibrate bench is still the longest single run, now mostly its six transients, which
+run two at a time in CI. The faults rerun their rows' benches at every corner and overlap
+each other, so the fault check costs about the longest fault. The model fault must move a
+figure of the model and stays on the model bench, and the sign-driver fault needs the
+full-scale row's transients, so neither moved to a shorter bench.
+
 Coverage of the leakage plane
 -----------------------------
 
@@ -991,13 +1114,11 @@ These are not failures of a row, but the next passes over the blocks should know
 * The units' drain-to-gate charge still moves the held axis by up to a quarter of an LSB
   after a step of the other, recovering over about a millisecond through the line filter.
 * Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.1 dBc
-  in the CI run of commit 1023c6f),
-  and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
+  in the CI runs of commits 1023c6f and 5481f7d), and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
   same small overdrive at the cold slow corner that sets the 0 dBm row.
-* At the crossing of slow transistors, -40 C and fast passives, compression reaches
-  0.484 dB against the 0.5 dB limit without mismatch, and would probably exceed it with
-  mismatch (estimate, see the crossed corners above). The locked corners do not include
-  that crossing.
+* At the crossing of slow transistors, -40 C and fast passives, compression reads 0.513 dB
+  against the 0.5 dB limit without mismatch on the passive output (``make crossed``, see
+  the crossed corners above). The locked corners do not include that crossing.
 * The model's transconductance table is linear between its codes, 1 to 3 % off the
   extracted gain between them and far off below code 4, where the gain is tiny. The
   agreement row judges full scale only.

@@ -47,7 +47,8 @@ effects leave the least residual. The lower-pair gate load of one axis
 changes the drive of the other, so the sum is off by a few percent of the leakage, and we
 settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
-The codes are in the coarse range, with `en` high. At tt_27C_1v80 it picks CALIBRATED_CODES.
+The codes are in the coarse range, with `en` high. At tt_27C_1v80 it picks I +28 and Q +28
+(CI run of 2026-12-20, commit 5481f7d, extracted core).
 
 Each AC point starts its operating point from a nodeset of the zero-code operating point,
 which is solved once. From ngspice's own start every point went through gmin stepping and
@@ -97,15 +98,15 @@ pulls every bias line to `vss`. The canceller then draws 0.034 uA at tt_27C_1v80
 measured from 90 % of the supply (`ready_us`, both ramps and the zero-current state), from
 `en` rising after a long power-down (`wake_us`) and after a 200 ns `en`-low pulse
 (`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en` rises
-(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-20, extracted
+(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-20, commit 5481f7d, extracted
 core):
 
 | Corner | ready_us | wake_us | pulse_wake_us | ramp_ready_us |
 |---|---|---|---|---|
-| tt_27C_1v80 | 0.594 | 0.535 | 0.570 | 0.306 |
-| ss_n40C_1v62 | 0.697 | 0.550 | 0.660 | 0.697 |
-| ss_85C_1v62 | 0.542 | 0.491 | 0.525 | 0.470 |
-| ff_85C_1v98 | 0.510 | 0.529 | 0.510 | 0.333 |
+| tt_27C_1v80 | 0.594 | 0.553 | 0.567 | 0.306 |
+| ss_n40C_1v62 | 0.697 | 0.550 | 0.664 | 0.697 |
+| ss_85C_1v62 | 0.517 | 0.491 | 0.525 | 0.470 |
+| ff_85C_1v98 | 0.510 | 0.502 | 0.511 | 0.332 |
 
 ## Weights that change in operation
 
@@ -115,14 +116,16 @@ charge and each DAC has its own gate line. The `settling` bench steps each axis 
 with both axes at +40, with 1 ns edges through 1 kohm. Each segment is judged against an
 operating point of its pins, so a slow tail cannot hide. `settle_us` is the worst time until
 the stepping axis stays within 0.5 LSB, and `cross_lsb` the held axis's largest excursion
-(CI run of 2026-12-20, extracted core):
+(CI run of 2026-12-20, commit 5481f7d, extracted core). A change of sign is slower, about
+half a microsecond, because each quad gate pair swings through its 100 kohm gate resistor
+(see the datasheet).
 
 | Corner | settle_us | cross_lsb |
 |---|---|---|
-| tt_27C_1v80 | 0.0029 | 0.233 |
-| ss_n40C_1v62 | 0.0038 | 0.230 |
-| ss_85C_1v62 | 0.0033 | 0.181 |
-| ff_85C_1v98 | 0.0025 | 0.244 |
+| tt_27C_1v80 | 0.0030 | 0.234 |
+| ss_n40C_1v62 | 0.0041 | 0.230 |
+| ss_85C_1v62 | 0.0033 | 0.182 |
+| ff_85C_1v98 | 0.0025 | 0.245 |
 
 What is left of `cross_lsb` is the units' drain-to-gate charge: the cascode's Vgs, and so
 the units' drains, move with the current that a path carries, and the DAC line gives that
@@ -142,21 +145,58 @@ bench gives an estimate from `.noise`: the I tail's noise current at 10 kHz, 100
 output sideband that it measures at the same corner in a transient with a 0 dBm tap and a
 small tail modulation. Every device is counted, the filter resistors too, and the bench
 prints each block's share of the tail noise. The figures are pA/rtHz of differential output
-current (estimates, CI run of 2026-12-20, extracted core). The 10 kHz aim is 200 pA/rtHz,
+current (estimates, CI run of 2026-12-20, commit 5481f7d, extracted core). The 10 kHz aim is 200 pA/rtHz,
 the offset of the receiver in "A 4.6-5.35GHz Transceiver with 38dB On-Chip
 Self-Interference Cancellation at 10kHz Offset Frequency".
 
 | Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | Conversion |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 74 | 19.9 | 9.2 | 6.2 | 0.157 |
-| ss_n40C_1v62 | 65 | 18.8 | 8.5 | 5.6 | 0.186 |
-| ss_85C_1v62 | 77 | 18.7 | 8.8 | 6.0 | 0.130 |
-| ff_85C_1v98 | 86 | 21.7 | 10.1 | 6.6 | 0.136 |
+| tt_27C_1v80 | 73 | 19.8 | 9.1 | 6.2 | 0.156 |
+| ss_n40C_1v62 | 64 | 18.7 | 8.4 | 5.5 | 0.185 |
+| ss_85C_1v62 | 76 | 18.5 | 8.7 | 5.9 | 0.129 |
+| ff_85C_1v98 | 85 | 21.6 | 10.0 | 6.6 | 0.135 |
+
+## Output passivity
+
+The outputs take in power at every frequency and in every weight state, so any passive
+LNA load with a little loss of its own keeps them stable. The `stability` bench drives each
+output alone from `vdd` and forms the 2 x 2 output admittance Y from 10 MHz to 30 GHz at 20
+points a decade, in 35 states: zero codes, magnitudes 1, 4, 16 and 63 in both signs on
+each axis alone and on both axes in all four sign pairs, full scale with `fine` high, and
+`en` low. `g_min_us` is the least eigenvalue of (Y + Y^H) / 2 over all of them, judged
+against a floor of -1 uS, which any real load's own loss covers. Separate common-mode and
+differential figures would not prove this, because the two pins are not symmetric. The
+bench also prints the common-mode conductance at the bench tank's common-mode resonance
+(its two 1.63 nH inductors with the canceller's common-mode capacitance). The `kick` bench
+puts 10 fC into `outp` on the bench load, at full scale and at I +28, Q +29, and
+`ring_ratio` is the larger over the two modes and states of the peak-to-peak swing 8 to
+10 ns after the kick over that in its first 2 ns.
+
+Three changes to the drawn core made the output passive (the design notes give the cause
+and the attempts): the quad fingers carry metal 1 only under their own band, which takes
+each output's coupling to each lower-pair drain from 25.5 to 11.5 fF (`make coupling`), a
+100 kohm resistor feeds each quad gate pair from its sign driver, and a damping network of
+two 50 fF caps and 300 ohm loads the outputs' common mode only. In the CI run of 2026-12-20
+(commit 5481f7d, extracted core):
+
+| Corner | g_min_us | Worst state | Common-mode resonance | Its conductance | ring_ratio | Common-mode decay |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | -0.213 | I +4, Q +4 at 10 MHz | 7.03 GHz | 3363 uS | 0.00017 | 0.34 ns |
+| ss_n40C_1v62 | -0.202 | I +4, Q +4 at 10 MHz | 6.96 GHz | 3211 uS | 0.00019 | 0.36 ns |
+| ss_85C_1v62 | -0.392 | I +4, Q +4 at 11 MHz | 6.82 GHz | 3347 uS | 0.00018 | 0.36 ns |
+| ff_85C_1v98 | -0.202 | I +1, Q +1 at 10 MHz | 7.10 GHz | 3528 uS | 0.00014 | 0.32 ns |
+
+Before the change the drawn core gave -506 uS (both axes at -63, near 15 GHz) and a ring
+ratio of 17.5 at tt_27C_1v80, with the common mode growing at 7.05 GHz. The calibrate bench
+prints the common mode of its -10 dBm record at the start and the end (`cm_start_mv`,
+`cm_end_mv`): 5.96 and 5.92 mV at tt_27C_1v80 in this run, 5.85 to 5.98 mV over the
+corners, where it grew from 6.04 to 17.39 mV before. The datasheet plots the output
+admittance for an integrator's own load.
 
 ## Results
 
 Every figure below is from the `signoff run signoff/canceller.toml` that `.ci/run` made on
-a clean clone on 2026-12-20 (commit 1023c6f), taken from
+a clean clone on 2026-12-20 (commit 5481f7d), taken from
 `build/signoff/canceller/spec/table.md`.
 Every bench there simulates the whole canceller with the extracted netlist of the drawn
 core `vm_core` and the schematics of the other four blocks, so each row is an extracted-core
@@ -167,50 +207,54 @@ PASS, with every planted fault caught.
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, typical corner | at least 25 | 42 | dB | tt_27C_1v80 | extracted core |
-| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, extracted core | at least 25 | 37.5 | dB | ss_85C_1v62 | extracted core |
-| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 35.9 | dB | ss_85C_1v62 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, typical corner | at least 25 | 49.5 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, extracted core | at least 25 | 36.5 | dB | ss_85C_1v62 | extracted core |
+| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 38.7 | dB | ss_85C_1v62 | extracted core |
 | Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 25.1 | dB | ss_n40C_1v62 | extracted core |
-| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.739 | mA | ss_n40C_1v62 | extracted core |
-| Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.414 | dB | ss_n40C_1v62 | extracted core |
+| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.743 | mA | ss_n40C_1v62 | extracted core |
+| Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.41 | dB | ss_n40C_1v62 | extracted core |
 | Differential output noise current at 2.44 GHz with full-scale weights, from .noise, extracted core | at most 80 | 73.6 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.224 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
-| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0672 | us | ss_85C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
-| Supply current with full-scale weights, output bias included | at most 9 | 6.52 | mA | tt_27C_1v80 | extracted core |
-| Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.316 | % | ss_n40C_1v62 | model against extracted core |
+| Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.176 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
+| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0669 | us | ss_85C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
+| Supply current with full-scale weights, output bias included | at most 9 | 6.53 | mA | tt_27C_1v80 | extracted core |
+| Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.302 | % | ss_n40C_1v62 | model against extracted core |
 | Two-tone IM3, -6 dBm tones at 2.43 and 2.45 GHz, on the model | at most -40 | -39.1, missed | dBc | ss_n40C_1v62 | model |
-| Cancellation of a -10 dBm leakage, extracted core, typical corner | at least 35 | 42 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm leakage, extracted core, typical corner | at least 35 | 49.5 | dB | tt_27C_1v80 | extracted core |
 
 The stretch row for IM3 is printed and gates nothing. It is met at the other corners
-(-45.4 to -42.8 dBc) and missed at ss_n40C_1v62 (-39.1 dBc).
+(-45.5 to -42.9 dBc) and missed at ss_n40C_1v62 (-39.1 dBc).
 
 Rows of our own check the bench, the sign bits, the noise beside the carrier, the weight
-steps, the fine range and the power-down:
+steps, the fine range, the power-down and the output's passivity:
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
 | Share of full scale that cancels the bench leakage, from the AC map | at least 65 and at most 75 | 69 | % | tt_27C_1v80 | extracted core |
-| Angle between the I and Q weights that cancel the bench leakage, from the AC map | at least 25 and at most 35 | 29.6 | deg | tt_27C_1v80 | extracted core |
-| Phase error of each negative full-scale weight against the positive one turned by 180 degrees | at most 5 | 0.0192 | deg | ss_85C_1v62 | extracted core |
-| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 10.1 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Output noise 100 kHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 21.7 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Worst settling to 0.5 LSB of the operating point after a full-scale, major-carry or fine step, other axis at +32 | at most 1 | 0.00378 | us | ss_n40C_1v62 | extracted core |
-| Largest excursion of the held axis during a step of the other, against its operating point | at most 0.5 | 0.244 | LSB | ff_85C_1v98 | extracted core |
-| Full scale with fine high over full scale with fine low, 0 dBm, on the axis weaker in the fine range | at least 0.2 and at most 0.4 | 0.241 |  | ss_n40C_1v62 | extracted core |
-| Supply current with en low, output bias included, from a transient | at most 1 | 0.0342 | uA | tt_27C_1v80 | extracted core |
-| Ready time from en rising, after a long power-down | at most 1 | 0.55 | us | ss_n40C_1v62 | extracted core |
-| Ready time from en rising at the end of a 200 ns en-low pulse | at most 1 | 0.66 | us | ss_n40C_1v62 | extracted core |
+| Angle between the I and Q weights that cancel the bench leakage, from the AC map | at least 25 and at most 35 | 29.5 | deg | tt_27C_1v80 | extracted core |
+| Phase error of each negative full-scale weight against the positive one turned by 180 degrees | at most 5 | 0.0201 | deg | ss_85C_1v62 | extracted core |
+| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 10 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Output noise 100 kHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 21.6 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Worst settling to 0.5 LSB of the operating point after a full-scale, major-carry or fine step, other axis at +32 | at most 1 | 0.00405 | us | ss_n40C_1v62 | extracted core |
+| Largest excursion of the held axis during a step of the other, against its operating point | at most 0.5 | 0.245 | LSB | ff_85C_1v98 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, on the axis weaker in the fine range | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, I axis | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, Q axis | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
+| Supply current with en low, output bias included, from a transient | at most 1 | 0.034 | uA | tt_27C_1v80 | extracted core |
+| Ready time from en rising, after a long power-down | at most 1 | 0.553 | us | tt_27C_1v80 | extracted core |
+| Ready time from en rising at the end of a 200 ns en-low pulse | at most 1 | 0.664 | us | ss_n40C_1v62 | extracted core |
 | Ready time from 90 % of a 10 us supply ramp, with en rising during the ramp | at most 1 | 0.697 | us | ss_n40C_1v62 | extracted core |
+| Least eigenvalue of the Hermitian part of the 2 x 2 output admittance, 10 MHz to 30 GHz, over every weight state, en and fine | at least -1 | -0.392 | uS | ss_85C_1v62 | extracted core |
+| Peak-to-peak 8 to 10 ns after a 10 fC kick into outp over that in the first 2 ns, worse mode and state, on the bench load | at most 0.1 | 0.000191 |  | ss_n40C_1v62 | extracted core |
 
 The full-scale current of each axis in both ranges, as the linearity bench prints it (mA
 peak at 0 dBm, same run):
 
-| Corner | I coarse | Q coarse | I fine | Q fine | fine_ratio |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.034 | 0.923 | 0.272 | 0.245 | 0.265 |
-| ss_n40C_1v62 | 0.739 | 0.780 | 0.178 | 0.188 | 0.241 |
-| ss_85C_1v62 | 1.203 | 0.908 | 0.335 | 0.256 | 0.281 |
-| ff_85C_1v98 | 1.364 | 1.019 | 0.386 | 0.292 | 0.286 |
+| Corner | I coarse | Q coarse | I fine | Q fine | fine_ratio_i | fine_ratio_q |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 1.037 | 0.927 | 0.278 | 0.251 | 0.268 | 0.270 |
+| ss_n40C_1v62 | 0.743 | 0.784 | 0.184 | 0.194 | 0.247 | 0.247 |
+| ss_85C_1v62 | 1.207 | 0.912 | 0.342 | 0.261 | 0.283 | 0.286 |
+| ff_85C_1v98 | 1.367 | 1.022 | 0.393 | 0.297 | 0.287 | 0.290 |
 
 `signoff run signoff/vm_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
@@ -257,13 +301,10 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 24 min 25 s on a clean clone with an empty HOME (commit 1023c6f,
-2026-12-20): the canceller's spec rows 1022 s and its four planted faults 369 s, and both
-configurations ended in SIGNOFF PASS with `signoff/pending` empty. A second run on commit
-c990288, which adds only docs and one shared record reader, took 27 min 31 s (1052 s of
-spec rows, 502 s of faults) with the same verdicts and figures, apart from two model
-figures at ss_85C_1v62 that moved by 0.06 dB and 0.002 %. `signoff run --release` was not
-run on this design.
+On 8 cores it took 16 min 44 s on a clean clone with an empty HOME (commit 5481f7d,
+2026-12-20): the canceller's spec rows 566 s and its five planted faults 372 s, and both
+configurations ended in SIGNOFF PASS with `signoff/pending` empty. The design notes give
+each bench's and fault's share. RELEASE_SENTENCE
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
@@ -277,10 +318,12 @@ Other targets:
 | `make fixture` | regenerates the bench load `bench/fixture.spice`, tuned with the extracted core |
 | `make layout-picture` | regenerates `doc/vm_core_layout.png` |
 | `make headroom` | prints the stack headroom at both slow corners (schematic) |
+| `make coupling` | prints the extracted capacitance from each output to each lower-pair drain |
 | `make sense` | compares the full-scale current read with held outputs and through the fixture |
 | `make mismatch` | the mismatch sweep at the slow corners, recorded in `doc/design_notes.rst` |
 | `make characterise` | the tap on a matched line and the supply current at every corner, into `build/characterise/` |
 | `make output-capacitance` | the output capacitance with `en` high and low and the move of the bench tank, every corner, into `build/characterise/` |
+| `make admittance` | the output admittance against frequency, on and off, every corner, into `build/characterise/admittance.csv` for the datasheet plot |
 | `make coverage` | cancellation over the leakage plane at every corner, into `build/coverage/` |
 | `make tap-sweep` | cancellation against tap level on the model, with the extracted core's three CI levels, into `build/sweeps/` |
 | `make ism` | cancellation across the ISM band with the 2.44 GHz code, model and extracted core |
