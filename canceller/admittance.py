@@ -19,7 +19,7 @@ COLUMNS = ("corner", "state", "frequency_ghz", "g_cm_us", "c_cm_ff", "g_dm_us", 
 def modes(frequency, matrix):
     """Common mode (both pins driven together) and differential mode (1 V across the pins) admittances."""
     matrix = np.asarray(matrix, dtype=complex)
-    common = matrix.sum(axis=(-1, -2))
+    common = stability.common_mode(matrix)
     differential = (matrix[..., 0, 0] - matrix[..., 0, 1] - matrix[..., 1, 0] + matrix[..., 1, 1]) / 4
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
     return common.real, common.imag / omega, differential.real, differential.imag / omega
