@@ -1090,6 +1090,13 @@ extraction, its noise row and its layout fault (21 s). ``signoff/pending`` was e
 no row carries ``out_of_reach``. Its spec figures were the same as those of the CI run of
 commit cd1da0e that the README and the datasheet quote.
 
+``signoff run --release`` ran again on commit 5481f7d in the clean clone of its CI run, on
+the passive output. Both configurations ended in SIGNOFF PASS with ``release: true``:
+``signoff/canceller.toml`` with 27 of 27 spec items and 5 of 5 planted faults caught
+(13 min 43 s), ``signoff/vm_core.toml`` with DRC, LVS, extraction, its noise row and its
+layout fault (17 s). ``signoff/pending`` was empty, no row carries ``out_of_reach``, and the
+spec figures were those of the CI run.
+
 Open points
 -----------
 

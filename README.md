@@ -304,7 +304,9 @@ bash .ci/run
 On 8 cores it took 16 min 44 s on a clean clone with an empty HOME (commit 5481f7d,
 2026-12-20): the canceller's spec rows 566 s and its five planted faults 372 s, and both
 configurations ended in SIGNOFF PASS with `signoff/pending` empty. The design notes give
-each bench's and fault's share. RELEASE_SENTENCE
+each bench's and fault's share. `signoff run --release` on the same clone and
+commit ended in SIGNOFF PASS on both configurations with the release bars (13 min 43 s and
+17 s), with the same figures.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
