@@ -260,9 +260,9 @@ peak at 0 dBm, same run):
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
 extracted netlist in the whole canceller. In the same CI run it ended in SIGNOFF PASS.
 
-`make headroom` gives a least Vds - Vdsat of 54 mV, on the I cascode at ss_85C_1v62, and the
-DAC units keep at least 70 mV with their steering switches in series (schematic, run of
-2026-12-20).
+`make headroom` gives a least Vds - Vdsat of 53 mV, on the I cascode at ss_85C_1v62, and the
+DAC units keep at least 68 mV with their steering switches in series (schematic, run of
+2026-12-21 on the passive output).
 
 ## The drawn core
 
