@@ -57,8 +57,9 @@ The AC sessions run at reltol 1e-5, because a Newton run from a close start stop
 first point inside the tolerance, and a point whose operating point fell back to ngspice's
 transient start is refused. `--jobs` (default `$CALIBRATE_JOBS`, else 2, for CI's four
 corners at once on 8 cores) sets how many AC sessions and transients run at once, and
-`make calibrate` gives its one corner every core. The map then agrees with the single-session
-map within 1e-5 V/V at every point (0.002 % of full scale). The bench also prints `cm_start_mv`
+`make calibrate` gives its one corner every core. In a check at tt_27C_1v80 on the core
+before the passive output, the map agreed with the old single-session map within 1e-5 V/V at
+every point (0.002 % of full scale), with the same codes and figures. The bench also prints `cm_start_mv`
 and `cm_end_mv`, the peak-to-peak of the outputs' common mode, (v(outp) + v(outn)) / 2, over
 1 to 3 ns and over the last 2 ns (13.2 to 15.2 ns) of the -10 dBm record with the chosen code.
 It prints its progress on stderr and its figures on stdout. `--fixture FILE` calibrates
