@@ -862,7 +862,10 @@ without changing what they measure:
 ``.ci/run`` then took 16 min 44 s on 8 cores on a clean clone with an empty HOME (commit
 5481f7d), with the stability and kick benches and the gate-resistor fault in: 566 s of spec
 rows and 372 s of planted faults for the canceller, 27 s for ``signoff/vm_core.toml``, and
-the rest building, extracting and the unit tests. An earlier run on commit 552d2e6 failed
+the rest building, extracting and the unit tests. A second run on commit 15ab836 (docs and
+one shared helper) took 20 min 49 s with the same figures, every bench about a third
+slower (797 s of spec rows, 384 s of faults), so the margin to 25 minutes is a few minutes
+on a busy machine. An earlier run on commit 552d2e6 failed
 its fault check on a patch that had lost its header while being regenerated (428 s of spec
 rows, 326 s of faults, 13 min 14 s in all, and the core's configuration did not run).
 The share of each bench and fault, from the file times of that run's folders

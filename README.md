@@ -309,7 +309,9 @@ bash .ci/run
 On 8 cores it took 16 min 44 s on a clean clone with an empty HOME (commit 5481f7d,
 2026-12-20): the canceller's spec rows 566 s and its five planted faults 372 s, and both
 configurations ended in SIGNOFF PASS with `signoff/pending` empty. The design notes give
-each bench's and fault's share. `signoff run --release` on the same clone and
+each bench's and fault's share. A second run on commit 15ab836, which adds docs and reuses
+one helper in the admittance script, took 20 min 49 s (797 s of spec rows, 384 s of faults)
+with the same verdicts and figures, every bench about a third slower on the same machine. `signoff run --release` on the same clone and
 commit ended in SIGNOFF PASS on both configurations with the release bars (13 min 43 s and
 17 s), with the same figures.
 The extracted core has every finger as its own transistor, so its transients and operating
