@@ -7,7 +7,6 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
@@ -147,12 +146,12 @@ DEFAULT_JOBS = 2
 JOBS_VARIABLE = "CALIBRATE_JOBS"
 
 
-def ac_deck(header, cells, title, control, fixture=None, start=""):
-    """The AC bench with zero codes, `start` lines (a nodeset) and `control` lines."""
+def ac_deck(header, cells, title, control, fixture=None, nodeset=""):
+    """The AC bench with zero codes, `nodeset` lines and `control` lines."""
     return (
         f"* {title}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
         + bench.tx_source(ac=True) + (bench.fixture() if fixture is None else fixture)
-        + bench.code_sources(0, 0, fine=0, en=1) + bench.SOLVER + AC_OPTIONS + start
+        + bench.code_sources(0, 0, fine=0, en=1) + bench.SOLVER + AC_OPTIONS + nodeset
         + ".control\n" + control + ".endc\n.end\n"
     )
 
@@ -241,11 +240,11 @@ def merge_points(chunks, values, count, name):
     return np.array([merged[index] for index in range(count)])
 
 
-def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None, jobs=1, start=""):
+def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None, jobs=1, nodeset=""):
     """Residual at 2.44 GHz per volt of source for each ((sign, magnitude), (sign, magnitude)) pair.
 
     The pairs are split in up to `jobs` sessions run at once, each starting its operating
-    points from the `start` nodeset. `report(done, total)` is called as the points come out.
+    points from `nodeset`. `report(done, total)` is called as the points come out.
     """
     chunks = split_points(len(pairs), jobs)
     names = [name] if len(chunks) == 1 else [f"{name}_{part}" for part in range(len(chunks))]
@@ -255,12 +254,11 @@ def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None,
     for session, counter, indices in zip(names, counters, chunks):
         steps = point_steps([pairs[index] for index in indices], vdd, "v(tank_p) - v(tank_n)",
                             counter.name if report else None, indices)
-        deck = ac_deck(header, cells, f"calibration AC {session}", steps, fixture, start)
+        deck = ac_deck(header, cells, f"calibration AC {session}", steps, fixture, nodeset)
         runs.append(partial(spice.run, deck, workdir, session))
 
     def run_sessions():
-        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-            return [future.result() for future in [pool.submit(run) for run in runs]]
+        return list(bench.run_all(dict(enumerate(runs)), workers=len(runs)).values())
 
     logs = run_sessions() if report is None else watched(run_sessions, counters, len(pairs), report)
     values = []
@@ -378,20 +376,20 @@ def map_pairs():
     return [(code, zero) for code in signed_codes()] + [(zero, code) for code in signed_codes()]
 
 
-def ac_map(header, cells, workdir, fixture=None, source="calibrate", jobs=1, start=None):
+def ac_map(header, cells, workdir, fixture=None, source="calibrate", jobs=1, nodeset=None):
     """Every signed code of each axis with the other at zero: 256 points in `jobs` sessions.
 
-    `start` is the nodeset of warm_start, found here when not given.
+    `nodeset` is warm_start's, found here when not given.
     """
-    if start is None:
-        start = warm_start(header, cells, workdir, fixture, source)
+    if nodeset is None:
+        nodeset = warm_start(header, cells, workdir, fixture, source)
     pairs = map_pairs()
     sessions = len(split_points(len(pairs), jobs))
     progress(f"AC map: {len(pairs)} points at {FREQUENCY / 1e9:g} GHz in {sessions} "
              f"session{'s' if sessions > 1 else ''} at once, started", source)
     begun = time.monotonic()
     report = every_share("AC map", len(pairs), source)
-    values = np.array(ac_residuals(header, cells, workdir, "ac_map", pairs, fixture, report, jobs, start))
+    values = np.array(ac_residuals(header, cells, workdir, "ac_map", pairs, fixture, report, jobs, nodeset))
     progress(f"AC map: done in {time.monotonic() - begun:.0f} s, leakage {abs(values[0]):.4g} V/V", source)
     return values[:128], values[128:]
 
@@ -419,7 +417,7 @@ def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=
         progress(f"refine round {round_index + 1}: {len(values)} pairs around {pair_text(center)}")
         pairs = [(code_state(i), code_state(q)) for i, q in values]
         results = ac_residuals(
-            header, cells, workdir, f"ac_refine_{round_index}", pairs, fixture, jobs=jobs, start=nodeset
+            header, cells, workdir, f"ac_refine_{round_index}", pairs, fixture, jobs=jobs, nodeset=nodeset
         )
         index = int(np.argmin(np.abs(results)))
         best, residual = values[index], results[index]
@@ -517,7 +515,7 @@ def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS):
              f"{jobs} simulation{'s' if jobs > 1 else ''} at once")
 
     nodeset = warm_start(header, cells, workdir, load)
-    i_map, q_map = ac_map(header, cells, workdir, load, jobs=jobs, start=nodeset)
+    i_map, q_map = ac_map(header, cells, workdir, load, jobs=jobs, nodeset=nodeset)
     leakage = i_map[0]
     i_choice, q_choice, _ = best_pair(i_map, q_map, leakage)
     share, angle = leak_share(i_map[63], q_map[63], leakage)
