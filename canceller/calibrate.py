@@ -343,13 +343,17 @@ def watched(job, counters, total, report):
 
     thread = threading.Thread(target=target, daemon=True)
     thread.start()
+    # the counters are read once more after the job ends, because a fast job can end before
+    # the first look and its last count would go unreported
     shown = 0
-    while thread.is_alive():
+    while True:
         thread.join(POLL)
         done = sum(len(counter.read_text().split()) for counter in counters if counter.is_file())
         if done != shown:
             shown = done
             report(done, total)
+        if not thread.is_alive():
+            break
     if "error" in outcome:
         raise outcome["error"]
     return outcome["log"]
