@@ -15,6 +15,7 @@ CORNERS = {
     "ss_n40C_1v62": ("ss", 1.62, -40, "high", "high"),
     "ss_85C_1v62": ("ss", 1.62, 85, "low", "low"),
     "ff_85C_1v98": ("ff", 1.98, 85, "low", "low"),
+    "ss_n40C_1v62_low": ("ss", 1.62, -40, "low", "low"),
 }
 
 SPICEINIT = """set num_threads=1
