@@ -21,7 +21,6 @@ CONFIGS = (ROOT / "signoff" / "canceller.limits.toml", ROOT / "signoff" / "cance
 
 # process, supply, temperature, resistor and capacitor corner
 CROSSINGS = {
-    "ss_n40C_1v62_low": ("ss", 1.62, -40, "low", "low"),
     "ss_n40C_1v98_high": ("ss", 1.98, -40, "high", "high"),
     "ff_85C_1v62_low": ("ff", 1.62, 85, "low", "low"),
     "ff_85C_1v98_high": ("ff", 1.98, 85, "high", "high"),

@@ -39,7 +39,7 @@ def includes(text):
 
 # model headers
 def test_header_of_slow_cold_low_passives(kit):
-    text = crossed.header("ss_n40C_1v62_low", ("ss", 1.62, -40, "low", "low"))
+    text = crossed.header("slow_cold_low_passives", ("ss", 1.62, -40, "low", "low"))
     assert includes(text) == [
         "continuous/parameters_fet_ss.spice",
         "continuous/parameters_res_low.spice",
@@ -189,21 +189,21 @@ def test_limit_margin_and_holds():
 def test_table_marks_a_miss_and_a_failed_run():
     limits = crossed.read_limits([CASES / "limits.toml"])
     results = {
-        ("ss_n40C_1v62_low", "calibrate"): {"cancel_db": 21.0, "leak_fs_pct": 95.0},
+        ("ss_n40C_1v98_high", "calibrate"): {"cancel_db": 21.0, "leak_fs_pct": 95.0},
         ("ff_85C_1v62_low", "calibrate"): {"cancel_db": 30.0},
         ("ff_85C_1v62_low", "supply"): {"supply_ma": 9.5},
         ("sf_27C_1v80", "noise"): crossed.CrossingError("no noise_pa"),
     }
     rows = crossed.summary_rows(results, limits)
     holds = {(row["crossing"], row["bench"], row["figure"]): row["holds"] for row in rows}
-    assert holds["ss_n40C_1v62_low", "calibrate", "cancel_db"] == "no"
+    assert holds["ss_n40C_1v98_high", "calibrate", "cancel_db"] == "no"
     assert holds["ff_85C_1v62_low", "calibrate", "cancel_db"] == "yes"
-    assert holds["ss_n40C_1v62_low", "calibrate", "leak_fs_pct"] == "not judged"
+    assert holds["ss_n40C_1v98_high", "calibrate", "leak_fs_pct"] == "not judged"
     assert holds["ff_85C_1v62_low", "supply", "supply_ma"] == "not judged"
     assert holds["sf_27C_1v80", "noise", ""] == "run failed"
-    assert [row["crossing"] for row in crossed.misses(rows)] == ["ss_n40C_1v62_low"]
+    assert [row["crossing"] for row in crossed.misses(rows)] == ["ss_n40C_1v98_high"]
     table = crossed.format_table(rows)
-    assert "MISS ss_n40C_1v62_low calibrate: cancel_db = 21, limit at least 22 dB" in table
+    assert "MISS ss_n40C_1v98_high calibrate: cancel_db = 21, limit at least 22 dB" in table
     assert "MISS ff_85C_1v62_low" not in table
 
 
