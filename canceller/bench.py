@@ -149,19 +149,26 @@ def splice_core_senses(netlist, senses, extra=""):
     return "\n".join(lines) + "\n"
 
 
-def tx_source(dbm=None, ac=False):
-    """The 50 ohm TX source: AC 1 V, or a sine of available power `dbm` with a 1 ns ramp."""
+def tx_source(dbm=None, ac=False, frequency=FREQUENCY):
+    """The 50 ohm TX source: AC 1 V, or a sine of available power `dbm` at `frequency` with a 1 ns ramp."""
     if ac:
         return "vtx txsrc 0 dc 0 ac 1\nrtx txsrc tap 50\n"
     amplitude = tap_peak_volts(dbm)
     return (
-        f"btx txsrc 0 v = {amplitude:.6g}*min(time/{RAMP:g}, 1)*sin({2 * math.pi * FREQUENCY:.8g}*time)\n"
+        f"btx txsrc 0 v = {amplitude:.6g}*min(time/{RAMP:g}, 1)*sin({2 * math.pi * frequency:.8g}*time)\n"
         "rtx txsrc tap 50\n"
     )
 
 
-def transient_lines(reltol="1e-5", stop=STOP):
-    step = PERIOD / POINTS_PER_PERIOD
+def stop_time(frequency=FREQUENCY):
+    """End of a transient: the ramp, the settling time and PERIODS whole carrier periods."""
+    return RAMP + SETTLE + PERIODS / frequency
+
+
+def transient_lines(reltol="1e-5", stop=None, frequency=FREQUENCY):
+    """Options and .tran card: POINTS_PER_PERIOD steps a carrier period, to `stop` or stop_time(frequency)."""
+    step = 1.0 / (frequency * POINTS_PER_PERIOD)
+    stop = stop_time(frequency) if stop is None else stop
     return f".options reltol={reltol}\n" + SOLVER + f".tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
 
 

@@ -18,7 +18,6 @@ from .search import best_pair, code_value, leak_share, signed_codes
 
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
 DEFAULT_FIXTURE = spice.ROOT / "bench" / "fixture.spice"
-POINT = re.compile(r"point (\d+) (\S+) (\S+)")
 SENSE_SOURCES = {"vsense_p": ("tank_p", "outp"), "vsense_n": ("tank_n", "outn")}
 
 # fewest fields of each element a fixture may hold, its name included
@@ -136,14 +135,35 @@ START_RAW = "start_op.raw"
 # solution here: the bias lines are filtered near 1 kHz. Such a point is refused.
 TRANSIENT_OP = "transient op started"
 GMIN_STEPPING = "starting dynamic gmin stepping"
-# pins that every point sets itself: no nodeset, so as not to pull them the wrong way
-CODE_NET = re.compile(r"v\((?:c_)?[iq]_(?:sign|mag\d)\)")
+# Pins that every point sets itself get no nodeset, and neither do the nets that sit at a
+# rail in the start point: those are logic that the codes drive, and a nodeset at the
+# zero-code level pulls them the wrong way. Leaving them out cut the points that needed
+# gmin stepping at ss_n40C_1v62 from 13 to 8 of 44, and the session's time by a quarter.
+CODE_NET = re.compile(r"v\((?:c_)?(?:[iq]_(?:sign|mag\d)|fine|en)\)")
+RAIL_VOLTS = 0.05
+POINT = re.compile(r"point (\d+)((?: \S+)+)")
 
 # Sessions of the map and of each refine round run at once, and so do the transients. CI
-# runs the four corners at once on 8 cores, so two each; `make calibrate` runs one corner
-# and gives it every core through the environment variable.
+# runs the corners at once on 8 cores, so two each; `make calibrate` runs one corner and
+# gives it every core through the environment variable.
 DEFAULT_JOBS = 2
 JOBS_VARIABLE = "CALIBRATE_JOBS"
+
+# ranges, by the level of the fine pin
+RANGES = {0: "coarse", 1: "fine"}
+
+# ISM band and its channel centres
+BAND = (2.400e9, 2.4835e9)
+CHANNEL_FIRST = 2.402e9
+CHANNEL_STEP = 2e6
+CHANNEL_COUNT = 40
+CONFIRMED_CHANNELS = (2.402e9, 2.440e9, 2.480e9)
+CHANNEL_REACH = 2
+CHANNEL_TABLE = "channel_table.csv"
+
+
+class CalibrationError(ValueError):
+    pass
 
 
 def ac_deck(header, cells, title, control, fixture=None, nodeset=""):
@@ -157,7 +177,7 @@ def ac_deck(header, cells, title, control, fixture=None, nodeset=""):
 
 
 def warm_start(header, cells, workdir, fixture=None, source="calibrate"):
-    """Nodeset lines of every named net at the zero-code operating point, found the slow way once."""
+    """Nodeset lines of the analog nets at the zero-code operating point, found the slow way once."""
     workdir = Path(workdir)
     raw = workdir / START_RAW
     raw.unlink(missing_ok=True)
@@ -165,7 +185,7 @@ def warm_start(header, cells, workdir, fixture=None, source="calibrate"):
     begun = time.monotonic()
     log = spice.run(ac_deck(header, cells, "calibration start point", control, fixture), workdir, "start_op")
     check_ops(log, "start_op")
-    lines = nodeset_lines(read_operating_point(raw))
+    lines = nodeset_lines(read_operating_point(raw), bench.vdd_value(header))
     progress(f"start point: zero-code operating point in {time.monotonic() - begun:.0f} s, "
              f"{len(lines.splitlines())} nets to start from", source)
     return lines
@@ -197,12 +217,13 @@ def read_operating_point(path):
     return dict(zip(names, values))
 
 
-def nodeset_lines(values):
-    """A .nodeset line for each net voltage; device-internal nodes and the code pins are left out."""
+def nodeset_lines(values, vdd):
+    """A .nodeset line for each analog net; device-internal nodes, pins and nets at a rail are left out."""
     lines = [
         f".nodeset {name}={value:.10g}"
         for name, value in values.items()
         if name.startswith("v(") and "#" not in name and not CODE_NET.fullmatch(name)
+        and abs(value) > RAIL_VOLTS and abs(value - vdd) > RAIL_VOLTS
     ]
     if not lines:
         raise spice.SimulationError("the operating point holds no net voltage to start from")
@@ -240,20 +261,28 @@ def merge_points(chunks, values, count, name):
     return np.array([merged[index] for index in range(count)])
 
 
-def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None, jobs=1, nodeset=""):
-    """Residual at 2.44 GHz per volt of source for each ((sign, magnitude), (sign, magnitude)) pair.
+def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None, jobs=1, nodeset="",
+                 frequencies=None, fines=None):
+    """Residual per volt of source for each ((sign, magnitude), (sign, magnitude)) pair.
 
-    The pairs are split in up to `jobs` sessions run at once, each starting its operating
-    points from `nodeset`. `report(done, total)` is called as the points come out.
+    One value a pair at 2.44 GHz, or a row over `frequencies` when they are given. `fines`
+    gives the fine pin's level for each pair (low by default). The pairs are split in up
+    to `jobs` sessions run at once, each starting its operating points from `nodeset`.
+    `report(done, total)` is called as the points come out.
     """
+    if fines is not None and len(fines) != len(pairs):
+        raise ValueError(f"{len(fines)} fine levels for {len(pairs)} pairs")
+    width = None if frequencies is None else len(frequencies)
     chunks = split_points(len(pairs), jobs)
     names = [name] if len(chunks) == 1 else [f"{name}_{part}" for part in range(len(chunks))]
     counters = [Path(workdir) / f"{session}.progress" for session in names]
     vdd = bench.vdd_value(header)
     runs = []
     for session, counter, indices in zip(names, counters, chunks):
-        steps = point_steps([pairs[index] for index in indices], vdd, "v(tank_p) - v(tank_n)",
-                            counter.name if report else None, indices)
+        steps = point_steps(
+            [pairs[index] for index in indices], vdd, "v(tank_p) - v(tank_n)", counter.name if report else None,
+            indices, frequencies, None if fines is None else [fines[index] for index in indices],
+        )
         deck = ac_deck(header, cells, f"calibration AC {session}", steps, fixture, nodeset)
         runs.append(partial(spice.run, deck, workdir, session))
 
@@ -265,40 +294,61 @@ def ac_residuals(header, cells, workdir, name, pairs, fixture=None, report=None,
     stepped = 0
     for session, log, indices in zip(names, logs, chunks):
         stepped += check_ops(log, f"AC run {session}")
-        values.append(read_points(log, len(pairs), f"AC run {session}", indices))
+        values.append(read_points(log, len(pairs), f"AC run {session}", indices, width))
     if stepped:
         progress(f"{name}: {stepped} of {len(pairs)} operating points needed gmin stepping")
-    return list(merge_points(chunks, values, len(pairs), f"AC run {name}"))
+    return merge_points(chunks, values, len(pairs), f"AC run {name}")
 
 
-def point_steps(states, vdd, expression, counter=None, indices=None):
+def ac_command(frequencies=None):
+    """The ac card for one frequency, 2.44 GHz by default, or for evenly spaced `frequencies`."""
+    frequencies = [FREQUENCY] if frequencies is None else [float(value) for value in frequencies]
+    if not frequencies:
+        raise ValueError("no frequency to run AC at")
+    first, last = frequencies[0], frequencies[-1]
+    if len(frequencies) > 1:
+        step = (last - first) / (len(frequencies) - 1)
+        even = all(abs(value - (first + index * step)) <= 1e-9 * last for index, value in enumerate(frequencies))
+        if step <= 0 or not even:
+            raise ValueError("AC frequencies must rise in even steps")
+    return f"ac lin {len(frequencies)} {first:.10g} {last:.10g}\n"
+
+
+def point_steps(states, vdd, expression, counter=None, indices=None, frequencies=None, fines=None):
     """Control lines of one AC session: each pair of (sign, magnitude) states, then `expression`.
 
-    Each point is echoed as 'point N real imaginary', N from `indices` (0 up by default),
-    and N is appended to `counter` when a progress file is wanted.
+    Each point is echoed as 'point N', the real parts over `frequencies` (2.44 GHz by default)
+    and then the imaginary parts, N from `indices` (0 up by default). `fines` sets the fine
+    pin before each point. N is appended to `counter` when a progress file is wanted.
     """
     indices = range(len(states)) if indices is None else indices
     if len(indices) != len(states):
         raise ValueError(f"{len(indices)} point numbers for {len(states)} points")
+    if fines is not None and len(fines) != len(states):
+        raise ValueError(f"{len(fines)} fine levels for {len(states)} points")
+    analysis = ac_command(frequencies)
     steps = []
-    for index, pair in zip(indices, states):
+    for position, (index, pair) in enumerate(zip(indices, states)):
         steps.append(bench.pin_steps(pair, vdd))
+        if fines is not None:
+            steps.append(bench.mode_steps(vdd, fine=fines[position]))
         steps.append(
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-            f"let point_re = real({expression})\n"
-            f"let point_im = imag({expression})\n"
-            f'echo "point {index} $&point_re $&point_im"\n'
-            "destroy all\n"
+            analysis
+            + f"let point_re = real({expression})\n"
+            + f"let point_im = imag({expression})\n"
+            + f"echo point {index} $&point_re $&point_im\n"
+            + "destroy all\n"
         )
         if counter is not None:
             steps.append(f'echo "{index}" >> {counter}\n')
     return "".join(steps)
 
 
-def read_points(log, count, name, indices=None):
+def read_points(log, count, name, indices=None, width=None):
     """The complex points of a session's log, in the order of `indices` (0 to count-1 by default).
 
-    A missing, doubled, garbled or non-finite point, or one that the session does not hold, fails.
+    A point is one value, or a row of `width` values over frequency. A missing, doubled,
+    garbled or non-finite point, or one that the session does not hold, fails.
     """
     expected = list(range(count)) if indices is None else list(indices)
     found = {}
@@ -309,15 +359,20 @@ def read_points(log, count, name, indices=None):
         if not match:
             raise spice.SimulationError(f"{name}: unparsed line {line!r}")
         index = int(match.group(1))
+        fields = match.group(2).split()
+        if len(fields) != 2 * (width or 1):
+            raise spice.SimulationError(f"{name}: point {index} holds {len(fields)} numbers, not {2 * (width or 1)}")
         try:
-            value = complex(float(match.group(2)), float(match.group(3)))
+            numbers = [float(field) for field in fields]
         except ValueError:
             raise spice.SimulationError(f"{name}: unparsed line {line!r}") from None
-        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        half = len(numbers) // 2
+        value = np.array(numbers[:half]) + 1j * np.array(numbers[half:])
+        if not np.all(np.isfinite(value)):
             raise spice.SimulationError(f"{name}: point {index} is not finite")
         if index in found:
             raise spice.SimulationError(f"{name}: point {index} appears twice")
-        found[index] = value
+        found[index] = value if width else complex(value[0])
     if sorted(found) != sorted(expected):
         raise spice.SimulationError(f"{name} gave {len(found)} of {len(expected)} points")
     return np.array([found[index] for index in expected])
@@ -374,32 +429,71 @@ def every_share(label, total, source="calibrate", shares=8):
     return report
 
 
+# map and code search
+
 def map_pairs():
     """The map's 256 pairs: each signed code of I with Q at zero, then each of Q with I at zero."""
     zero = (0, 0)
     return [(code, zero) for code in signed_codes()] + [(zero, code) for code in signed_codes()]
 
 
-def ac_map(header, cells, workdir, fixture=None, source="calibrate", jobs=1, nodeset=None):
-    """Every signed code of each axis with the other at zero: 256 points in `jobs` sessions.
+def ac_map(header, cells, workdir, fixture=None, source="calibrate", jobs=1, nodeset=None, frequencies=None,
+           fines=(0,)):
+    """Every signed code of each axis with the other at zero, in each range of `fines`, in one run.
 
-    `nodeset` is warm_start's, found here when not given.
+    Returns {fine: (I map, Q map)}, each map holding 128 values, or 128 rows over
+    `frequencies`. `nodeset` is warm_start's, found here when not given.
     """
     if nodeset is None:
         nodeset = warm_start(header, cells, workdir, fixture, source)
-    pairs = map_pairs()
+    fines = tuple(fines)
+    pairs = map_pairs() * len(fines)
+    levels = [fine for fine in fines for _ in map_pairs()]
     sessions = len(split_points(len(pairs), jobs))
-    progress(f"AC map: {len(pairs)} points at {FREQUENCY / 1e9:g} GHz in {sessions} "
-             f"session{'s' if sessions > 1 else ''} at once, started", source)
+    where = (f"{FREQUENCY / 1e9:g} GHz" if frequencies is None
+             else f"{len(frequencies)} frequencies from {frequencies[0] / 1e9:.4g} to {frequencies[-1] / 1e9:.4g} GHz")
+    ranges = " and ".join(RANGES[fine] for fine in fines)
+    progress(f"AC map: {len(pairs)} points of the {ranges} range{'s' if len(fines) > 1 else ''} at {where} "
+             f"in {sessions} session{'s' if sessions > 1 else ''} at once, started", source)
     begun = time.monotonic()
     report = every_share("AC map", len(pairs), source)
-    values = np.array(ac_residuals(header, cells, workdir, "ac_map", pairs, fixture, report, jobs, nodeset))
-    progress(f"AC map: done in {time.monotonic() - begun:.0f} s, leakage {abs(values[0]):.4g} V/V", source)
-    return values[:128], values[128:]
+    values = ac_residuals(header, cells, workdir, "ac_map", pairs, fixture, report, jobs, nodeset, frequencies,
+                          levels if fines != (0,) else None)
+    leakage = values[0] if frequencies is None else values[0][len(frequencies) // 2]
+    progress(f"AC map: done in {time.monotonic() - begun:.0f} s, leakage {abs(leakage):.4g} V/V", source)
+    return {fine: (values[256 * k:256 * k + 128], values[256 * k + 128:256 * (k + 1)]) for k, fine in enumerate(fines)}
 
 
-def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=1, nodeset=None):
-    """Local search by direct AC runs around the mapped choice, `start`.
+def choose_range(maps, column=None):
+    """The range and map pick with the smaller predicted residual at one frequency.
+
+    `maps` is ac_map's; `column` picks a frequency of a map over frequency. Returns
+    (fine, signed code pair, predicted residual, leakage, {fine: predicted residual}).
+    """
+    picks = {}
+    for fine, (i_map, q_map) in maps.items():
+        if column is not None:
+            i_map, q_map = i_map[:, column], q_map[:, column]
+        i_choice, q_choice, predicted = best_pair(i_map, q_map, i_map[0])
+        picks[fine] = ((code_value(*i_choice), code_value(*q_choice)), predicted, i_map[0])
+    fine = min(picks, key=lambda level: abs(picks[level][1]))
+    pair, predicted, leakage = picks[fine]
+    return fine, pair, predicted, leakage, {level: pick[1] for level, pick in picks.items()}
+
+
+def window(center, reach):
+    """Signed code pairs within `reach` of `center` on both axes."""
+    return [
+        (center[0] + di, center[1] + dq)
+        for di in range(-reach, reach + 1)
+        for dq in range(-reach, reach + 1)
+        if abs(center[0] + di) <= 63 and abs(center[1] + dq) <= 63
+    ]
+
+
+def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=1, nodeset=None, fine=0,
+           frequency=None):
+    """Local search by direct AC runs around the mapped choice, `start`, in the range `fine`.
 
     The axis maps are taken with the other axis at zero, while the lower-pair gate load of
     one axis changes the drive of the other, so the sum of two map entries can be off by a
@@ -408,21 +502,20 @@ def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=
     """
     if nodeset is None:
         nodeset = warm_start(header, cells, workdir, fixture)
+    frequencies = None if frequency is None else [frequency]
     best = start
     residual = None
     for round_index in range(rounds):
         center = best
-        values = [
-            (center[0] + di, center[1] + dq)
-            for di in range(-reach, reach + 1)
-            for dq in range(-reach, reach + 1)
-            if abs(center[0] + di) <= 63 and abs(center[1] + dq) <= 63
-        ]
+        values = window(center, reach)
         progress(f"refine round {round_index + 1}: {len(values)} pairs around {pair_text(center)}")
         pairs = [(code_state(i), code_state(q)) for i, q in values]
         results = ac_residuals(
-            header, cells, workdir, f"ac_refine_{round_index}", pairs, fixture, jobs=jobs, nodeset=nodeset
+            header, cells, workdir, f"ac_refine_{round_index}", pairs, fixture, jobs=jobs, nodeset=nodeset,
+            frequencies=frequencies, fines=None if fine == 0 else [fine] * len(pairs),
         )
+        if frequencies is not None:
+            results = results[:, 0]
         index = int(np.argmin(np.abs(results)))
         best, residual = values[index], results[index]
         progress(f"refine round {round_index + 1}: best {pair_text(best)}, residual {abs(residual):.4g} V/V")
@@ -432,12 +525,117 @@ def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=
     return best, residual
 
 
+def refine_channels(header, cells, workdir, starts, frequencies, rounds=4, reach=CHANNEL_REACH, fixture=None,
+                    jobs=1, nodeset=""):
+    """Refine every channel's pick at once: each pair is run once over every frequency.
+
+    `starts` maps a column of `frequencies` to (fine, signed pair). Each round runs the
+    pairs of every unsettled channel's window that have not run yet, and each channel
+    takes the best of its own window at its own frequency. Returns the channels'
+    {column: (fine, pair, residual)} and every run {(fine, pair): row over frequency}.
+    """
+    best = {column: (fine, tuple(pair), None) for column, (fine, pair) in starts.items()}
+    measured = {}
+    unsettled = set(best)
+    for round_index in range(rounds):
+        wanted = sorted({
+            (best[column][0], pair) for column in unsettled for pair in window(best[column][1], reach)
+        } - set(measured))
+        progress(f"channel refine round {round_index + 1}: {len(unsettled)} channels, {len(wanted)} new pairs")
+        if wanted:
+            results = ac_residuals(
+                header, cells, workdir, f"ac_channels_{round_index}",
+                [(code_state(i), code_state(q)) for _, (i, q) in wanted], fixture,
+                every_share(f"channel refine round {round_index + 1}", len(wanted)), jobs, nodeset, frequencies,
+                [fine for fine, _ in wanted],
+            )
+            measured.update(zip(wanted, results))
+        settled = set()
+        for column in unsettled:
+            fine, center, _ = best[column]
+            pairs = window(center, reach)
+            residuals = [measured[fine, pair][column] for pair in pairs]
+            index = int(np.argmin(np.abs(residuals)))
+            best[column] = (fine, pairs[index], residuals[index])
+            if max(abs(pairs[index][0] - center[0]), abs(pairs[index][1] - center[1])) < reach:
+                settled.add(column)
+        unsettled -= settled
+        if not unsettled:
+            break
+    return best, measured
+
+
 def code_state(code):
     return (1 if code < 0 else 0, abs(int(code)))
 
 
 def pair_text(pair):
     return f"I {pair[0]:+d} Q {pair[1]:+d}"
+
+
+# frequencies
+
+def parse_frequency(text):
+    """A frequency in Hz from '2.44e9', '2440M' or '2.44G'."""
+    scale = {"k": 1e3, "m": 1e6, "g": 1e9}
+    text = text.strip()
+    number = text[:-2] if text.lower().endswith("hz") else text
+    factor = scale.get(number[-1:].lower(), 1.0)
+    number = number[:-1] if factor != 1.0 else number
+    try:
+        value = float(number) * factor
+    except ValueError:
+        raise CalibrationError(f"{text!r} is not a frequency") from None
+    if not math.isfinite(value):
+        raise CalibrationError(f"{text!r} is not a frequency")
+    return value
+
+
+def band_frequency(text):
+    """A frequency inside the ISM band, for --frequency."""
+    try:
+        value = parse_frequency(text)
+    except CalibrationError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if not BAND[0] <= value <= BAND[1]:
+        raise argparse.ArgumentTypeError(
+            f"{value / 1e9:.6g} GHz is outside the band, {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz"
+        )
+    return value
+
+
+def channel_frequencies():
+    """The 40 channel centres, 2.402 to 2.480 GHz in 2 MHz steps."""
+    return [CHANNEL_FIRST + CHANNEL_STEP * index for index in range(CHANNEL_COUNT)]
+
+
+def channel_list(text):
+    """Channel centres for --channels: 'all', or frequencies separated by commas, each a channel centre."""
+    if text == "all":
+        return channel_frequencies()
+    chosen = []
+    for part in text.split(","):
+        try:
+            value = parse_frequency(part)
+        except CalibrationError as error:
+            raise argparse.ArgumentTypeError(str(error)) from None
+        column = channel_column(value)
+        if column is None:
+            raise argparse.ArgumentTypeError(
+                f"{value / 1e9:.6g} GHz is not a channel centre (2.402 to 2.480 GHz in 2 MHz steps)"
+            )
+        if channel_frequencies()[column] in chosen:
+            raise argparse.ArgumentTypeError(f"channel {value / 1e9:.6g} GHz is named twice")
+        chosen.append(channel_frequencies()[column])
+    return sorted(chosen)
+
+
+def channel_column(frequency):
+    """The index of a channel centre among channel_frequencies(), or None."""
+    index = round((frequency - CHANNEL_FIRST) / CHANNEL_STEP)
+    if 0 <= index < CHANNEL_COUNT and abs(frequency - channel_frequencies()[index]) < 1e3:
+        return index
+    return None
 
 
 # transients
@@ -449,7 +647,8 @@ CM_WINDOW = 2e-9
 CM_LEVEL = "m10"
 
 
-def transient_residual(header, cells, workdir, name, i_code, q_code, dbm, fixture=None, common_mode=False):
+def transient_residual(header, cells, workdir, name, i_code, q_code, dbm, fixture=None, common_mode=False, fine=0,
+                       frequency=FREQUENCY):
     """Complex fundamental of the tank's differential voltage in a settled transient.
 
     Only the nets read are saved. With `common_mode` the outputs' common mode is also
@@ -461,19 +660,19 @@ def transient_residual(header, cells, workdir, name, i_code, q_code, dbm, fixtur
         control += f"wrdata {name}_cm.txt (v(outp)+v(outn))/2\n"
     deck = (
         f"* calibration transient {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(dbm) + (bench.fixture() if fixture is None else fixture)
-        + bench.code_sources(i_code, q_code, fine=0, en=1)
-        + bench.transient_lines("1e-5") + f".save {' '.join(nets)}\n"
+        + bench.tx_source(dbm, frequency=frequency) + (bench.fixture() if fixture is None else fixture)
+        + bench.code_sources(i_code, q_code, fine=fine, en=1)
+        + bench.transient_lines("1e-5", frequency=frequency) + f".save {' '.join(nets)}\n"
         + ".control\n" + control + ".endc\n.end\n"
     )
     spice.run(deck, workdir, name)
     residual = bench.read_fundamental(Path(workdir) / f"{name}.txt")
     if not common_mode:
         return residual
-    return residual, cm_swings(Path(workdir) / f"{name}_cm.txt")
+    return residual, cm_swings(Path(workdir) / f"{name}_cm.txt", stop=bench.stop_time(frequency), frequency=frequency)
 
 
-def cm_swings(path, start=bench.RAMP, stop=bench.STOP, window=CM_WINDOW):
+def cm_swings(path, start=bench.RAMP, stop=bench.STOP, window=CM_WINDOW, frequency=FREQUENCY):
     """Peak-to-peak in mV of a wrdata record of one signal over [start, start + window] and [stop - window, stop].
 
     A missing record, one with a gap, or one that does not cover both windows, fails.
@@ -487,7 +686,7 @@ def cm_swings(path, start=bench.RAMP, stop=bench.STOP, window=CM_WINDOW):
     times, values = data[:, 0], data[:, 1]
     if not np.all(np.isfinite(data[:, :2])):
         raise spice.SimulationError(f"{path} holds a value that is not finite")
-    step = bench.PERIOD / bench.POINTS_PER_PERIOD
+    step = 1.0 / (frequency * bench.POINTS_PER_PERIOD)
     slack = step / 2
     if times[0] > start + slack or times[-1] < stop - slack:
         raise spice.SimulationError(
@@ -512,29 +711,46 @@ def announced(name, job):
     return result
 
 
-def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS):
+# calibration of one channel
+
+def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=None, channels=None, table=None):
+    """The calibration at one frequency (2.44 GHz unless `frequency`), or a channel table with `channels`."""
+    if channels is not None:
+        return calibrate_channels(workdir, fixture, jobs, channels, table)
+    if table is not None:
+        raise CalibrationError("--table goes with --channels")
     load = load_fixture(fixture)
     header, cells = bench.cells_and_header()
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', 'tt_27C_1v80')}, fixture {fixture}, run folder {workdir}, "
-             f"{jobs} simulation{'s' if jobs > 1 else ''} at once")
+    frequency = FREQUENCY if frequency is None else frequency
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', 'tt_27C_1v80')}, fixture {fixture}, "
+             f"{frequency / 1e9:.6g} GHz, run folder {workdir}, {jobs} simulation{'s' if jobs > 1 else ''} at once")
 
     nodeset = warm_start(header, cells, workdir, load)
-    i_map, q_map = ac_map(header, cells, workdir, load, jobs=jobs, nodeset=nodeset)
-    leakage = i_map[0]
-    i_choice, q_choice, _ = best_pair(i_map, q_map, leakage)
-    share, angle = leak_share(i_map[63], q_map[63], leakage)
-    mapped = (code_value(*i_choice), code_value(*q_choice))
-    progress(f"map pick {pair_text(mapped)}, leakage at {share:.1f} % of full scale and {angle:.1f} deg")
-    codes, predicted = refine(header, cells, workdir, mapped, fixture=load, jobs=jobs, nodeset=nodeset)
+    frequencies = None if frequency == FREQUENCY else [frequency]
+    maps = ac_map(header, cells, workdir, load, jobs=jobs, nodeset=nodeset, frequencies=frequencies,
+                  fines=tuple(RANGES))
+    column = None if frequencies is None else 0
+    fine, mapped, _, leakage, predictions = choose_range(maps, column)
+    i_map, q_map = maps[0] if column is None else (maps[0][0][:, 0], maps[0][1][:, 0])
+    share, angle = leak_share(i_map[63], q_map[63], i_map[0])
+    progress(f"leakage at {share:.1f} % of the coarse full scale and {angle:.1f} deg")
+    for level, predicted in predictions.items():
+        progress(f"{RANGES[level]} range: predicted cancellation {rejection_db(leakage, predicted):.1f} dB")
+    progress(f"range {RANGES[fine]}, map pick {pair_text(mapped)}")
+    codes, predicted = refine(header, cells, workdir, mapped, fixture=load, jobs=jobs, nodeset=nodeset, fine=fine,
+                              frequency=None if frequencies is None else frequency)
 
-    figures = {"code_i": codes[0], "code_q": codes[1], "leak_fs_pct": share, "leak_angle_deg": angle}
+    figures = {"fine": fine, "code_i": codes[0], "code_q": codes[1], "leak_fs_pct": share, "leak_angle_deg": angle}
+    for level, value in predictions.items():
+        figures[f"predicted_{RANGES[level]}_db"] = rejection_db(leakage, value)
     figures["predicted_db"] = rejection_db(leakage, predicted)
     runs = {}
     for level, dbm in LEVELS_DBM.items():
         for label, pair in (("zero", (0, 0)), ("code", codes)):
             name = f"tran_{label}_{level}"
             common_mode = (level, label) == (CM_LEVEL, "code")
-            job = partial(transient_residual, header, cells, workdir, name, *pair, dbm, load, common_mode)
+            job = partial(transient_residual, header, cells, workdir, name, *pair, dbm, load, common_mode,
+                          fine if label == "code" else 0, frequency)
             runs[level, label] = partial(announced, name, job)
     residuals = bench.run_all(runs, workers=jobs)
     residuals[CM_LEVEL, "code"], (cm_start, cm_end) = residuals[CM_LEVEL, "code"]
@@ -544,6 +760,114 @@ def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS):
     figures["prediction_error_db"] = abs(figures["cancel_db"] - figures["predicted_db"])
     figures["cm_start_mv"] = cm_start
     figures["cm_end_mv"] = cm_end
+    if frequencies is not None:
+        figures["frequency_ghz"] = frequency / 1e9
+    return figures
+
+
+# channel table
+
+def table_path(workdir, table=None):
+    """Where the channel table goes, made writable before any simulation runs."""
+    path = Path(table) if table is not None else Path(workdir) / CHANNEL_TABLE
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with path.open("w"):
+            pass
+    except OSError as error:
+        raise CalibrationError(f"the channel table cannot be written at {path}: {error.strerror or error}") from None
+    return path
+
+
+def write_table(path, rows):
+    """The channel table as CSV, one row a channel; an unconfirmed channel has no confirmed figure."""
+    fields = ("frequency_ghz", "range", "code_i", "code_q", "predicted_db", "confirmed_db")
+    lines = [",".join(fields)]
+    for row in rows:
+        confirmed = row.get("confirmed_db")
+        lines.append(
+            f"{row['frequency_ghz']:.3f},{RANGES[row['fine']]},{row['code_i']},{row['code_q']},"
+            f"{row['predicted_db']:.2f},{'' if confirmed is None else f'{confirmed:.2f}'}"
+        )
+    try:
+        Path(path).write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise CalibrationError(f"the channel table cannot be written at {path}: {error.strerror or error}") from None
+
+
+def calibrate_channels(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, channels=None, table=None):
+    """A code pair for each channel centre: one AC map over the band, a refine and transients at the edges and centre."""
+    channels = channel_frequencies() if channels is None else list(channels)
+    grid = channel_frequencies()
+    columns = []
+    for frequency in channels:
+        column = channel_column(frequency)
+        if column is None:
+            raise CalibrationError(f"{frequency / 1e9:.6g} GHz is not a channel centre")
+        columns.append(column)
+    path = table_path(workdir, table)
+    load = load_fixture(fixture)
+    header, cells = bench.cells_and_header()
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', 'tt_27C_1v80')}, fixture {fixture}, {len(columns)} "
+             f"channel{'s' if len(columns) > 1 else ''}, run folder {workdir}, table {path}, "
+             f"{jobs} simulation{'s' if jobs > 1 else ''} at once")
+
+    nodeset = warm_start(header, cells, workdir, load)
+    maps = ac_map(header, cells, workdir, load, jobs=jobs, nodeset=nodeset, frequencies=grid, fines=tuple(RANGES))
+    starts = {}
+    leakages = {}
+    for column in columns:
+        fine, pair, _, leakage, _ = choose_range(maps, column)
+        starts[column] = (fine, pair)
+        leakages[column] = leakage
+    best, measured = refine_channels(header, cells, workdir, starts, grid, fixture=load, jobs=jobs, nodeset=nodeset)
+
+    confirmed = [column for column in columns if grid[column] in CONFIRMED_CHANNELS]
+    runs = {}
+    for column in confirmed:
+        fine, pair, _ = best[column]
+        for label, codes, level in (("zero", (0, 0), 0), ("code", pair, fine)):
+            name = f"tran_{label}_{grid[column] / 1e6:.0f}"
+            job = partial(transient_residual, header, cells, workdir, name, *codes, LEVELS_DBM["m10"], load, False,
+                          level, grid[column])
+            runs[column, label] = partial(announced, name, job)
+    residuals = bench.run_all(runs, workers=jobs)
+
+    rows = []
+    for column in columns:
+        fine, pair, residual = best[column]
+        row = {"frequency_ghz": grid[column] / 1e9, "fine": fine, "code_i": pair[0], "code_q": pair[1],
+               "predicted_db": rejection_db(leakages[column], residual)}
+        if column in confirmed:
+            row["confirmed_db"] = rejection_db(residuals[column, "zero"], residuals[column, "code"])
+        rows.append(row)
+    write_table(path, rows)
+    progress(f"channel table: {len(rows)} channels written to {path}")
+    return channel_figures(rows, best, measured, leakages, grid)
+
+
+def channel_figures(rows, best, measured, leakages, grid):
+    """Worst predicted and confirmed cancellation, and the centre channel's code at the band edges."""
+    worst = min(rows, key=lambda row: row["predicted_db"])
+    figures = {
+        "channels": len(rows),
+        "fine_channels": sum(row["fine"] for row in rows),
+        "predicted_worst_db": worst["predicted_db"],
+        "predicted_worst_ghz": worst["frequency_ghz"],
+    }
+    confirmed = [row for row in rows if "confirmed_db" in row]
+    for row in confirmed:
+        figures[f"cancel_{row['frequency_ghz'] * 1e3:.0f}_db"] = row["confirmed_db"]
+    if confirmed:
+        figures["cancel_channel_db"] = min(row["confirmed_db"] for row in confirmed)
+
+    # the centre channel's code held at the edges, from the refine's AC runs
+    centre, edges = channel_column(FREQUENCY), [channel_column(CONFIRMED_CHANNELS[0]), channel_column(CONFIRMED_CHANNELS[-1])]
+    if centre in best and all(edge in leakages for edge in edges):
+        fine, pair, _ = best[centre]
+        figures["cancel_one_code_db"] = min(
+            rejection_db(leakages[edge], measured[fine, pair][edge]) for edge in edges
+        )
     return figures
 
 
@@ -565,8 +889,18 @@ def options(parser):
     parser.add_argument(
         "--jobs", type=positive_jobs, default=os.environ.get(JOBS_VARIABLE, str(DEFAULT_JOBS)),
         help=f"simulations at once: AC sessions and transients (default ${JOBS_VARIABLE}, else {DEFAULT_JOBS}, "
-        "as CI runs four corners at once on 8 cores)",
+        "as CI runs the corners at once on 8 cores)",
     )
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument(
+        "--frequency", type=band_frequency,
+        help="calibrate one channel at this frequency (2.44e9, 2440M or 2.44G), 2.400 to 2.4835 GHz",
+    )
+    mode.add_argument(
+        "--channels", type=channel_list, nargs="?", const="all",
+        help="a channel table: every channel centre from 2.402 to 2.480 GHz, or those listed (2.402G,2.44G)",
+    )
+    parser.add_argument("--table", help=f"where --channels writes its table (default RUN_FOLDER/{CHANNEL_TABLE})")
 
 
 def main(argv=None):

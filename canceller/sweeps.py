@@ -37,7 +37,7 @@ def corner_cells(corner, workdir):
 def calibrated_code(header, cells, workdir):
     """The calibration's AC map and refinement at 2.44 GHz, as calibrate runs them."""
     nodeset = calibrate.warm_start(header, cells, workdir)
-    i_map, q_map = calibrate.ac_map(header, cells, workdir, nodeset=nodeset)
+    i_map, q_map = calibrate.ac_map(header, cells, workdir, nodeset=nodeset)[0]
     i_choice, q_choice, _ = best_pair(i_map, q_map, i_map[0])
     codes, residual = calibrate.refine(
         header, cells, workdir, (code_value(*i_choice), code_value(*q_choice)), nodeset=nodeset

@@ -1,4 +1,6 @@
+import argparse
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +17,14 @@ I_STEP = -0.01
 Q_STEP = 0.01j
 
 
-def residual(code_i, code_q):
-    return LEAKAGE + I_STEP * code_i + Q_STEP * code_q
+# the fine range scales each step, and the leakage path has a delay of its own
+FINE_SCALE = 0.3
+DELAY = 1e-9
+
+
+def residual(code_i, code_q, fine=0, frequency=bench.FREQUENCY):
+    turn = np.exp(-2j * np.pi * (frequency - bench.FREQUENCY) * DELAY)
+    return LEAKAGE * turn + (FINE_SCALE if fine else 1.0) * (I_STEP * code_i + Q_STEP * code_q)
 
 
 def signed(levels, axis):
@@ -68,27 +76,34 @@ def fake_run(decks):
         if raw:
             (Path(workdir) / raw.group(1)).write_text(OP_RAW)
         levels = {}
-        for match in re.finditer(r"^vc_(\w+?_\w+) \S+ 0 dc \{vdd\*(\d)\}$", deck, re.M):
+        for match in re.finditer(r"^vc_(\w+) \S+ 0 dc \{vdd\*(\d)\}$", deck, re.M):
             levels[match.group(1)] = int(match.group(2))
+        frequencies = [bench.FREQUENCY]
         lines = []
         for line in deck.splitlines():
-            alter = re.match(r"alter vc_(\w+?_\w+) dc = (\S+)", line)
+            alter = re.match(r"alter vc_(\w+) dc = (\S+)", line)
             if alter:
                 levels[alter.group(1)] = 1 if float(alter.group(2)) > 0 else 0
+            analysis = re.match(r"ac lin (\d+) (\S+) (\S+)$", line)
+            if analysis:
+                frequencies = np.linspace(float(analysis.group(2)), float(analysis.group(3)), int(analysis.group(1)))
             counter = re.match(r'echo "(\d+)" >> (\S+)', line)
             if counter:
                 with open(Path(workdir) / counter.group(2), "a") as handle:
                     handle.write(counter.group(1) + "\n")
-            point = re.match(r'echo "point (\d+) ', line)
+            point = re.match(r"echo point (\d+) ", line)
             if point:
-                value = residual(signed(levels, "i"), signed(levels, "q"))
-                lines.append(f"point {point.group(1)} {value.real:.9g} {value.imag:.9g}")
-        amplitude = re.search(r"^btx txsrc 0 v = (\S+?)\*", deck, re.M)
-        if amplitude:
+                values = [residual(signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0), frequency)
+                          for frequency in frequencies]
+                numbers = [f"{value.real:.9g}" for value in values] + [f"{value.imag:.9g}" for value in values]
+                lines.append(f"point {point.group(1)} " + " ".join(numbers))
+        source = re.search(r"^btx txsrc 0 v = (\S+?)\*.*sin\((\S+)\*time\)$", deck, re.M)
+        if source:
+            frequency = float(source.group(2)) / (2 * np.pi)
             count = bench.PERIODS * bench.POINTS_PER_PERIOD
             phase = 2 * np.pi * np.arange(count) / bench.POINTS_PER_PERIOD
-            value = residual(signed(levels, "i"), signed(levels, "q")) * float(amplitude.group(1))
-            wave = np.real(value * np.exp(1j * phase))
+            value = residual(signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0), frequency)
+            wave = np.real(value * float(source.group(1)) * np.exp(1j * phase))
             np.savetxt(Path(workdir) / f"{name}.txt", np.column_stack([np.arange(count) * 1e-12, wave]))
             if f"wrdata {name}_cm.txt" in deck:
                 np.savetxt(Path(workdir) / f"{name}_cm.txt", common_mode_record())
@@ -110,14 +125,20 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def test_every_deck_runs_enabled_in_the_coarse_range(simulated, tmp_path):
+def test_every_deck_runs_enabled_and_only_the_map_visits_the_fine_range(simulated, tmp_path, capsys):
     assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "1"]) == 0
+    assert figures(capsys.readouterr().out)["fine"] == 0
     # start point, map, one refine round, six transients
     assert len(simulated) == 9
     for deck in simulated:
         assert "vc_en c_en 0 dc {vdd*1}" in deck and "rc_en c_en en 1k" in deck
         assert "vc_fine c_fine 0 dc {vdd*0}" in deck and "rc_fine c_fine fine 1k" in deck
-        assert "alter vc_en" not in deck and "alter vc_fine" not in deck
+        assert "alter vc_en" not in deck
+    ac_map = [deck for deck in simulated if "* calibration AC ac_map" in deck]
+    assert len(ac_map) == 1
+    fine = re.findall(r"^alter vc_fine dc = (\S+)$", ac_map[0], re.M)
+    assert fine == ["0"] * 256 + ["1.8"] * 256
+    assert all("alter vc_fine" not in deck for deck in simulated if deck not in ac_map)
 
 
 def test_user_fixture_reaches_every_deck(simulated, tmp_path, capsys):
@@ -135,12 +156,15 @@ def test_progress_goes_to_stderr_only(simulated, tmp_path, capsys):
     assert calibrate.main(["--workdir", str(tmp_path)]) == 0
     captured = capsys.readouterr()
     assert set(figures(captured.out)) == {
-        "code_i", "code_q", "leak_fs_pct", "leak_angle_deg", "predicted_db",
-        "cancel_db", "cancel_m30_db", "cancel_p0_db", "prediction_error_db", "cm_start_mv", "cm_end_mv",
+        "fine", "code_i", "code_q", "leak_fs_pct", "leak_angle_deg", "predicted_coarse_db", "predicted_fine_db",
+        "predicted_db", "cancel_db", "cancel_m30_db", "cancel_p0_db", "prediction_error_db", "cm_start_mv",
+        "cm_end_mv",
     }
-    assert len(captured.out.splitlines()) == 11
+    assert len(captured.out.splitlines()) == 14
     err = captured.err
-    assert "AC map: 256 points" in err and "AC map: 256 of 256 points" in err and "AC map: done" in err
+    assert "AC map: 512 points of the coarse and fine ranges" in err
+    assert "AC map: 512 of 512 points" in err and "AC map: done" in err
+    assert "range coarse, map pick I +28 Q +29" in err
     assert re.search(r"refine round 1: 49 pairs around I \+28 Q \+29", err)
     assert re.search(r"refine round 1: best I \+28 Q \+29, residual", err)
     for level in ("m10", "m30", "p0"):
@@ -216,21 +240,23 @@ def test_map_sessions_start_from_the_zero_code_op(simulated, tmp_path):
     assert len(ac) == 3 + 3
     for deck in ac:
         assert ".options reltol=1e-5" in deck
-        assert ".nodeset v(xdut.vcm)=0.9\n" in deck and ".nodeset v(tap)=0\n" in deck
-        assert re.findall(r"^\.nodeset .*$", deck, re.M) == [".nodeset v(tap)=0", ".nodeset v(xdut.vcm)=0.9"]
+        # pins, device nodes and nets at a rail (v(tap) at 0 V here) get no nodeset
+        assert re.findall(r"^\.nodeset .*$", deck, re.M) == [".nodeset v(xdut.vcm)=0.9"]
     # the map's points, each once, over the three sessions in order
-    numbers = [int(n) for deck in ac[:3] for n in re.findall(r'^echo "point (\d+) ', deck, re.M)]
-    assert numbers == list(range(256))
+    numbers = [int(n) for deck in ac[:3] for n in re.findall(r"^echo point (\d+) ", deck, re.M)]
+    assert numbers == list(range(512))
 
 
 def test_map_is_in_code_order_whatever_the_sessions(simulated, tmp_path):
     header, cells = HEADER, "* no cells\n"
-    maps = [calibrate.ac_map(header, cells, tmp_path / str(jobs), jobs=jobs) for jobs in (1, 2, 5, 8)]
+    maps = [calibrate.ac_map(header, cells, tmp_path / str(jobs), jobs=jobs, fines=(0, 1)) for jobs in (1, 2, 5, 8)]
     codes = [calibrate.code_value(*code) for code in calibrate.signed_codes()]
-    expected_i = np.array([residual(code, 0) for code in codes])
-    expected_q = np.array([residual(0, code) for code in codes])
-    for i_map, q_map in maps:
-        assert np.allclose(i_map, expected_i, atol=1e-8) and np.allclose(q_map, expected_q, atol=1e-8)
+    for both in maps:
+        assert set(both) == {0, 1}
+        for fine, (i_map, q_map) in both.items():
+            expected_i = np.array([residual(code, 0, fine) for code in codes])
+            expected_q = np.array([residual(0, code, fine) for code in codes])
+            assert np.allclose(i_map, expected_i, atol=1e-8) and np.allclose(q_map, expected_q, atol=1e-8)
 
 
 @pytest.mark.parametrize("count, parts", [(256, 1), (256, 2), (256, 4), (256, 8), (49, 8), (49, 6), (3, 8), (1, 1)])
@@ -294,7 +320,7 @@ def test_read_points_of_one_session_by_its_indices():
 
 def test_point_steps_echo_the_given_numbers():
     steps = calibrate.point_steps([((0, 1), (0, 0)), ((1, 2), (0, 0))], 1.8, "v(a)", "c.progress", [7, 9])
-    assert re.findall(r'echo "point (\d+) ', steps) == ["7", "9"]
+    assert re.findall(r"echo point (\d+) ", steps) == ["7", "9"]
     assert re.findall(r'echo "(\d+)" >> c.progress', steps) == ["7", "9"]
     with pytest.raises(ValueError):
         calibrate.point_steps([((0, 1), (0, 0))], 1.8, "v(a)", None, [1, 2])
@@ -346,7 +372,15 @@ def test_read_operating_point_known_answer(tmp_path):
     (tmp_path / "op.raw").write_text(OP_RAW)
     values = calibrate.read_operating_point(tmp_path / "op.raw")
     assert values["v(xdut.vcm)"] == 0.9 and values["i(vsense_p)"] == -1e-3 and len(values) == 5
-    assert calibrate.nodeset_lines(values) == ".nodeset v(tap)=0\n.nodeset v(xdut.vcm)=0.9\n"
+    assert calibrate.nodeset_lines(values, 1.8) == ".nodeset v(xdut.vcm)=0.9\n"
+
+
+def test_nodeset_leaves_out_pins_and_nets_at_a_rail():
+    values = {"v(a)": 0.3, "v(b)": 0.02, "v(c)": 1.79, "v(d)": 1.7, "v(fine)": 0.9, "v(c_en)": 0.9,
+              "v(i_sign)": 0.9, "v(c_q_mag5)": 0.9, "v(x.fine_b)": 0.9, "i(v1)": 0.9}
+    assert calibrate.nodeset_lines(values, 1.8) == ".nodeset v(a)=0.3\n.nodeset v(d)=1.7\n.nodeset v(x.fine_b)=0.9\n"
+    with pytest.raises(spice.SimulationError, match="no net voltage"):
+        calibrate.nodeset_lines({"v(b)": 0.0, "v(fine)": 0.9}, 1.8)
 
 
 @pytest.mark.parametrize(
@@ -430,3 +464,145 @@ def test_cm_swings_refuses_missing_short_and_gapped(tmp_path):
     (tmp_path / "one.txt").write_text("0 0.9\n")
     with pytest.raises(spice.SimulationError, match="no record"):
         calibrate.cm_swings(tmp_path / "one.txt")
+
+
+# the fine range
+
+
+def test_weak_leakage_takes_the_fine_range(simulated, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "LEAKAGE", 0.0601 - 0.0453j)
+    assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "2"]) == 0
+    captured = capsys.readouterr()
+    out = figures(captured.out)
+    assert out["fine"] == 1 and (out["code_i"], out["code_q"]) == (20, 15)
+    assert out["predicted_fine_db"] > out["predicted_coarse_db"] + 10
+    assert "range fine, map pick I +20 Q +15" in captured.err
+    refine = [deck for deck in simulated if "* calibration AC ac_refine" in deck]
+    assert refine and all(set(re.findall(r"^alter vc_fine dc = (\S+)$", deck, re.M)) == {"1.8"} for deck in refine)
+    transients = {re.search(r"^\* calibration transient (\S+)", deck, re.M).group(1): deck
+                  for deck in simulated if "* calibration transient" in deck}
+    for name, deck in transients.items():
+        level = "1" if name.startswith("tran_code") else "0"
+        assert f"vc_fine c_fine 0 dc {{vdd*{level}}}" in deck
+
+
+# one channel
+
+
+def test_one_channel_runs_at_its_frequency(simulated, tmp_path, capsys):
+    assert calibrate.main(["--workdir", str(tmp_path), "--frequency", "2.47G"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["frequency_ghz"] == pytest.approx(2.47)
+    codes = (int(out["code_i"]), int(out["code_q"]))
+    assert abs(residual(*codes, 0, 2.47e9)) < 0.01 * abs(LEAKAGE)
+    ac = [deck for deck in simulated if "* calibration AC" in deck]
+    assert ac and all("ac lin 1 2470000000 2470000000\n" in deck for deck in ac)
+    transients = [deck for deck in simulated if "* calibration transient" in deck]
+    assert len(transients) == 6
+    assert all(f"sin({2 * np.pi * 2.47e9:.8g}*time)" in deck for deck in transients)
+    assert all(f".tran {1 / (2.47e9 * 64):.6g} {bench.stop_time(2.47e9):.6g} " in deck for deck in transients)
+
+
+@pytest.mark.parametrize("text", ["2.3G", "2.4836G", "2.44", "fast", "2.5e9"])
+def test_a_frequency_outside_the_band_prints_no_figure(text, simulated, tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        calibrate.main(["--workdir", str(tmp_path), "--frequency", text])
+    assert stop.value.code == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "--frequency" in captured.err
+    assert simulated == []
+
+
+@pytest.mark.parametrize("text, value", [("2.44e9", 2.44e9), ("2440M", 2.44e9), ("2.4835G", 2.4835e9),
+                                         ("2400MHz", 2.4e9)])
+def test_frequency_forms(text, value):
+    assert calibrate.band_frequency(text) == pytest.approx(value)
+
+
+# the channel table
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    fields = lines[0].split(",")
+    return [dict(zip(fields, line.split(","))) for line in lines[1:]]
+
+
+def test_channel_table_of_three_channels(simulated, tmp_path, capsys):
+    table = tmp_path / "out" / "table.csv"
+    argv = ["--workdir", str(tmp_path), "--channels", "2.402G,2.44G,2480M", "--table", str(table), "--jobs", "2"]
+    assert calibrate.main(argv) == 0
+    out = figures(capsys.readouterr().out)
+    rows = read_table(table)
+    assert [row["frequency_ghz"] for row in rows] == ["2.402", "2.440", "2.480"]
+    for row in rows:
+        frequency = float(row["frequency_ghz"]) * 1e9
+        codes = (int(row["code_i"]), int(row["code_q"]))
+        assert row["range"] == "coarse" and row["confirmed_db"] != ""
+        # the best pair on the stand-in's grid of codes at that channel
+        best = min(calibrate.window(codes, 2), key=lambda pair: abs(residual(*pair, 0, frequency)))
+        assert best == codes
+        assert float(row["predicted_db"]) == pytest.approx(
+            20 * np.log10(abs(LEAKAGE) / abs(residual(*codes, 0, frequency))), abs=0.01)
+    assert out["channels"] == 3 and out["cancel_channel_db"] == pytest.approx(
+        min(float(row["confirmed_db"]) for row in rows), abs=0.01)
+    centre = next(row for row in rows if row["frequency_ghz"] == "2.440")
+    held = min(20 * np.log10(abs(LEAKAGE) / abs(residual(int(centre["code_i"]), int(centre["code_q"]), 0, f)))
+               for f in (2.402e9, 2.48e9))
+    assert out["cancel_one_code_db"] == pytest.approx(held, abs=0.01)
+    assert out["cancel_one_code_db"] < out["cancel_channel_db"] - 10
+    # one map over the 40 channels, and each refine pair run once over them all
+    ac = [deck for deck in simulated if "* calibration AC" in deck]
+    assert all("ac lin 40 2402000000 2480000000\n" in deck for deck in ac)
+    refined = [re.findall(r"^alter vc_i_mag0 dc", deck, re.M) for deck in ac if "ac_channels" in deck]
+    assert refined
+    transients = [deck for deck in simulated if "* calibration transient" in deck]
+    assert len(transients) == 6
+
+
+def test_channel_table_of_every_channel_confirms_edges_and_centre(simulated, tmp_path, capsys):
+    assert calibrate.main(["--workdir", str(tmp_path), "--channels", "--jobs", "4"]) == 0
+    out = figures(capsys.readouterr().out)
+    rows = read_table(tmp_path / calibrate.CHANNEL_TABLE)
+    assert len(rows) == 40 and out["channels"] == 40
+    assert [row["frequency_ghz"] for row in rows if row["confirmed_db"]] == ["2.402", "2.440", "2.480"]
+    assert out["predicted_worst_db"] == pytest.approx(min(float(row["predicted_db"]) for row in rows), abs=0.01)
+
+
+def test_a_table_that_cannot_be_written_stops_before_any_simulation(simulated, tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    argv = ["--workdir", str(tmp_path), "--channels", "2.44G", "--table", str(blocker / "table.csv")]
+    assert calibrate.main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "the channel table cannot be written" in captured.err
+    assert simulated == []
+
+
+@pytest.mark.parametrize("text, message", [("2.441G", "not a channel centre"), ("2.44G,2.44G", "named twice"),
+                                           ("2.44G,x", "not a frequency"), ("2.5G", "not a channel centre")])
+def test_channel_list_refused(text, message):
+    with pytest.raises(argparse.ArgumentTypeError, match=message):
+        calibrate.channel_list(text)
+
+
+def test_frequency_and_channels_do_not_go_together(simulated, tmp_path):
+    with pytest.raises(SystemExit):
+        calibrate.main(["--workdir", str(tmp_path), "--frequency", "2.44G", "--channels"])
+    assert calibrate.main(["--workdir", str(tmp_path), "--table", str(tmp_path / "t.csv")]) == 1
+    assert simulated == []
+
+
+def test_ac_command_needs_even_steps():
+    assert calibrate.ac_command() == "ac lin 1 2440000000 2440000000\n"
+    assert calibrate.ac_command(calibrate.channel_frequencies()) == "ac lin 40 2402000000 2480000000\n"
+    with pytest.raises(ValueError, match="even steps"):
+        calibrate.ac_command([2.402e9, 2.44e9, 2.48e9])
+
+
+def test_read_points_over_frequency():
+    log = "point 1 1 2 3 4\npoint 0 5 6 7 8\n"
+    values = calibrate.read_points(log, 2, "s", width=2)
+    assert values.shape == (2, 2) and list(values[1]) == [1 + 3j, 2 + 4j]
+    with pytest.raises(spice.SimulationError, match="holds 4 numbers, not 6"):
+        calibrate.read_points(log, 2, "s", width=3)

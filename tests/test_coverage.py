@@ -91,7 +91,7 @@ def test_current_deck_holds_the_outputs_and_sets_both_codes():
                                  [((1, 5), (0, 40)), ((0, 0), (0, 0))], "direct.progress")
     assert bench.HELD_OUTPUTS in deck
     assert "tank" not in deck
-    assert deck.count("ac lin 1 2.44e+09 2.44e+09") == 2
+    assert deck.count("ac lin 1 2440000000 2440000000") == 2
     assert deck.count("destroy all") == 2
     assert "real(i(vsense_p) - i(vsense_n))" in deck
     first = deck.split("ac lin")[0]
@@ -113,7 +113,7 @@ def test_read_points_known_answer():
     "log, message",
     [
         ("point 0 1e-3 2e-3\n", "1 of 2 points"),
-        ("point 0 1e-3 2e-3\npoint 1 1e-3\n", "unparsed"),
+        ("point 0 1e-3 2e-3\npoint 1 1e-3\n", "holds 1 numbers, not 2"),
         ("point 0 1e-3 2e-3\npoint 1 1e-3 x\n", "unparsed"),
         ("point 0 1e-3 2e-3\npoint 1 nan 0\n", "not finite"),
         ("point 0 1e-3 2e-3\npoint 0 1e-3 2e-3\npoint 1 0 0\n", "twice"),
@@ -140,7 +140,7 @@ def fake_ac(deck, workdir, name="run", timeout=3600):
         alter = re.match(r"alter vc_(\w+?_\w+) dc = (\S+)", line)
         if alter:
             levels[alter.group(1)] = 1 if float(alter.group(2)) > 0 else 0
-        point = re.match(r'echo "point (\d+) ', line)
+        point = re.match(r"echo point (\d+) ", line)
         if point:
             codes = []
             for axis in ("i", "q"):
