@@ -15,10 +15,13 @@ extract: layout
 	signoff extract signoff/vm_core.toml vm_core
 	test -s $(EXTRACTED)
 
-# The committed fixture must be the generator's output for the committed netlists and layout.
+# The committed fixtures must be the generator's output for the committed netlists and layout.
+FIXTURES := fixture.spice fixture_weak.spice fixture_delay.spice
+
 check-fixture: extract
-	$(PYTHON) -m canceller.fixture --core $(EXTRACTED) --out build/fixture.spice --workdir build/fixture
-	cmp build/fixture.spice bench/fixture.spice
+	rm -rf build/fixture
+	$(PYTHON) -m canceller.fixture --core $(EXTRACTED) --out build/fixture --workdir build/fixture/runs
+	@status=0; for name in $(FIXTURES); do cmp build/fixture/$$name bench/$$name || status=1; done; exit $$status
 
 fixture: extract
 	$(PYTHON) -m canceller.fixture --core $(EXTRACTED)

@@ -188,11 +188,6 @@ def cells_and_header():
     return header, cells + spice.top_netlist()
 
 
-def fixture(path=None):
-    """A bench load: sense sources, tank and leakage network, the generated one by default."""
-    return Path(path or spice.ROOT / "bench" / "fixture.spice").read_text()
-
-
 def read_fundamental(path):
     """Fundamental over the last 20 whole periods of a wrdata record of one signal."""
     path = Path(path)

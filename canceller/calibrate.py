@@ -13,113 +13,21 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, spice
+from .fixture import DEFAULT as DEFAULT_FIXTURE, load as load_fixture, read as read_fixture
 from .measure import FREQUENCY, rejection_db
 from .search import best_pair, code_value, leak_share, signed_codes
 
 LEVELS_DBM = {"m10": -10.0, "m30": -30.0, "p0": 0.0}
-DEFAULT_FIXTURE = spice.ROOT / "bench" / "fixture.spice"
 POINT = re.compile(r"point (\d+) (\S+) (\S+)")
-SENSE_SOURCES = {"vsense_p": ("tank_p", "outp"), "vsense_n": ("tank_n", "outn")}
-
-# fewest fields of each element a fixture may hold, its name included
-ELEMENT_FIELDS = {
-    "b": 4, "c": 4, "d": 4, "e": 4, "f": 5, "g": 4, "h": 5, "i": 3,
-    "k": 4, "l": 4, "m": 6, "q": 5, "r": 4, "t": 5, "v": 3, "x": 2,
-}
-FIXTURE_CARDS = {".subckt", ".ends", ".param", ".model", ".func"}
-BENCH_ELEMENTS = {"xdut", "vsupply", "vtx", "rtx", "btx"}
 
 # seconds between looks at a running session's progress file
 POLL = 2.0
-
-
-class FixtureError(ValueError):
-    pass
 
 
 def progress(text, source="calibrate"):
     # one write a line, so that lines from simulations run at once are not spliced
     sys.stderr.write(f"{source}: {text}\n")
     sys.stderr.flush()
-
-
-# bench load
-
-def load_fixture(path):
-    """Text of a user's LNA-output load and leakage network, refused unless the decks can take it."""
-    path = Path(path)
-    if not path.is_file():
-        raise FixtureError(f"no fixture file at {path}")
-    text = bench.fixture(path)
-    check_fixture(text, str(path))
-    return text
-
-
-def check_fixture(text, source="fixture"):
-    elements = {}
-    depth = 0
-    for number, fields in fixture_cards(text, source):
-        where = f"{source} line {number}"
-        card = fields[0].lower()
-        if card.startswith("."):
-            if card not in FIXTURE_CARDS:
-                raise FixtureError(f"{where}: a fixture cannot hold {fields[0]}")
-            if card == ".subckt":
-                depth += 1
-            elif card == ".ends":
-                if depth == 0:
-                    raise FixtureError(f"{where}: .ends without .subckt")
-                depth -= 1
-            continue
-        letter = card[0]
-        if letter not in ELEMENT_FIELDS:
-            raise FixtureError(f"{where}: {fields[0]} is not an element a fixture may hold")
-        if len(fields) < ELEMENT_FIELDS[letter]:
-            raise FixtureError(f"{where}: {fields[0]} has {len(fields)} fields, fewer than {ELEMENT_FIELDS[letter]}")
-        if depth:
-            continue
-        if card in elements:
-            raise FixtureError(f"{where}: {fields[0]} is defined twice")
-        if card in BENCH_ELEMENTS or card.startswith(("vc_", "rc_")):
-            raise FixtureError(f"{where}: {fields[0]} has the name of a bench element")
-        elements[card] = element_nodes(letter, [field.lower() for field in fields])
-    if depth:
-        raise FixtureError(f"{source}: .subckt without .ends")
-
-    for name, nodes in SENSE_SOURCES.items():
-        if name not in elements:
-            raise FixtureError(f"{source}: no sense source {name}")
-        if tuple(elements[name][:2]) != nodes:
-            raise FixtureError(f"{source}: {name} must run from {nodes[0]} to {nodes[1]}")
-    load = [nodes for name, nodes in elements.items() if name not in SENSE_SOURCES]
-    for node in ("tank_p", "tank_n", "tap"):
-        if not any(node in nodes for nodes in load):
-            raise FixtureError(f"{source}: no element but the sense sources is connected to {node}")
-
-
-def fixture_cards(text, source="fixture"):
-    """(line number, fields) of each card, comments dropped and continuations joined."""
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise FixtureError(f"{source} line {number}: a continuation with nothing before it")
-            cards[-1][1].extend(line[1:].split())
-        else:
-            cards.append((number, line.split()))
-    return cards
-
-
-def element_nodes(letter, fields):
-    if letter == "k":
-        return []
-    if letter == "x":
-        return [field for field in fields[1:-1] if "=" not in field]
-    count = {"e": 4, "g": 4, "m": 4, "q": 3, "t": 4}.get(letter, 2)
-    return fields[1:1 + count]
 
 
 # AC runs
@@ -150,7 +58,7 @@ def ac_deck(header, cells, title, control, fixture=None, nodeset=""):
     """The AC bench with zero codes, `nodeset` lines and `control` lines."""
     return (
         f"* {title}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(ac=True) + (bench.fixture() if fixture is None else fixture)
+        + bench.tx_source(ac=True) + (read_fixture() if fixture is None else fixture)
         + bench.code_sources(0, 0, fine=0, en=1) + bench.SOLVER + AC_OPTIONS + nodeset
         + ".control\n" + control + ".endc\n.end\n"
     )
@@ -461,7 +369,7 @@ def transient_residual(header, cells, workdir, name, i_code, q_code, dbm, fixtur
         control += f"wrdata {name}_cm.txt (v(outp)+v(outn))/2\n"
     deck = (
         f"* calibration transient {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(dbm) + (bench.fixture() if fixture is None else fixture)
+        + bench.tx_source(dbm) + (read_fixture() if fixture is None else fixture)
         + bench.code_sources(i_code, q_code, fine=0, en=1)
         + bench.transient_lines("1e-5") + f".save {' '.join(nets)}\n"
         + ".control\n" + control + ".endc\n.end\n"

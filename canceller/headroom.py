@@ -7,7 +7,7 @@ import argparse
 import re
 import sys
 
-from . import bench, spice
+from . import bench, fixture, spice
 
 CORNERS = ("ss_n40C_1v62", "ss_85C_1v62")
 NFET = "msky130_fd_pr__nfet_01v8"
@@ -59,7 +59,7 @@ def run_corner(corner, workdir):
         )
     deck = (
         f"* headroom {corner}\n" + header + cells + bench.DUT + "\nvsupply vdd 0 {vdd}\n"
-        + bench.tx_source(0.0) + bench.fixture()
+        + bench.tx_source(0.0) + fixture.read()
         + bench.code_sources(63, 63) + bench.transient_lines("1e-4")
         + f".save {saves}\n.control\nrun\n" + "".join(lets) + ".endc\n.end\n"
     )

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, spice
+from . import bench, fixture, spice
 from .measure import MeasurementError, named_record
 
 # (I code, Q code) of each run, by name
@@ -55,7 +55,7 @@ def kick_deck(header, cells, i_code, q_code, step=STEP, reltol=RELTOL):
     return (
         f"* kick at i {i_code:+d} q {q_code:+d}\n" + header + cells + bench.DUT + "\n"
         + "vsupply vdd 0 {vdd}\nvtx txsrc 0 0\nrtx txsrc tap 50\n"
-        + bench.fixture() + "\n"
+        + fixture.read() + "\n"
         + bench.code_sources(i_code, q_code) + kick_source()
         + f".options reltol={reltol}\n" + bench.SOLVER + f".tran {step:g} {stop:g} 0 {step:g}\n"
         + ".save v(outp) v(outn)\n.control\nset wr_vecnames\nrun\n"

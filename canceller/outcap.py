@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bench, spice
+from . import bench, fixture, spice
 from .measure import FREQUENCY, MeasurementError
 
 OMEGA = 2.0 * math.pi * FREQUENCY
@@ -75,7 +75,7 @@ def measure(workdir, corner=None, core=None):
     log = spice.run(admittance_deck(header, cells, vdd), workdir, "outcap")
     currents = bench.parse_complex(log, [label for label, *_ in CASES])
     farads = {label: capacitance(current) for label, current in currents.items()}
-    inductance, tank = tank_elements(bench.fixture())
+    inductance, tank = tank_elements(fixture.read())
     centre, shift = centre_shift(inductance, tank, farads["on_full"], farads["off"])
     return {
         "c_on_zero_ff": farads["on_zero"] * 1e15,

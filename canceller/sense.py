@@ -9,22 +9,21 @@ against the one read through the bench fixture.
 import argparse
 import sys
 
-from . import bench, spice
-from .fixture import _ac_deck, _parse
+from . import bench, fixture, spice
 from .measure import tap_peak_volts
 
 
 def sensed(corner, workdir):
     header = spice.header(corner)
     cells = spice.full_netlist()
-    fixture = bench.fixture()
+    bench_load = fixture.read()
     probes = {"g": "i(vsense_p) - i(vsense_n)"}
     results = {}
     for axis, codes in (("i", (63, 0)), ("q", (0, 63))):
-        for load, text in (("held", bench.HELD_OUTPUTS), ("fixture", fixture)):
+        for load, text in (("held", bench.HELD_OUTPUTS), ("fixture", bench_load)):
             body = bench.tx_source(ac=True) + text + bench.code_sources(*codes)
-            log = spice.run(_ac_deck(header, cells, body, probes), f"{workdir}/{corner}", f"{axis}_{load}")
-            results[axis, load] = _parse(log, probes)["g"]
+            log = spice.run(fixture.sizing_deck(header, cells, body, probes), f"{workdir}/{corner}", f"{axis}_{load}")
+            results[axis, load] = bench.parse_complex(log, probes)["g"]
     return results
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, spice
+from . import bench, fixture, spice
 from .measure import MeasurementError, named_record
 
 START = 1e7
@@ -219,7 +219,7 @@ def measure(workdir):
         values = least_eigenvalue(matrix)
         index = int(np.argmin(values))
         print(f"stability: {name} least {values[index] * 1e6:.4g} uS at {frequency[index] * 1e-9:.4g} GHz", file=sys.stderr)
-    inductance, grounded = load_elements(bench.fixture())
+    inductance, grounded = load_elements(fixture.read())
     return figures(admittances, inductance, grounded)
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, calibrate, model, spice
+from . import bench, calibrate, fixture, model, spice
 from .measure import FREQUENCY, MeasurementError, rejection_db
 from .search import best_pair, code_value, signed_codes
 
@@ -115,7 +115,7 @@ def ac_band(header, cells, workdir, name, codes, frequencies):
     start, stop, count = frequencies[0], frequencies[-1], len(frequencies)
     deck = (
         f"* ISM band {name}\n" + header + cells + bench.DUT + "\n" + "vsupply vdd 0 {vdd}\n"
-        + bench.tx_source(ac=True) + bench.fixture() + bench.code_sources(*codes) + bench.SOLVER
+        + bench.tx_source(ac=True) + fixture.read() + bench.code_sources(*codes) + bench.SOLVER
         + ".control\n" + f"ac lin {count} {start:g} {stop:g}\n"
         + "let res = v(tank_p) - v(tank_n)\nlet res_re = real(res)\nlet res_im = imag(res)\n"
         + f"wrdata {name}.txt res_re res_im\n.endc\n.end\n"

@@ -1,6 +1,6 @@
 import pytest
 
-from canceller import bench, fixture, spice
+from canceller import bench, spice
 
 
 def test_pin_levels_signed():
@@ -12,20 +12,6 @@ def test_pin_levels_signed():
 def test_pin_levels_range(code):
     with pytest.raises(ValueError):
         bench.pin_levels(code)
-
-
-def test_leakage_elements_reproduce_admittance():
-    for target in (1e-3 - 0.5e-3j, -1e-3 + 0.2e-3j, 0.4e-3 + 0.9e-3j, -0.3e-3 - 1e-3j):
-        resistance, (kind, value), side = fixture.leakage_elements(target)
-        reactance = (value * fixture.OMEGA if kind == "l" else -1 / (value * fixture.OMEGA))
-        reactance -= 1 / (fixture.OMEGA * fixture.BLOCK_FARADS)
-        admittance = 1 / complex(resistance, reactance)
-        assert resistance > 0
-        assert admittance * (1 if side == "p" else -1) == pytest.approx(target, rel=1e-9)
-
-
-def test_tank_inductance_for_q_of_eight():
-    assert fixture.TANK_OHMS / (fixture.OMEGA * fixture.tank_inductance()) == pytest.approx(8.0)
 
 
 def test_header_refuses_unknown_corner():

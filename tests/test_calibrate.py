@@ -170,42 +170,6 @@ def test_refused_fixture_prints_no_figure(name, message, tmp_path, monkeypatch, 
     assert message in captured.err
 
 
-def test_bench_fixtures_pass():
-    calibrate.check_fixture(bench.fixture(), "bench")
-    calibrate.check_fixture((CASES / "fixture_good.spice").read_text(), "good")
-
-
-GOOD = (CASES / "fixture_good.spice").read_text()
-
-
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        (GOOD.replace(".ends coupler\n", ""), ".subckt without .ends"),
-        (GOOD + ".ends\n", ".ends without .subckt"),
-        (GOOD + ".control\nac lin 1 1e9 1e9\n.endc\n", "cannot hold .control"),
-        (GOOD + ".tran 1p 1n\n", "cannot hold .tran"),
-        (GOOD + "zbad tank_p 0 1\n", "zbad is not an element"),
-        (GOOD + "1k tank_p 0\n", "1k is not an element"),
-        (GOOD.replace("vsense_n tank_n outn 0", "vsense_n outn tank_n 0"), "vsense_n must run from tank_n to outn"),
-        (GOOD.replace("vsense_n tank_n outn 0", ""), "no sense source vsense_n"),
-        (re.sub(r"tank_n", "tank_m", GOOD).replace("vsense_n tank_m", "vsense_n tank_n"), "connected to tank_n"),
-        (GOOD.replace("xleak tap", "xleak txsrc"), "connected to tap"),
-        (GOOD + "rtx tap 0 50\n", "name of a bench element"),
-        (GOOD + "RTANK tank_p tank_n 1k\n", "defined twice"),
-        ("+ 1p\n" + GOOD, "continuation with nothing before it"),
-    ],
-)
-def test_malformed_fixture_refused(text, message):
-    with pytest.raises(calibrate.FixtureError, match=re.escape(message)):
-        calibrate.check_fixture(text)
-
-
-def test_continued_and_commented_cards_are_read():
-    cards = calibrate.fixture_cards("* title\nr1 a b ; note\n+ 1k\nc1 a 0 $ trailing\n+ 1p\n")
-    assert cards == [(2, ["r1", "a", "b", "1k"]), (4, ["c1", "a", "0", "1p"])]
-
-
 # the map's sessions
 
 
