@@ -75,9 +75,11 @@ mismatch: layout
 	$(SWEEP) dnl --corner ss_n40C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_n40C_1v62 || status=1; \
 	$(SWEEP) dnl --corner ss_85C_1v62 --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH)/dnl_ss_85C_1v62 || status=1; \
 	$(SWEEP) linearity --corner ss_n40C_1v62 --samples 10 -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ss_n40C_1v62 || status=1; \
+	$(SWEEP) linearity --corner ss_n40C_1v62_low --samples 10 -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ss_n40C_1v62_low || status=1; \
 	$(SWEEP) calibrate --corner ss_n40C_1v62 --samples 3 -j $(MISMATCH_JOBS) --out $(MISMATCH)/calibrate_ss_n40C_1v62 || status=1; \
 	$(PYTHON) -m canceller.mismatch $(MISMATCH)/dnl_ss_n40C_1v62:dnl:30 $(MISMATCH)/dnl_ss_85C_1v62:dnl:30 \
-	  $(MISMATCH)/linearity_ss_n40C_1v62:linearity:10 $(MISMATCH)/calibrate_ss_n40C_1v62:calibrate:3 || status=1; \
+	  $(MISMATCH)/linearity_ss_n40C_1v62:linearity:10 $(MISMATCH)/linearity_ss_n40C_1v62_low:linearity:10 \
+	  $(MISMATCH)/calibrate_ss_n40C_1v62:calibrate:3 || status=1; \
 	exit $$status
 
 # Core layout, drawn by Magic from the kit's device generators

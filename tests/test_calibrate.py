@@ -522,6 +522,11 @@ def test_channel_table_of_three_channels(simulated, tmp_path, capsys):
     assert refined
     transients = [deck for deck in simulated if "* calibration transient" in deck]
     assert len(transients) == 6
+    for frequency in (2.402e9, 2.44e9, 2.48e9):
+        runs = [deck for deck in transients if f"sin({2 * np.pi * frequency:.8g}*time)" in deck]
+        assert len(runs) == 2 and all(f".tran {1 / (frequency * 64):.6g} " in deck for deck in runs)
+    for row in rows:
+        assert float(row["confirmed_db"]) == pytest.approx(float(row["predicted_db"]), abs=0.5)
 
 
 def test_channel_table_of_every_channel_confirms_edges_and_centre(simulated, tmp_path, capsys):
