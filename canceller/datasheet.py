@@ -61,9 +61,12 @@ class Sources:
         found = {}
         root = self.run / "spec" / bench
         for corner in CORNERS:
-            # a row with `at` conditions runs in CORNER_<condition> folders
+            # a row with `at` conditions runs in CORNER_<condition> folders, and one corner's
+            # name can begin another's (ss_n40C_1v62 and ss_n40C_1v62_low)
             folders = [path for path in sorted(root.glob(f"{corner}*"))
-                       if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))]
+                       if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_"))
+                       and not any(path.name == other or path.name.startswith(other + "_")
+                                   for other in CORNERS if other != corner and other.startswith(corner))]
             if not folders:
                 raise MeasurementError(f"no {bench} run for {corner} under {root}")
             values = []

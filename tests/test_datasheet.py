@@ -67,3 +67,20 @@ def test_limits_read_both_files_and_mark_a_miss(tmp_path):
     assert not datasheet.misses(limits["cancel"], 25.1, 40.0)
     with pytest.raises(MeasurementError):
         datasheet.read_limits(tmp_path / "missing.toml")
+
+
+def test_printed_keeps_a_corner_apart_from_one_whose_name_it_begins(tmp_path):
+    spec = tmp_path / "run" / "spec" / "kick"
+    figures = {"tt_27C_1v80": 1.0, "ss_n40C_1v62": 2.0, "ss_n40C_1v62_low": 7.0, "ss_85C_1v62": 3.0,
+               "ff_85C_1v98": 4.0}
+    for corner, value in figures.items():
+        (spec / corner).mkdir(parents=True)
+        (spec / corner / "command.log").write_text(f"ring_ratio = {value}\n")
+    # an `at` condition of the locked cold corner still belongs to it
+    (spec / "ss_n40C_1v62_vdd=1.7").mkdir()
+    (spec / "ss_n40C_1v62_vdd=1.7" / "command.log").write_text("ring_ratio = 2.5\n")
+    write_values(tmp_path / "values.csv", ["cancel,tt_27C_1v80,41.2,dB,schematic"])
+    (tmp_path / "run" / "spec" / "values.csv").write_text((tmp_path / "values.csv").read_text())
+    sources = datasheet.Sources(tmp_path / "run", tmp_path / "none")
+    found = sources.printed("kick", "ring_ratio")
+    assert found["ss_n40C_1v62"] == 2.5 and found["ss_n40C_1v62_low"] == 7.0 and found["tt_27C_1v80"] == 1.0
