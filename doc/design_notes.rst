@@ -1082,6 +1082,54 @@ ratio is 0.00014 to 0.00019. The other extremes are noise 70.4 pA/rtHz and suppl
 (ff, 85 C, 1.62 V), the weakest full scale 0.724 mA (ff, 85 C, 1.98 V, passives high),
 start-up 0.061 us, ready time 0.78 us and DNL 0.043 LSB.
 
+The calibration's modes
+-----------------------
+
+The calibration now maps both ranges in one run, 512 AC points, and keeps the range whose
+best map pair predicts the smaller residual. The refine and the transients then run in that
+range. A weak leakage gains most. On ``bench/fixture_weak.spice`` (about 10 % of the coarse
+full scale) the coarse range predicted 25.8 dB and the fine range 31.4 dB, and the
+calibration, in the fine range at I -17 and Q +25, gave 42.2 dB (run of 2026-12-21 at
+tt_27C_1v80, extracted core). The coarse range alone had given 23.1 dB there with I -4 and
+Q +6. Note the sign of I: the fixture is sized for weights of 5.7 % on I and 7.7 % on Q of
+each axis's full scale, from the full-scale gains, but at codes this small the lower pairs'
+gate load moves the tap, and the leakage with it, by a part comparable to the leakage. The
+map measures that, so the calibration finds the right sign where a straight-line
+reading of the full-scale gains would not.
+
+Doubling the map doubles its cost, so the nodeset was looked at again. It held every named
+net at its zero-code value, logic included, and a code that sets a bit high had to pull
+that bit's gate nets away from the nodeset. Nets at a rail in the zero-code point are now
+left out, with the code, ``fine`` and ``en`` pins. On 44 map points at ss_n40C_1v62 the
+points that needed gmin stepping fell from 13 to 8 and the session from 26 to 19 s, with
+the same values within 2.1e-6 V/V. Leaving out the nets that move with the code as well
+(the DAC outputs, dumps, tails and lower-pair drains) made it worse, 46 s, so those keep the
+zero-code value. The 512-point map then took 82 s at tt_27C_1v80 and about 180 s at
+ss_n40C_1v62 with two sessions, where the 256-point map took 70 and 180 s in the CI run of
+commit b0632b8, and the coarse figures did not move (I +28, Q +28, 49.45 dB at tt, and I +37,
+Q +38, 38.47 dB at ss_n40C_1v62, runs of 2026-12-21).
+
+The channel mode runs the map over all 40 channel centres at once, because an AC run with
+40 frequencies costs about as much as one. Each channel takes its range and pick from its
+own column of the map. The refine then runs the union of the channels' 5 x 5 windows, each
+pair once over every frequency, and each channel takes the best pair of its own window at
+its own frequency. Rounds repeat only for the channels whose best pair sat on the window's
+edge. On ``bench/fixture_delay.spice`` (a 1 ns line, about half the weaker axis's full
+scale) at tt_27C_1v80, three channels needed 75 pairs in the first round and 10 in the
+second, and gave 39.9, 35.7 and 33.3 dB at 2.402, 2.440 and 2.480 GHz in transients, where
+the 2.44 GHz code held 12.8 dB at the edges (AC, same run). The whole bench took 3 min on
+two cores.
+
+Two slips in these modes would pass unseen by the rows at 2.44 GHz with a strong leakage,
+and each is a planted fault. ``fine_range_not_confirmed`` runs the confirming transients
+with the fine pin low, and ``channel_transient_at_centre`` runs each channel's confirming
+transient at 2.44 GHz. The calibration's own tests catch both on a linear stand-in in
+seconds, which is what CI runs, because rerunning ``calibrate_weak`` or ``channels`` at
+five corners would cost about ten minutes of CI. Each was also run once through its row on
+a patched copy at tt_27C_1v80 (extracted core, run of 2026-12-21): ``cancel_weak`` read
+-13.2 dB, because the fine code at coarse strength overshoots the leakage, and
+``cancel_channel`` read 13.0 dB, the edges' figure of a code off by 1.5 degrees a MHz.
+
 Release check
 -------------
 
