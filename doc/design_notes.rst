@@ -1128,7 +1128,7 @@ seconds, which is what CI runs, because rerunning ``calibrate_weak`` or ``channe
 five corners would cost about ten minutes of CI. Each was also run once through its row on
 a patched copy at tt_27C_1v80 (extracted core, run of 2026-12-21): ``cancel_weak`` read
 -13.2 dB, because the fine code at coarse strength overshoots the leakage, and
-``cancel_channel`` read 13.0 dB, the edges' figure of a code off by 1.5 degrees a MHz.
+``cancel_channel`` read 13.0 dB, about what the 2.44 GHz code keeps at the edges.
 
 Release check
 -------------
