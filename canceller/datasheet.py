@@ -145,6 +145,12 @@ def electrical_rows(sources, run_name, limits):
         ("Cancellation after calibration", "-10 dBm tap", sources.row("cancel"), min, "dB", ci, "cancel"),
         ("Cancellation, same code", "-30 dBm tap", sources.row("cancel_tap_low"), min, "dB", ci, "cancel_tap_low"),
         ("Cancellation, same code", "0 dBm tap", sources.row("cancel_tap_high"), min, "dB", ci, "cancel_tap_high"),
+        ("Cancellation, weak leakage", "about 10 % of the coarse full scale, -10 dBm, range chosen by the calibration",
+         sources.row("cancel_weak"), min, "dB", ci, "cancel_weak"),
+        ("Cancellation per channel", "1 ns coupling path, own code at 2.402, 2.440 and 2.480 GHz, -10 dBm",
+         sources.row("cancel_channel"), min, "dB", ci, "cancel_channel"),
+        ("Cancellation with one code", "same path, 2.440 GHz code at 2.402 and 2.480 GHz, AC",
+         sources.printed("channels", "cancel_one_code_db"), min, "dB", ci),
         ("Full scale, weaker axis", "0 dBm, peak, outputs held", sources.row("full_scale"), min, "mA", ci,
          "full_scale"),
         ("Full scale, I", "0 dBm, peak", sources.printed("linearity", "full_scale_i_ma"), min, "mA", ci),
@@ -272,6 +278,31 @@ def corner_rows(sources, run_name):
     return lines
 
 
+def mode_rows(sources, run_name):
+    """The calibration's modes corner by corner: the weak leakage's range and figure, and the three channels."""
+    weak_range = sources.printed("calibrate_weak", "fine")
+    weak = sources.printed("calibrate_weak", "cancel_db")
+    channels = {frequency: sources.printed("channels", f"cancel_{frequency}_db") for frequency in (2402, 2440, 2480)}
+    held = sources.printed("channels", "cancel_one_code_db")
+    lines = [
+        "| Corner | Weak leakage, range | Weak leakage (dB) | 2.402 GHz (dB) | 2.440 GHz (dB) | 2.480 GHz (dB) "
+        "| 2.440 GHz code at the edges (dB) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        lines.append(
+            f"| {corner} | {'fine' if weak_range[corner] else 'coarse'} | {weak[corner]:.1f} "
+            + "".join(f"| {channels[frequency][corner]:.1f} " for frequency in (2402, 2440, 2480))
+            + f"| {held[corner]:.1f} |"
+        )
+    lines.append("")
+    lines.append(
+        f"From the {run_name}, extracted core: `calibrate_weak` on `bench/fixture_weak.spice` and `channels` on "
+        "`bench/fixture_delay.spice`, transients at -10 dBm, the held code from AC."
+    )
+    return lines
+
+
 def fill(text, name, lines):
     begin = BEGIN.format(name=name)
     start = text.find(begin)
@@ -300,6 +331,7 @@ def main(argv=None):
         text = fill(text, "electrical", electrical_rows(sources, args.run_name, limits))
         text = fill(text, "connection", connection_rows(sources, args.run_name))
         text = fill(text, "corners", corner_rows(sources, args.run_name))
+        text = fill(text, "modes", mode_rows(sources, args.run_name))
     except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,19 @@ def test_printed_keeps_a_corner_apart_from_one_whose_name_it_begins(tmp_path):
     sources = datasheet.Sources(tmp_path / "run", tmp_path / "none")
     found = sources.printed("kick", "ring_ratio")
     assert found["ss_n40C_1v62"] == 2.5 and found["ss_n40C_1v62_low"] == 7.0 and found["tt_27C_1v80"] == 1.0
+
+
+def test_mode_rows_name_the_range_and_each_channel(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    for index, corner in enumerate(("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_85C_1v98", "ss_n40C_1v62_low")):
+        (spec / "calibrate_weak" / corner).mkdir(parents=True)
+        (spec / "calibrate_weak" / corner / "command.log").write_text(f"fine = {index % 2}\ncancel_db = {40 + index}\n")
+        (spec / "channels" / corner).mkdir(parents=True)
+        (spec / "channels" / corner / "command.log").write_text(
+            f"cancel_2402_db = 31\ncancel_2440_db = 35\ncancel_2480_db = {32 + index}\ncancel_one_code_db = 12.5\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ncancel,tt_27C_1v80,41.2,dB,schematic\n")
+    lines = datasheet.mode_rows(datasheet.Sources(tmp_path / "run", tmp_path / "none"), "CI run of today")
+    assert "| tt_27C_1v80 | coarse | 40.0 | 31.0 | 35.0 | 32.0 | 12.5 |" in lines
+    assert "| ss_n40C_1v62 | fine | 41.0 | 31.0 | 35.0 | 33.0 | 12.5 |" in lines
+    assert any(line.startswith("| ss_n40C_1v62_low | coarse | 44.0 ") for line in lines)
+    assert "CI run of today" in lines[-1]
