@@ -3,8 +3,9 @@
 The canceller takes a sample of the TX output at `tap`, splits it into I and Q with an
 RC-CR section, weights each axis with a Gilbert cell whose tail current is set by a sign
 bit and a 6-bit magnitude DAC, and injects the sum as a differential current at the LNA
-output (`outp`, `outn`). A calibration picks the two signed codes that make this current
-cancel the TX leakage at 2.44 GHz. The DACs steer always-on unit currents, so the codes
+output (`outp`, `outn`). A calibration picks the range and the two signed codes that make
+this current cancel the TX leakage at 2.44 GHz, or a code pair for each channel of the ISM
+band. The DACs steer always-on unit currents, so the codes
 can change while the receiver listens, and the block has a fine range and a power-down
 pin. The block is built on SKY130 at 1.8 V. Every figure
 below says whether it comes from the extracted core (the drawn `vm_core` with the other
@@ -48,12 +49,15 @@ CMOS inputs with no DC load.
 |---|---|---|---|---|
 | Supply voltage | 1.62 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Carrier frequency | | 2.44 | | GHz |
+| Carrier frequency, one code | | 2.44 | | GHz |
+| Carrier frequency, channel table | 2.402 | | 2.480 | GHz |
 | Tap level, cancellation rows | -30 | -10 | 0 | dBm |
 | LNA-output load for the bench figures | | 400 ohm differential tank at 2.44 GHz, Q of 8, fed from vdd | | |
 
 The corners are tt_27C_1v80, ss_n40C_1v62 (resistors and capacitors high),
-ss_85C_1v62 and ff_85C_1v98 (resistors and capacitors low).
+ss_85C_1v62, ff_85C_1v98 and ss_n40C_1v62_low (resistors and capacitors low). The fifth
+is the slow cold corner with fast passives, where the fast RC-CR arm gives the I lower
+pair the most swing.
 
 ## Use
 
@@ -112,26 +116,66 @@ pins driven together, and the differential figures are per volt across the pins.
 ### Calibration
 
 The calibration is `python3 -m canceller.calibrate`. It maps the residual on the LNA
-output at 2.44 GHz for all 128 signed codes of each axis with the other at zero, picks the
-pair whose effects sum to the least residual, refines that pick by direct AC runs of the
-neighbouring pairs, and confirms it with transients at -10, -30 and 0 dBm. It prints its
-progress on stderr and its figures on stdout, and a run at one corner takes about a minute
-on the extracted core with 8 cores (`--jobs`, default `$CALIBRATE_JOBS` or 2).
+output for all 128 signed codes of each axis with the other at zero, in the coarse and in
+the fine range, and keeps the range whose best pair predicts the smaller residual. It then
+refines that pick by direct AC runs of the neighbouring pairs and confirms it with
+transients at -10, -30 and 0 dBm. It prints its progress on stderr and its figures on
+stdout: the range (`fine`, 0 or 1), the signed codes `code_i` and `code_q` to set on the
+pins with `en` high, and the cancellation at each level.
 
 | Option | Meaning |
 |---|---|
 | `--fixture FILE` | the LNA-output load and leakage network to calibrate against, in the form of `bench/fixture.spice` (sense sources `vsense_p` from `tank_p` to `outp` and `vsense_n` from `tank_n` to `outn`, a load between `tank_p` and `tank_n`, and a coupling path from `tap`); default `bench/fixture.spice` |
+| `--frequency F` | calibrate one channel at F, from 2.400 to 2.4835 GHz (`2.426G`, `2426M` or `2.426e9`); default 2.44 GHz |
+| `--channels [LIST]` | a channel table: every channel centre from 2.402 to 2.480 GHz in 2 MHz steps, or the centres listed (`2.402G,2.44G`) |
+| `--table FILE` | where `--channels` writes its table, default `channel_table.csv` in the run folder |
 | `--workdir DIR` | run folder, default `build/calibrate` |
 | `--jobs N` | AC sessions and transients run at once, default `$CALIBRATE_JOBS` or 2 |
 
-A file that is missing, lacks the sense sources or the tank nodes, or does not parse, is
-refused with a message and no figures. The printed codes `code_i` and `code_q` are the
-signed weights to set on the pins, in the coarse range with `en` high.
+A fixture file that is missing, lacks the sense sources or the tank nodes, or does not
+parse, a frequency outside the band, a channel list that names a frequency that is not a
+channel centre, and a table that cannot be written are refused with a message and no
+figures, before any simulation.
+
+### The fine range
+
+With `fine` high every DAC unit gives about a quarter of its current (table below), so the
+code step is four times finer. Use it for a weak coupling path. The code step sets the
+cancellation of a leakage of a few code steps: in the coarse range the bench's weak leakage,
+10 % of full scale or about six steps, got 23.1 dB at tt_27C_1v80, and 42.2 dB in the fine
+range (runs of 2026-12-21, extracted core). The calibration picks the range itself,
+and prints both ranges' predicted cancellation (`predicted_coarse_db`,
+`predicted_fine_db`). A leakage larger than the fine full scale stays in the coarse range.
+
+### Channel table
+
+A coupling path through an antenna and a duplexer has a group delay of a nanosecond or so,
+so one complex weight matches it at one frequency only. With a 1 ns path the 2.44 GHz code
+keeps about 13 dB at the band edges. The channel mode gives each channel its own code:
+
+```
+python3 -m canceller.calibrate --fixture my_load.spice --channels --jobs 8
+```
+
+It runs one AC map over all 40 channel centres in the same run (the operating points cost
+the time, so 40 frequencies cost about as much as one), refines each channel's pick, and
+confirms the two band edges and the centre with transients. The table, one row a channel,
+holds the frequency in GHz, the range, `code_i`, `code_q`, the predicted cancellation (AC)
+and, at the three confirmed channels, the cancellation from the transients. On a channel
+change the transceiver sets that row's codes and `fine`. A magnitude or `fine` change
+settles within a few nanoseconds, and a change of sign within half a microsecond (see
+weight settling above), so a new channel's code is in place well inside a channel switch.
+
+<!-- generated by make datasheet: modes -->
+<!-- end of generated block -->
+
+The whole table on the 1 ns bench path at every corner, with the cancellation around each
+channel centre, is in the design notes (`make channels`).
 
 ## Electrical characteristics
 
-Min, typical and max are taken over the four corners, typical at tt_27C_1v80. A row that
-the specification binds at one corner only is still given at all four.
+Min, typical and max are taken over the five corners, typical at tt_27C_1v80. A row that
+the specification binds at one corner only is still given at all five.
 
 <!-- generated by make datasheet: electrical -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source |
