@@ -109,6 +109,14 @@ ism: extract
 gain-sweep: extract
 	$(PYTHON) -m canceller.sweeps gain --out $(SWEEPS) --jobs $(SWEEP_JOBS)
 
+# Channel tables on the delayed leakage path at the five corners, one corner after another
+# with CHANNELS_JOBS simulations at once
+CHANNELS_JOBS ?= 2
+
+.PHONY: channels
+channels: extract
+	$(PYTHON) -m canceller.channels --out build/channels --jobs $(CHANNELS_JOBS)
+
 # doc/*.png are generated from the recorded sweeps by canceller/plots.py
 plots: layout-picture
 	$(PYTHON) -m canceller.plots --sweeps $(SWEEPS) --coverage build/coverage --characterise $(CHARACTERISE) --out doc
