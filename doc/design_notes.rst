@@ -1136,3 +1136,94 @@ These are not failures of a row, but the next passes over the blocks should know
   the first cut, schematic). At low codes the cascode's Vgs falls, the DAC output rises and
   each unit gives a few percent more current. INL has no row, and DNL stays well under its
   limit.
+
+Channel table across the band
+-----------------------------
+
+``make channels`` runs the calibration's channel mode on the delayed bench fixture (a 1 ns
+matched line before the leakage network, 50 % of the weaker axis's full scale at
+20 degrees) at the five corners of the configuration, with the core extracted and the other
+blocks as schematics. Each of the 40 channels then keeps its own code while we sweep it in
+AC from 10 MHz below to 10 MHz above its centre in 1 MHz steps, against zero codes, and
+take the worst point within 1 MHz and within 10 MHz. The channel with the least predicted
+depth gets its own pair of -10 dBm transients. The run of commit d9ed9a7 took 25 minutes
+with two simulations at once and the corners one after another (3.8 to 7.5 minutes each),
+and its tables are in ``build/channels``. Every figure below is from the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst channel, predicted / confirmed
+     - Edges and centre, confirmed
+     - Within 1 MHz
+     - Within 10 MHz
+     - Fine channels
+     - One code at the edges
+   * - tt_27C_1v80
+     - 2.474 GHz, 31.5 / 30.7 dB
+     - 33.3 dB
+     - 30.0 dB
+     - 21.9 dB
+     - 0
+     - 12.8 dB
+   * - ss_n40C_1v62
+     - 2.408 GHz, 34.1 / 33.3 dB
+     - 36.4 dB
+     - 31.8 dB
+     - 22.1 dB
+     - 0
+     - 12.7 dB
+   * - ss_85C_1v62
+     - 2.452 GHz, 24.4 / 24.5 dB
+     - 31.6 dB
+     - 23.7 dB
+     - 18.7 dB
+     - 15
+     - 12.8 dB
+   * - ff_85C_1v98
+     - 2.428 GHz, 24.4 / 24.5 dB
+     - 30.9 dB
+     - 23.6 dB
+     - 18.6 dB
+     - 26
+     - 13.0 dB
+   * - ss_n40C_1v62_low
+     - 2.438 GHz, 24.6 / 24.9 dB
+     - 26.6 dB
+     - 23.8 dB
+     - 18.8 dB
+     - 22
+     - 11.5 dB
+
+The 10 MHz figure is set by the delay. Over 10 MHz a 1 ns path turns by 3.6 degrees
+against the canceller, which leaves about 24 dB however well the centre is cancelled, and
+the coarse channels reach 21.5 to 24.8 dB there at every corner. Within 1 MHz the turn is
+a tenth of that (about 44 dB), so the worst figure within 1 MHz lies only 0.7 to 2.3 dB
+under the worst centre. The centre point of every window reproduces the table's predicted
+figure to 0.01 dB, because both come from the same AC bench. The centre channel's code,
+held at the band edges, keeps only 11.5 to 13.0 dB.
+
+The worst channels at ss_85C_1v62, ff_85C_1v98 and ss_n40C_1v62_low are all in the fine
+range, with a code at +63 on one axis or both. There the leakage is close to the fine full
+scale, and the sum of the two axis maps predicts 40 to 58 dB in the fine range against 29
+to 40 dB in the coarse one, so the calibration takes the fine range. The refine then stays
+in that range and runs into +63, and the direct figure is 24.4 to 24.6 dB. In a check
+outside the target on the same commit, the calibration's refine in the coarse range,
+started from the coarse map pick, reached 31.1, 32.6 and 30.1 dB at these three channels.
+At ss_n40C_1v62_low the centre channel is also a fine channel at +63, and its confirmed
+26.6 dB is the figure that the channel row judges there.
+
+The model was built from its block runs at each corner and compared with the transistors at
+2.402 and 2.480 GHz before its band sweep was used. Its full-scale gains agree within 0.1
+to 0.45 % on I, 0.95 to 1.03 % on Q and 0.2 to 0.7 % in the fine range, well inside the 5 %
+of the agreement row. The depth that it gives each edge channel's code, however, differs
+from the transistors' by 2.1 to 17.2 dB, and by more than our 3 dB bar at one edge or both
+at every corner. At 30 to 45 dB the residual is about 1 % of the leakage, the size of the
+model's gain error itself. The model was therefore used at no corner, and every window
+above was swept on the extracted core. The model's own sweep is kept beside it and gives
+18.2 to 19.9 dB within 10 MHz.
+
+Only the worst channel and the three channels that the calibration confirms were run as
+transients, and the windows are AC at small signal. No mismatch was run. The windows of the
+first and last channels reach 8 MHz below and 6.5 MHz above the band (2.392 and 2.490 GHz).
