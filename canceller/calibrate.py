@@ -126,16 +126,19 @@ def read_operating_point(path):
 
 
 def nodeset_lines(values, vdd):
-    """A .nodeset line for each analog net; device-internal nodes, pins and nets at a rail are left out."""
-    lines = [
-        f".nodeset {name}={value:.10g}"
-        for name, value in values.items()
-        if name.startswith("v(") and "#" not in name and not CODE_NET.fullmatch(name)
-        and abs(value) > RAIL_VOLTS and abs(value - vdd) > RAIL_VOLTS
-    ]
-    if not lines:
+    """A .nodeset line for each analog net; device-internal nodes, pins and nets at a rail are left out.
+
+    A circuit whose nets all sit at a rail, as the Verilog-A model's do, gets no line.
+    """
+    nets = {name: value for name, value in values.items() if name.startswith("v(") and "#" not in name}
+    if not nets:
         raise spice.SimulationError("the operating point holds no net voltage to start from")
-    return "\n".join(lines) + "\n"
+    lines = [
+        f".nodeset {name}={value:.10g}\n"
+        for name, value in nets.items()
+        if not CODE_NET.fullmatch(name) and abs(value) > RAIL_VOLTS and abs(value - vdd) > RAIL_VOLTS
+    ]
+    return "".join(lines)
 
 
 def check_ops(log, name):
@@ -372,21 +375,23 @@ def ac_map(header, cells, workdir, fixture=None, source="calibrate", jobs=1, nod
     return {fine: (values[256 * k:256 * k + 128], values[256 * k + 128:256 * (k + 1)]) for k, fine in enumerate(fines)}
 
 
-def choose_range(maps, column=None):
-    """The range and map pick with the smaller predicted residual at one frequency.
+def range_picks(maps, column=None):
+    """Each range's best map pair with its predicted residual, and the leakage, at one frequency.
 
     `maps` is ac_map's; `column` picks a frequency of a map over frequency. Returns
-    (fine, signed code pair, predicted residual, leakage, {fine: predicted residual}).
+    ({fine: (signed code pair, predicted residual)}, leakage), the leakage being the coarse
+    map's zero code.
     """
     picks = {}
+    leakage = None
     for fine, (i_map, q_map) in maps.items():
         if column is not None:
             i_map, q_map = i_map[:, column], q_map[:, column]
         i_choice, q_choice, predicted = best_pair(i_map, q_map, i_map[0])
-        picks[fine] = ((code_value(*i_choice), code_value(*q_choice)), predicted, i_map[0])
-    fine = min(picks, key=lambda level: abs(picks[level][1]))
-    pair, predicted, leakage = picks[fine]
-    return fine, pair, predicted, leakage, {level: pick[1] for level, pick in picks.items()}
+        picks[fine] = ((code_value(*i_choice), code_value(*q_choice)), predicted)
+        if leakage is None or fine == 0:
+            leakage = i_map[0]
+    return picks, leakage
 
 
 def window(center, reach):
@@ -411,22 +416,23 @@ def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=
     if nodeset is None:
         nodeset = warm_start(header, cells, workdir, fixture)
     frequencies = None if frequency is None else [frequency]
+    label = f"{RANGES[fine]} refine"
     best = start
     residual = None
     for round_index in range(rounds):
         center = best
         values = window(center, reach)
-        progress(f"refine round {round_index + 1}: {len(values)} pairs around {pair_text(center)}")
+        progress(f"{label} round {round_index + 1}: {len(values)} pairs around {pair_text(center)}")
         pairs = [(code_state(i), code_state(q)) for i, q in values]
         results = ac_residuals(
-            header, cells, workdir, f"ac_refine_{round_index}", pairs, fixture, jobs=jobs, nodeset=nodeset,
-            frequencies=frequencies, fines=None if fine == 0 else [fine] * len(pairs),
+            header, cells, workdir, f"ac_refine_{RANGES[fine]}_{round_index}", pairs, fixture, jobs=jobs,
+            nodeset=nodeset, frequencies=frequencies, fines=None if fine == 0 else [fine] * len(pairs),
         )
         if frequencies is not None:
             results = results[:, 0]
         index = int(np.argmin(np.abs(results)))
         best, residual = values[index], results[index]
-        progress(f"refine round {round_index + 1}: best {pair_text(best)}, residual {abs(residual):.4g} V/V")
+        progress(f"{label} round {round_index + 1}: best {pair_text(best)}, residual {abs(residual):.4g} V/V")
         on_edge = max(abs(best[0] - center[0]), abs(best[1] - center[1])) == reach
         if not on_edge:
             break
@@ -435,21 +441,21 @@ def refine(header, cells, workdir, start, rounds=4, reach=3, fixture=None, jobs=
 
 def refine_channels(header, cells, workdir, starts, frequencies, rounds=4, reach=CHANNEL_REACH, fixture=None,
                     jobs=1, nodeset=""):
-    """Refine every channel's pick at once: each pair is run once over every frequency.
+    """Refine every channel's picks at once: each pair is run once over every frequency.
 
-    `starts` maps a column of `frequencies` to (fine, signed pair). Each round runs the
-    pairs of every unsettled channel's window that have not run yet, and each channel
-    takes the best of its own window at its own frequency. Returns the channels'
-    {column: (fine, pair, residual)} and every run {(fine, pair): row over frequency}.
+    `starts` maps (column of `frequencies`, fine) to a signed pair. Each round runs the
+    pairs of every unsettled window that have not run yet, and each window takes its best
+    pair at its own frequency. Returns {(column, fine): (pair, residual)} and every run
+    {(fine, pair): row over frequency}.
     """
-    best = {column: (fine, tuple(pair), None) for column, (fine, pair) in starts.items()}
+    best = {key: (tuple(pair), None) for key, pair in starts.items()}
     measured = {}
     unsettled = set(best)
     for round_index in range(rounds):
         wanted = sorted({
-            (best[column][0], pair) for column in unsettled for pair in window(best[column][1], reach)
+            (fine, pair) for column, fine in unsettled for pair in window(best[column, fine][0], reach)
         } - set(measured))
-        progress(f"channel refine round {round_index + 1}: {len(unsettled)} channels, {len(wanted)} new pairs")
+        progress(f"channel refine round {round_index + 1}: {len(unsettled)} windows, {len(wanted)} new pairs")
         if wanted:
             results = ac_residuals(
                 header, cells, workdir, f"ac_channels_{round_index}",
@@ -459,14 +465,14 @@ def refine_channels(header, cells, workdir, starts, frequencies, rounds=4, reach
             )
             measured.update(zip(wanted, results))
         settled = set()
-        for column in unsettled:
-            fine, center, _ = best[column]
+        for column, fine in unsettled:
+            center = best[column, fine][0]
             pairs = window(center, reach)
             residuals = [measured[fine, pair][column] for pair in pairs]
             index = int(np.argmin(np.abs(residuals)))
-            best[column] = (fine, pairs[index], residuals[index])
+            best[column, fine] = (pairs[index], residuals[index])
             if max(abs(pairs[index][0] - center[0]), abs(pairs[index][1] - center[1])) < reach:
-                settled.add(column)
+                settled.add((column, fine))
         unsettled -= settled
         if not unsettled:
             break
@@ -638,19 +644,26 @@ def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=Non
     maps = ac_map(header, cells, workdir, load, jobs=jobs, nodeset=nodeset, frequencies=frequencies,
                   fines=tuple(RANGES))
     column = None if frequencies is None else 0
-    fine, mapped, _, leakage, predictions = choose_range(maps, column)
+    picks, leakage = range_picks(maps, column)
     i_map, q_map = maps[0] if column is None else (maps[0][0][:, 0], maps[0][1][:, 0])
     share, angle = leak_share(i_map[63], q_map[63], i_map[0])
     progress(f"leakage at {share:.1f} % of the coarse full scale and {angle:.1f} deg")
-    for level, predicted in predictions.items():
-        progress(f"{RANGES[level]} range: predicted cancellation {rejection_db(leakage, predicted):.1f} dB")
-    progress(f"range {RANGES[fine]}, map pick {pair_text(mapped)}")
-    codes, predicted = refine(header, cells, workdir, mapped, fixture=load, jobs=jobs, nodeset=nodeset, fine=fine,
-                              frequency=None if frequencies is None else frequency)
+
+    # Both ranges are refined, because a map pick near full scale can predict well and still
+    # sit at the edge of its range once both axes run together.
+    refined = {}
+    for level, (pair, predicted) in picks.items():
+        progress(f"{RANGES[level]} range: map pick {pair_text(pair)}, "
+                 f"predicted cancellation {rejection_db(leakage, predicted):.1f} dB")
+        refined[level] = refine(header, cells, workdir, pair, fixture=load, jobs=jobs, nodeset=nodeset, fine=level,
+                                frequency=None if frequencies is None else frequency)
+    fine = min(refined, key=lambda level: abs(refined[level][1]))
+    codes, predicted = refined[fine]
+    progress(f"range {RANGES[fine]}, {pair_text(codes)}")
 
     figures = {"fine": fine, "code_i": codes[0], "code_q": codes[1], "leak_fs_pct": share, "leak_angle_deg": angle}
-    for level, value in predictions.items():
-        figures[f"predicted_{RANGES[level]}_db"] = rejection_db(leakage, value)
+    for level, (_, residual) in refined.items():
+        figures[f"predicted_{RANGES[level]}_db"] = rejection_db(leakage, residual)
     figures["predicted_db"] = rejection_db(leakage, predicted)
     runs = {}
     for level, dbm in LEVELS_DBM.items():
@@ -725,10 +738,14 @@ def calibrate_channels(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, chan
     starts = {}
     leakages = {}
     for column in columns:
-        fine, pair, _, leakage, _ = choose_range(maps, column)
-        starts[column] = (fine, pair)
-        leakages[column] = leakage
-    best, measured = refine_channels(header, cells, workdir, starts, grid, fixture=load, jobs=jobs, nodeset=nodeset)
+        picks, leakages[column] = range_picks(maps, column)
+        starts.update({(column, level): pair for level, (pair, _) in picks.items()})
+    windows, measured = refine_channels(header, cells, workdir, starts, grid, fixture=load, jobs=jobs,
+                                        nodeset=nodeset)
+    best = {}
+    for column in columns:
+        fine = min(RANGES, key=lambda level: abs(windows[column, level][1]))
+        best[column] = (fine, *windows[column, fine])
 
     confirmed = [column for column in columns if grid[column] in CONFIRMED_CHANNELS]
     runs = {}

@@ -116,15 +116,13 @@ def sweep_frequencies():
     return channels[0] - FAR + STEP * np.arange(count)
 
 
-def band_residuals(header, cells, workdir, rows, load, jobs, warm=True):
+def band_residuals(header, cells, workdir, rows, load, jobs):
     """Residual over sweep_frequencies() with zero codes and with each channel's code, in AC.
 
-    The transistors' operating points start from the zero-code one, as in the calibration.
-    The model's nets all sit at a rail or at ground, which leaves warm_start nothing to set,
-    so the model (`warm` false) starts from ngspice's own guess.
+    The operating points start from the zero-code one, as in the calibration.
     """
     frequencies = sweep_frequencies()
-    nodeset = calibrate.warm_start(header, cells, workdir, load, source="channels") if warm else ""
+    nodeset = calibrate.warm_start(header, cells, workdir, load, source="channels")
     pairs = [((0, 0), (0, 0))] + [(calibrate.code_state(row["code_i"]), calibrate.code_state(row["code_q"]))
                                   for row in rows]
     fines = [0] + [row["fine"] for row in rows]
@@ -251,7 +249,7 @@ def corner_run(corner, out, jobs, limit_pct):
     }, workers=min(jobs, 2))
 
     progress(f"{corner}: band sweep on the model")
-    swept = {"model": band_residuals(header, model_cells, folder / "band_model", rows, load, jobs, warm=False)}
+    swept = {"model": band_residuals(header, model_cells, folder / "band_model", rows, load, jobs)}
     windows = {"model": channel_windows(*swept["model"], rows)}
     by_frequency = {row["frequency"]: index for index, row in enumerate(rows)}
     agreement = edge_agreement(

@@ -795,7 +795,7 @@ stability bench then reads -21.9 uS at tt_27C_1v80 with both axes at +63 (probe 
 faulty extraction), twenty times the floor.
 
 CI time with the rebuilt DACs
-----------------------------
+-----------------------------
 
 The first whole run of the canceller's configuration with the new benches took 40 min 34 s
 on 8 cores (1530 s of spec rows and 903 s of planted faults, ``signoff run`` in the work

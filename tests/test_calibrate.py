@@ -22,9 +22,14 @@ FINE_SCALE = 0.3
 DELAY = 1e-9
 
 
+# a term of both codes together, which the map of one axis at a time cannot see
+CROSS = 0.0
+
+
 def residual(code_i, code_q, fine=0, frequency=bench.FREQUENCY):
     turn = np.exp(-2j * np.pi * (frequency - bench.FREQUENCY) * DELAY)
-    return LEAKAGE * turn + (FINE_SCALE if fine else 1.0) * (I_STEP * code_i + Q_STEP * code_q)
+    scale = FINE_SCALE if fine else 1.0
+    return LEAKAGE * turn + scale * (I_STEP * code_i + Q_STEP * code_q + CROSS * code_i * code_q)
 
 
 def signed(levels, axis):
@@ -125,20 +130,29 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def test_every_deck_runs_enabled_and_only_the_map_visits_the_fine_range(simulated, tmp_path, capsys):
+def titled(decks, title):
+    return [deck for deck in decks if deck.startswith(f"* {title}")]
+
+
+def test_every_deck_runs_enabled_and_only_the_fine_range_sets_fine(simulated, tmp_path, capsys):
     assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "1"]) == 0
     assert figures(capsys.readouterr().out)["fine"] == 0
-    # start point, map, one refine round, six transients
-    assert len(simulated) == 9
+    # start point, map, a refine in each range, six transients
+    assert len(titled(simulated, "calibration start point")) == 1
+    assert len(titled(simulated, "calibration AC ac_map")) == 1
+    assert len(titled(simulated, "calibration AC ac_refine_coarse_")) == 1
+    assert titled(simulated, "calibration AC ac_refine_fine_")
+    assert len(titled(simulated, "calibration transient")) == 6
     for deck in simulated:
         assert "vc_en c_en 0 dc {vdd*1}" in deck and "rc_en c_en en 1k" in deck
         assert "vc_fine c_fine 0 dc {vdd*0}" in deck and "rc_fine c_fine fine 1k" in deck
         assert "alter vc_en" not in deck
-    ac_map = [deck for deck in simulated if "* calibration AC ac_map" in deck]
-    assert len(ac_map) == 1
-    fine = re.findall(r"^alter vc_fine dc = (\S+)$", ac_map[0], re.M)
+    fine = re.findall(r"^alter vc_fine dc = (\S+)$", titled(simulated, "calibration AC ac_map")[0], re.M)
     assert fine == ["0"] * 256 + ["1.8"] * 256
-    assert all("alter vc_fine" not in deck for deck in simulated if deck not in ac_map)
+    for deck in titled(simulated, "calibration AC ac_refine_fine_"):
+        assert set(re.findall(r"^alter vc_fine dc = (\S+)$", deck, re.M)) == {"1.8"}
+    for deck in titled(simulated, "calibration AC ac_refine_coarse_") + titled(simulated, "calibration transient"):
+        assert "alter vc_fine" not in deck
 
 
 def test_user_fixture_reaches_every_deck(simulated, tmp_path, capsys):
@@ -147,8 +161,10 @@ def test_user_fixture_reaches_every_deck(simulated, tmp_path, capsys):
     out = figures(capsys.readouterr().out)
     assert (out["code_i"], out["code_q"]) == (28, 29)
     assert out["cancel_db"] == pytest.approx(20 * np.log10(abs(LEAKAGE) / abs(residual(28, 29))), abs=0.01)
-    # start point, four map sessions, four sessions of one refine round, six transients
-    assert len(simulated) == 1 + 4 + 4 + 6
+    # start point, four map sessions, four sessions of one coarse refine round, six transients
+    assert len(titled(simulated, "calibration AC ac_map_")) == 4
+    assert len(titled(simulated, "calibration AC ac_refine_coarse_")) == 4
+    assert len(titled(simulated, "calibration transient")) == 6
     assert all("rtank tank_p tank_n 300" in deck and "413.254" not in deck for deck in simulated)
 
 
@@ -164,9 +180,11 @@ def test_progress_goes_to_stderr_only(simulated, tmp_path, capsys):
     err = captured.err
     assert "AC map: 512 points of the coarse and fine ranges" in err
     assert "AC map: 512 of 512 points" in err and "AC map: done" in err
-    assert "range coarse, map pick I +28 Q +29" in err
-    assert re.search(r"refine round 1: 49 pairs around I \+28 Q \+29", err)
-    assert re.search(r"refine round 1: best I \+28 Q \+29, residual", err)
+    assert "coarse range: map pick I +28 Q +29, predicted cancellation" in err
+    assert "range coarse, I +28 Q +29" in err
+    assert re.search(r"coarse refine round 1: 49 pairs around I \+28 Q \+29", err)
+    assert re.search(r"coarse refine round 1: best I \+28 Q \+29, residual", err)
+    assert re.search(r"fine refine round 1: \d+ pairs around I \+63 Q \+63", err)
     for level in ("m10", "m30", "p0"):
         for label in ("zero", "code"):
             assert f"transient tran_{label}_{level}: started" in err
@@ -201,7 +219,8 @@ def test_map_sessions_start_from_the_zero_code_op(simulated, tmp_path):
     assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "3"]) == 0
     start, *ac = [deck for deck in simulated if "ac lin" in deck or "write start_op.raw" in deck]
     assert "\nop\n" in start and ".nodeset" not in start
-    assert len(ac) == 3 + 3
+    # three map sessions, then three sessions of each refine round
+    assert len(ac) % 3 == 0 and len(ac) >= 3 + 3 + 3
     for deck in ac:
         assert ".options reltol=1e-5" in deck
         # pins, device nodes and nets at a rail (v(tap) at 0 V here) get no nodeset
@@ -343,8 +362,10 @@ def test_nodeset_leaves_out_pins_and_nets_at_a_rail():
     values = {"v(a)": 0.3, "v(b)": 0.02, "v(c)": 1.79, "v(d)": 1.7, "v(fine)": 0.9, "v(c_en)": 0.9,
               "v(i_sign)": 0.9, "v(c_q_mag5)": 0.9, "v(x.fine_b)": 0.9, "i(v1)": 0.9}
     assert calibrate.nodeset_lines(values, 1.8) == ".nodeset v(a)=0.3\n.nodeset v(d)=1.7\n.nodeset v(x.fine_b)=0.9\n"
+    # every net at a rail, as in the model: nothing to set
+    assert calibrate.nodeset_lines({"v(b)": 0.0, "v(c)": 1.8, "v(fine)": 0.9}, 1.8) == ""
     with pytest.raises(spice.SimulationError, match="no net voltage"):
-        calibrate.nodeset_lines({"v(b)": 0.0, "v(fine)": 0.9}, 1.8)
+        calibrate.nodeset_lines({"i(v1)": 0.0, "v(m.x#body)": 0.3}, 1.8)
 
 
 @pytest.mark.parametrize(
@@ -440,14 +461,28 @@ def test_weak_leakage_takes_the_fine_range(simulated, tmp_path, capsys, monkeypa
     out = figures(captured.out)
     assert out["fine"] == 1 and (out["code_i"], out["code_q"]) == (20, 15)
     assert out["predicted_fine_db"] > out["predicted_coarse_db"] + 10
-    assert "range fine, map pick I +20 Q +15" in captured.err
-    refine = [deck for deck in simulated if "* calibration AC ac_refine" in deck]
+    assert "fine range: map pick I +20 Q +15" in captured.err and "range fine, I +20 Q +15" in captured.err
+    refine = titled(simulated, "calibration AC ac_refine_fine_")
     assert refine and all(set(re.findall(r"^alter vc_fine dc = (\S+)$", deck, re.M)) == {"1.8"} for deck in refine)
     transients = {re.search(r"^\* calibration transient (\S+)", deck, re.M).group(1): deck
                   for deck in simulated if "* calibration transient" in deck}
     for name, deck in transients.items():
         level = "1" if name.startswith("tran_code") else "0"
         assert f"vc_fine c_fine 0 dc {{vdd*{level}}}" in deck
+
+
+def test_the_range_is_chosen_on_the_refined_residual(simulated, tmp_path, capsys, monkeypatch):
+    # the fine map's pick at full scale predicts better than the coarse one, but with both
+    # axes running the cross term spoils it, and only the refine sees that
+    module = sys.modules[__name__]
+    monkeypatch.setattr(module, "LEAKAGE", 0.18915 - 0.18915j)
+    monkeypatch.setattr(module, "CROSS", 1e-5)
+    assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "2"]) == 0
+    captured = capsys.readouterr()
+    out = figures(captured.out)
+    assert "fine range: map pick I +63 Q +63" in captured.err
+    assert out["fine"] == 0 and (out["code_i"], out["code_q"]) == (19, 19)
+    assert out["predicted_coarse_db"] > out["predicted_fine_db"]
 
 
 # one channel
