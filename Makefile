@@ -136,9 +136,9 @@ DATASHEET_RUN_NAME ?= signoff run in $(DATASHEET_RUN)
 datasheet:
 	$(PYTHON) -m canceller.datasheet --run $(DATASHEET_RUN) --run-name "$(DATASHEET_RUN_NAME)" --characterise build/characterise
 
-# Datasheet figures at the four corners, extracted core, recorded outside CI
+# Datasheet figures at the five corners, extracted core, recorded outside CI
 CHARACTERISE := build/characterise
-CHARACTERISE_CORNERS := tt_27C_1v80 ss_n40C_1v62 ss_85C_1v62 ff_85C_1v98
+CHARACTERISE_CORNERS := tt_27C_1v80 ss_n40C_1v62 ss_85C_1v62 ff_85C_1v98 ss_n40C_1v62_low
 
 .PHONY: characterise
 characterise: extract

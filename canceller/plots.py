@@ -13,7 +13,10 @@ CORNER_STYLE = {
     "ss_n40C_1v62": ("tab:green", "ss -40C 1.62V"),
     "ss_85C_1v62": ("tab:orange", "ss 85C 1.62V"),
     "ff_85C_1v98": ("tab:red", "ff 85C 1.98V"),
+    "ss_n40C_1v62_low": ("tab:purple", "ss -40C 1.62V, RC low"),
 }
+# the coverage plot has a panel for each of the four locked corners
+COVERAGE_CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_85C_1v98")
 
 
 class PlotError(ValueError):
@@ -141,7 +144,8 @@ def coverage_figure(rows_by_corner, plt):
     grid = outer[0].subgridspec(2, 2).subplots(sharex=True, sharey=True)
     bar = figure.add_subplot(outer[1])
     image = None
-    for axes, (corner, (_, label)) in zip(grid.flat, CORNER_STYLE.items()):
+    for axes, corner in zip(grid.flat, COVERAGE_CORNERS):
+        label = CORNER_STYLE[corner][1]
         rows = rows_by_corner.get(corner, [])
         axes.set_title(label, fontsize=8)
         axes.tick_params(labelsize=7)
@@ -224,7 +228,7 @@ def main(argv=None):
         admittance = read_rows(Path(args.characterise) / "admittance.csv",
                                ("corner", "state", "frequency_ghz", "g_cm_us", "c_cm_ff", "g_dm_us", "c_dm_ff"))
         coverage = defaultdict(list)
-        for corner in CORNER_STYLE:
+        for corner in COVERAGE_CORNERS:
             for row in read_rows(Path(args.coverage) / f"{corner}.csv",
                                  ("corner", "magnitude_pct", "angle_deg", "direct_db")):
                 coverage[corner].append(row)

@@ -39,7 +39,7 @@ def test_colour_bar_has_its_own_panel():
 
 def test_panels_follow_the_corner_order():
     *panels, _ = plots.coverage_figure(coverage_rows(), plt).axes
-    assert [panel.get_title() for panel in panels] == [label for _, label in plots.CORNER_STYLE.values()]
+    assert [panel.get_title() for panel in panels] == [plots.CORNER_STYLE[corner][1] for corner in plots.COVERAGE_CORNERS]
 
 
 def test_colour_bar_is_hidden_without_records():
