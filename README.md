@@ -41,32 +41,49 @@ other blocks are schematics.
 ## Calibration
 
 `python3 -m canceller.calibrate` calibrates at one corner. It maps the residual across the
-LNA-output tank at 2.44 GHz for all 128 signed codes of each axis with the other at zero
-(256 AC points), takes the leakage from the zero code and picks the pair whose summed
-effects leave the least residual. The lower-pair gate load of one axis
-changes the drive of the other, so the sum is off by a few percent of the leakage, and we
-settle the last codes with direct AC runs of the pairs around that pick. Transients at -10,
+LNA-output tank at 2.44 GHz for all 128 signed codes of each axis with the other at zero,
+in the coarse and the fine range (512 AC points in one run), and takes the leakage from the
+zero code. In each range it picks the pair whose summed effects leave the least residual.
+The lower-pair gate load of one axis changes the drive of the other, so the sum is off by a
+few percent of the leakage, and we settle the last codes with direct AC runs of the pairs
+around each range's pick. The range with the smaller residual is kept. Transients at -10,
 -30 and 0 dBm with the chosen code and with zero codes then give the cancellation figures.
-The codes are in the coarse range, with `en` high. At tt_27C_1v80 it picks I +28 and Q +28
-(CI run of 2026-12-20, commit 5481f7d, extracted core).
+The bench prints the range (`fine`, 0 or 1), the codes, and each range's predicted
+cancellation.
+
+The fine range serves a weak coupling path. The `calibrate_weak` bench runs the
+calibration on `bench/fixture_weak.spice`, a leakage of about 10 % of the coarse full
+scale, whose row `cancel_weak` asks for 25 dB at every corner (aim 30 dB). There the coarse
+code step alone leaves about 23 dB.
+
+`--frequency F` calibrates one channel of the band (2.400 to 2.4835 GHz), and `--channels`
+makes a code table for the 40 channel centres from 2.402 to 2.480 GHz: one AC map over every
+channel in the same run, each channel's pick refined by direct AC runs, and transients at
+2.402, 2.440 and 2.480 GHz. The table (`channel_table.csv` in the run folder, or `--table
+FILE`) gives each channel's frequency, range, codes and predicted cancellation, and the
+transients' figure at the three confirmed channels. The `channels` bench runs the mode at
+those three channels on `bench/fixture_delay.spice`, a coupling path with a 1 ns line, and
+its row `cancel_channel` asks for 25 dB at each with its own code (aim 30 dB). It also prints
+`cancel_one_code_db`, what the 2.44 GHz code keeps at the two edges, about 13 dB.
+`make channels` records the whole table at every corner with the cancellation around each
+channel centre.
 
 Each AC point starts its operating point from a nodeset of the zero-code operating point,
-which is solved once. From ngspice's own start every point went through gmin stepping and
-spent 96 % of its time there, and from the nodeset a point takes 7 to 100 Newton iterations.
-The AC sessions run at reltol 1e-5, because a Newton run from a close start stops at the
-first point inside the tolerance, and a point whose operating point fell back to ngspice's
-transient start is refused. `--jobs` (default `$CALIBRATE_JOBS`, else 2, for CI's four
-corners at once on 8 cores) sets how many AC sessions and transients run at once, and
-`make calibrate` gives its one corner every core. In a check at tt_27C_1v80 on the core
-before the passive output, the map agreed with the old single-session map within 1e-5 V/V at
-every point (0.002 % of full scale), with the same codes and figures. The bench also prints `cm_start_mv`
-and `cm_end_mv`, the peak-to-peak of the outputs' common mode, (v(outp) + v(outn)) / 2, over
-1 to 3 ns and over the last 2 ns (13.2 to 15.2 ns) of the -10 dBm record with the chosen code.
+which is solved once, with the nets at a rail (logic) and the code, `fine` and `en` pins left
+out. From ngspice's own start every point went through gmin stepping and spent 96 % of its
+time there. The AC sessions run at reltol 1e-5, because a Newton run from a close start
+stops at the first point inside the tolerance, and a point whose operating point fell back
+to ngspice's transient start is refused. `--jobs` (default `$CALIBRATE_JOBS`, else 2)
+sets how many AC sessions and transients run at once, and `make calibrate` gives its one
+corner every core. The bench also prints `cm_start_mv` and `cm_end_mv`, the peak-to-peak of
+the outputs' common mode, (v(outp) + v(outn)) / 2, over 1 to 3 ns and over the last 2 ns
+(13.2 to 15.2 ns) of the -10 dBm record with the chosen code.
 It prints its progress on stderr and its figures on stdout. `--fixture FILE` calibrates
 against a user's own LNA-output load and coupling path in the form of
 `bench/fixture.spice`, and a file without the sense sources or the tank nodes, or one that
-does not parse, is refused with no figures. The datasheet, `doc/datasheet.md`, gives the
-pins, the code format, the tap-level convention and the figures at every corner.
+does not parse, is refused with no figures, as are a frequency outside the band and a
+table that cannot be written. The datasheet, `doc/datasheet.md`, gives the pins, the code
+format, the tap-level convention, the modes and the figures at every corner.
 
 ## The model
 
@@ -135,7 +152,7 @@ each DAC line keeps it near a fifth of an LSB.
 
 With `fine` high each DAC gives a quarter of its current. The fine full scale of the weaker
 axis is 0.178 to 0.292 mA at 0 dBm, 0.24 to 0.29 of the coarse one (linearity bench,
-same run). The calibration stays in the coarse range.
+same run). The calibration chooses the range (see above).
 
 ## Noise beside the carrier
 
@@ -324,7 +341,8 @@ Other targets:
 |---|---|
 | `make layout` | draws `vm_core` into `build/layout/` |
 | `make extract` | extracts it into `build/extracted/vm_core.spice` |
-| `make fixture` | regenerates the bench load `bench/fixture.spice`, tuned with the extracted core |
+| `make fixture` | regenerates the three bench loads, `bench/fixture.spice`, `fixture_weak.spice` and `fixture_delay.spice`, tuned with the extracted core |
+| `make channels` | the 40-channel table on the 1 ns coupling path at every corner, with the cancellation around each channel centre, into `build/channels/` |
 | `make layout-picture` | regenerates `doc/vm_core_layout.png` |
 | `make headroom` | prints the stack headroom at both slow corners (schematic) |
 | `make coupling` | prints the extracted capacitance from each output to each lower-pair drain |
@@ -347,9 +365,9 @@ Other targets:
 |---|---|
 | `netlist/` | one hand-written subcircuit per block, and the top `canceller.spice` |
 | `layout/` | the Magic script of the drawn core and the script of its picture |
-| `bench/` | the ngspice decks of the benches and the generated fixture |
+| `bench/` | the ngspice decks of the benches and the three generated fixtures |
 | `model/` | the Verilog-A model of the canceller |
-| `canceller/` | measurements, calibration search, the fixture generator, the Python benches, the sweeps and the plots |
+| `canceller/` | measurements, calibration search, the fixture generator and checker, the Python benches, the sweeps and the plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and the plots |
