@@ -1136,3 +1136,165 @@ These are not failures of a row, but the next passes over the blocks should know
   the first cut, schematic). At low codes the cascode's Vgs falls, the DAC output rises and
   each unit gives a few percent more current. INL has no row, and DNL stays well under its
   limit.
+
+Compression at the cold crossing
+--------------------------------
+
+At the fifth corner of the configuration, ``ss_n40C_1v62_low`` (slow transistors, -40 C,
+1.62 V, resistors and capacitors low), compression read 0.513 dB without mismatch and 0.43
+to 0.57 dB over 10 mismatch samples, against the specification's 0.5 dB. The fast RC-CR arm
+put 58.5 mV on the I lower-pair gate at 0 dBm against 43.0 mV at ss_n40C_1v62, while the
+constant-gm reference left the pair 48 mV of Vgs - Vt at 1.32 mA per device (operating
+points of the whole canceller, both axes at +63, outputs held, schematic). The fast arm
+alone gave the I axis 1.40 mA of full scale there, almost twice what the locked cold corner
+gives, from a tail that was not much larger.
+
+For a given tail current, compression grows roughly with the square of the output
+fundamental over the tail current, so the crossing needed either less I swing or more
+tail current, and the locked cold corner could not lose I range (0.743 mA, the weakest
+axis of the release). More current alone buys little in moderate inversion: a shorter
+reference resistor with 21 % and 44 % more current took the crossing's compression from
+0.526 dB to 0.469 and 0.415 dB (linearity bench, schematic). The mend therefore does both:
+
+* The beta multiplier's resistor is now 2.7 kohm of poly in series with ``xmref``, an lvt
+  device in triode whose gate is on ``ngate``. Its channel resistance follows the
+  mobility, about 2.2 kohm at -40 C and up to 4.2 kohm at 85 C against 3.1 kohm at
+  tt_27C_1v80, so the reference current falls much less from hot to cold than before.
+* The I arm's MIM goes from 14.5 to 17 um square, which puts omega RC near 1.1 at tt. The
+  I gate swing falls by 12 to 16 % at every corner, and the reference's extra current at
+  -40 C gives the I axis its range back at the locked cold corner. The angle between the
+  I and Q gates moves from 82 to 88.5 degrees.
+* The triode lowers the loop's slope, so offsets in the loop move the current more. The
+  PMOS pair of the loop goes from 16/1 to 32/2 um, and the output mirrors stay at L=1.
+* ``xrtail`` is 5 % longer, to lift ``vcm`` and keep the cascode's 50 mV at ss_85C_1v62,
+  where the tail current is now lower.
+
+Operating points before and after, both axes at +63, outputs held (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail per device, mA
+     - Lower-pair Vgs - Vt, mV
+     - I gate at 0 dBm, mV
+   * - tt_27C_1v80
+     - 1.371 to 1.711
+     - 77 to 89
+     - 49.5 to 42.2
+   * - ss_n40C_1v62
+     - 0.894 to 1.479
+     - 31 to 55
+     - 43.0 to 36.0
+   * - ss_85C_1v62
+     - 1.776 to 1.577
+     - 129 to 121
+     - 55.2 to 48.0
+   * - ff_85C_1v98
+     - 1.961 to 1.918
+     - 126 to 124
+     - 56.3 to 48.9
+   * - ss_n40C_1v62_low
+     - 1.319 to 1.893
+     - 49 to 67
+     - 58.5 to 51.4
+
+The attempts, with their runs (all in ``build/work/`` of the work tree, not kept):
+
+1. A gate capacitor (an lvt NMOS to ``vss``) in place of the I arm's MIM, so that the arm's
+   RC follows the resistor alone. It took the crossing from 0.526 to 0.478 dB (linearity
+   bench, schematic, the capacitor returned to the deck's ground). It needs a ``vss`` pin on
+   ``iq_split``, and the model bench instantiates that block with its four pins, so it was
+   not taken further.
+2. The triode share at 5/1 um with 1.5 kohm of poly, the PMOS pair at 16/1 um and the I arm
+   as above. Compression 0.316 dB at the crossing and 0.273 dB at ss_n40C_1v62, with I
+   full scale 0.951 mA there and Q full scale 0.768 mA at ss_85C_1v62 (linearity bench,
+   schematic). The reference current spread 12.1 % (sigma) over 10 mismatch seeds at the
+   crossing, against 7.2 % before (operating points, schematic). That was the failure: the
+   triode's resistance falls as ``ngate`` rises with the current, which flattens the loop's
+   slope, and the PMOS pair in weak inversion set most of the offset. Moving every PMOS of
+   the ``pgate`` family to L=2 and the triode to 10/2 um brought it to 5.9 %.
+3. That version with 2.1 kohm of poly. ``make headroom`` first fell to 44 mV on the I
+   cascode at ss_85C_1v62, because ``vcm`` fell with the lower hot current, and ``xrtail``
+   5 % longer brought it to 62 mV. It then gave 0.283 dB at the crossing and 0.266 to
+   0.308 dB over the 10 mismatch samples (linearity bench, extracted core), and 69.6
+   pA/rtHz of noise at ff_85C_1v98 (noise bench, extracted core). It failed on the ready
+   time, 1.5 to 1.8 us (start-up bench, extracted core): the L=2 output mirrors put four
+   times the gate area on ``pgate``, and the weaker loop settles slowly from the start-up's
+   overshoot. The output mirrors went back to 14/1 um, and the poly to 2.7 kohm for the new
+   mirror ratio. This is the design now, and ``make headroom`` gives 61 mV on the same
+   cascode.
+
+The design now, one bench and one corner at a time (``signoff sim signoff/canceller.toml
+BENCH --corner CORNER``, extracted core, the other blocks schematic, with the regenerated
+``bench/fixture.spice``). Full scale is the weaker axis in mA peak, compression in dB,
+noise in pA/rtHz, IM3 in dBc on the model, cancellation in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - Compression
+     - Noise
+     - IM3
+     - Cancellation at -10, -30 and 0 dBm
+   * - tt_27C_1v80
+     - 1.060
+     - 0.179
+     - 64.5
+     - -46.4
+     - 38.3, 39.7, 28.8
+   * - ss_n40C_1v62
+     - 0.935
+     - 0.282
+     - 54.9
+     - -44.0
+     - 37.0, 38.3, 26.7
+   * - ss_85C_1v62
+     - 0.803
+     - 0.194
+     - 64.0
+     - -46.7
+     - 39.6, 38.3, 34.9
+   * - ff_85C_1v98
+     - 0.963
+     - 0.188
+     - 71.2
+     - -47.2
+     - 40.4, 38.3, 37.3
+   * - ss_n40C_1v62_low
+     - 1.171
+     - 0.289
+     - 63.3
+     - -43.2
+     - 31.4, 33.4, 22.2
+
+Over the 10 mismatch samples at the crossing (``signoff sim signoff/canceller.toml
+linearity --corner ss_n40C_1v62_low --samples 10``, extracted core), compression reads
+0.272 to 0.312 dB (sample 10 the worst) and full scale 1.119 to 1.205 mA. The tail current
+now spreads by 5.2 % (sigma) over 10 seeds of our own at that corner, against 6.2 % before
+(operating points, schematic). Two-tone IM3 on the model meets -42 dBc at every corner,
+where it was -39.1 dBc at ss_n40C_1v62 in the release and -37.9 dBc at the crossing (model
+bench, schematic).
+
+The other rows, from the same runs: supply 8.13 mA at tt_27C_1v80 (6.53 mA before), fine
+ratio 0.272 to 0.332 on either axis, sign error at most 0.022 degrees, model error at most
+0.31 %, settling at most 0.0035 us with at most 0.241 LSB on the held axis, output noise
+beside the carrier at most 25.0 pA/rtHz at 100 kHz and 10.5 pA/rtHz at 1 MHz (both at the
+crossing), and start-up at most 0.056 us. DNL over 30 samples is at most 0.189 LSB (sample
+16 at ss_n40C_1v62, schematic DAC), and INL reaches 0.593 LSB at ss_85C_1v62, where the
+DAC units now run less current. The fixture generator was run again (``make fixture``),
+because the typical gains moved, and its leakage resistor went from 425 to 437 ohm. At
+tt_27C_1v80 the leakage takes 69.0 % of full scale at 29.6 degrees.
+
+The mend costs ready time. The wake-up and ready times now reach 0.89 us, against 0.70 us in
+the release (power-down and start-up benches, extracted core), within the 1 us rows. The loop settles more slowly from the start-up's overshoot, and ``vcm``, which
+now sits at 1.29 V at -40 C against 1.05 to 1.10 V before, leaves ``xmpm`` little room while the
+supply is still rising, so the ready time during a 10 us ramp is 0.89 us at the crossing.
+The typical supply current grows by 1.6 mA, while the noise at ff_85C_1v98 falls from 73.6
+to 71.2 pA/rtHz.
+
+Not run for this change: ``make mismatch`` at the locked slow corners, ``make crossed`` at
+the other crossings, ``signoff run`` on either configuration and ``.ci/run``. The core is
+unchanged, so its own configuration was not run again.

@@ -1,23 +1,30 @@
-* Constant-gm reference with power-down, and the DAC, cascode and common-mode bias lines
+* Beta-multiplier reference with power-down, and the DAC, cascode and common-mode bias lines
 .subckt bias en vbn_i vbn_q vcasc vcm vdd vss
 
 * DC starting point
 * ngspice in HSPICE mode solves every operating point from the start. Without these
 * guesses the reference needs gmin stepping, about 160 iterations instead of 10.
-.nodeset v(pgate)={vdd-1.15} v(ngate)=0.74 v(vbnr)=0.675 v(vbn_i)=0.675 v(vbn_q)=0.675
+.nodeset v(pgate)={vdd-1.2} v(ngate)=0.74 v(vbnr)=0.69 v(vbn_i)=0.69 v(vbn_q)=0.69
 
 * Enable
 xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Beta multiplier
-* 13 uA per branch at tt. rref is 5752 ohm at tt_27C_1v80. Gate poly drifts
-* up faster with temperature than res_high_po, which trims the hot corners.
-xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; L=1 keeps the mirror ratios at 1.98 V, wide for low Vsg at ss_n40C_1v62
-xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmp1
+* 12 uA per branch at tt. The loop resistor is 2.7 kohm of poly in series with xmref, an
+* lvt device in triode with its gate on ngate: 3.1 kohm at tt_27C_1v80, 2.2 kohm at -40 C
+* and up to 4.2 kohm at 85 C. Its channel follows the mobility, so the current falls less
+* from hot to cold than a constant-gm loop's, and the lower pairs keep their overdrive at
+* -40 C, where they compressed most. The triode also makes the loop slower to settle and
+* more sensitive to offsets, hence the long PMOS pair. The output mirrors stay at L=1,
+* because four times their gate area on pgate slowed the ready time, so each mirrors about
+* 1.3 times its width ratio to xmp2.
+xmp1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; L=2, the mirrors' mismatch set most of the tail's spread at L=1
+xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; matches xmp1
 xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2, its flicker sets the noise beside the carrier below 10 kHz
 xmn2 pgate ngate rref vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; K=4 against xmn1
-xrref rref vss sky130_fd_pr__res_generic_po w=2 l=232 ; sets gm of xmn1 and so the reference current
+xrref rref rmos sky130_fd_pr__res_generic_po w=2 l=110 ; with xmref, sets the reference current
+xmref rmos ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; triode, 20 um2 to keep its Vt mismatch small
 
 * Power-down of the reference
 xoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; every PMOS source off
@@ -47,12 +54,12 @@ xmi2p bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xmi2n bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmi2p
 
 * DAC unit replica
-* Four units, so that the replica charges both DAC lines in well under a microsecond
+* Twelve units, so that the replica charges both DAC lines in well under a microsecond
 * while the timer shorts the filters. The replica unit takes its gate from the cascode
 * drain and sits at the same drain voltage as a DAC unit under the output cascode.
-xmpb vbnr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 m=48 mult=48 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; four DAC units, 168 uA at tt
-xmcb vbnr vcascr unitd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four output cascode fingers
-xmub unitd vbnr vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 m=12 mult=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; four DAC units
+xmpb vbnr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 m=48 mult=48 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; twelve DAC units, 660 uA at tt
+xmcb vbnr vcascr unitd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twelve output cascode fingers
+xmub unitd vbnr vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 m=12 mult=12 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; twelve DAC units
 
 * Cascode gate
 * vcasc is one cascode finger Vgs above a resistor drop, and the DAC unit
@@ -94,7 +101,7 @@ xscp vcascr bypass_b vcasc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as
 * the reference current, as the cascode and DAC unit headroom does.
 xmpm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 m=12 mult=12 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; three DAC unit currents, so vcm settles in under a microsecond
 xmlm vcm vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; three lower-pair fingers
-xrtail tail vss vss sky130_fd_pr__res_high_po w=4.23 l=40 ; tail level, three times the width for three times the current
+xrtail tail vss vss sky130_fd_pr__res_high_po w=4.23 l=42 ; tail level, three times the width for three times the current, 5 % long for the cascode's 50 mV at ss_85C_1v62
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12 mult=12 ; about 22 pF, the lower-pair gates are RF grounded through this line
 
 * Line pull-downs
