@@ -270,7 +270,13 @@ compression under mismatch at a crossing of the corner ranges.
        code calibrated at 2.44 GHz.
      - serious for the band
      - A channel mode in the calibration, a code table across the band.
-     - The calibration-modes step that follows. Not built yet.
+     - The ``channels`` bench at every corner on ``bench/fixture_delay.spice`` (a 1 ns
+       line, about half the weaker axis's full scale) with the own row ``cancel_channel``
+       (at least 25 dB at 2.402, 2.440 and 2.480 GHz with each channel's own code, aim
+       30 dB), the planted fault ``tests/faults/channel_transient_at_centre.patch``, and
+       ``make channels`` for the 40-channel table at every corner (design notes). In the CI
+       run of XXCI, XXCHANNEL dB at the worst corner, where the 2.44 GHz code keeps
+       XXONECODE dB at the edges.
    * - R10
      - Documentation errors: the current density of ``xmn1`` in ``bias.spice``, the tail
        ratio of 252 in the design notes (221 at tt), the settling figure of the datasheet
@@ -287,8 +293,28 @@ compression under mismatch at a crossing of the corner ranges.
        compression is 0.430 to 0.568 dB over 10 mismatch samples.
      - serious
      - Mend at the cause, and keep the crossing as a fifth corner with a mismatch run of
-       the linearity bench.
-     - The calibration-modes step that follows. Not built yet.
+       the linearity bench. The reference's resistor takes a triode share whose resistance
+       follows the mobility, so the tail current falls less at -40 C, and the I arm's MIM
+       grows so that fast passives raise the I swing less (design notes).
+     - The fifth corner ``ss_n40C_1v62_low`` of the canceller's configuration, where every
+       row holds, and ``make mismatch`` with the linearity bench there over 10 samples. In
+       the CI run of XXCI, compression XXCOMPLOW dB at that corner, and XXMCLOW dB over the
+       10 samples (``make mismatch``, extracted core).
+   * - R14
+     - A weak leakage is limited by the code step. Held-out leakage vectors cancelled by
+       direct AC runs of the best pair in a 5 x 5 window around the map's pick: at 0.15 mA
+       of canceller current (0 dBm tap) the worst is 20.9 to 23.9 dB over six angles at
+       the four corners, at 0.3 mA 25.6 to 30.7 dB and at 0.55 mA 32.7 to 36.6 dB. ``make
+       coverage`` gives 11.4 to 15.2 dB at 5 % of full scale (extracted core).
+     - serious for a weak coupling path
+     - The calibration maps and refines both ranges and keeps the one with the smaller
+       residual, so a leakage inside the fine full scale gets a code step four times
+       finer.
+     - The ``calibrate_weak`` bench at every corner on ``bench/fixture_weak.spice`` (about
+       10 % of the coarse full scale at 50 degrees) with the own row ``cancel_weak`` (at
+       least 25 dB, aim 30 dB), and the planted fault
+       ``tests/faults/fine_range_not_confirmed.patch``. In the CI run of XXCI, XXWEAK dB at
+       the worst corner, in the fine range at every corner.
 
 Review of the plan for weights that change in operation, the fine range, the quiet bias and power-down
 -------------------------------------------------------------------------------------------------------
