@@ -1171,12 +1171,11 @@ These are not failures of a row, but the next passes over the blocks should know
   magnitudes and ``fine`` only.
 * The units' drain-to-gate charge still moves the held axis by up to a quarter of an LSB
   after a step of the other, recovering over about a millisecond through the line filter.
-* Two-tone IM3 on the model misses its stretch goal of -40 dBc at ss_n40C_1v62 (-39.1 dBc
-  in the CI runs of commits 1023c6f and 5481f7d), and cancellation at +5 dBm falls under 20 dB there on the model. Both follow from the
-  same small overdrive at the cold slow corner that sets the 0 dBm row.
-* At the crossing of slow transistors, -40 C and fast passives, compression reads 0.513 dB
-  against the 0.5 dB limit without mismatch on the passive output (``make crossed``, see
-  the crossed corners above). The locked corners do not include that crossing.
+* The compression mend at the cold crossing (below) costs ready time and supply current.
+  The ready times reach 0.89 us against the 1 us rows, where they were 0.70 us, and the
+  supply with full-scale weights is 8.13 mA at tt_27C_1v80 against the 9 mA row, where it
+  was 6.53 mA. The ready time during a supply ramp is the closest, at the new corner, because
+  ``vcm`` sits higher at -40 C and leaves ``xmpm`` little room while the supply rises.
 * The model's transconductance table is linear between its codes, 1 to 3 % off the
   extracted gain between them and far off below code 4, where the gain is tiny. The
   agreement row judges full scale only.
