@@ -1090,7 +1090,7 @@ best map pair predicts the smaller residual. The refine and the transients then 
 range. A weak leakage gains most. On ``bench/fixture_weak.spice`` (about 10 % of the coarse
 full scale) the coarse range predicted 25.8 dB and the fine range 31.4 dB, and the
 calibration, in the fine range at I -17 and Q +25, gave 42.2 dB (run of 2026-12-21 at
-tt_27C_1v80, extracted core). The coarse range alone had given 23.1 dB there with I -4 and
+tt_27C_1v80, extracted core, before the compression mend below). The coarse range alone had given 23.1 dB there with I -4 and
 Q +6. Note the sign of I: the fixture is sized for weights of 5.7 % on I and 7.7 % on Q of
 each axis's full scale, from the full-scale gains, but at codes this small the lower pairs'
 gate load moves the tap, and the leakage with it, by a part comparable to the leakage. The
@@ -1119,6 +1119,20 @@ scale) at tt_27C_1v80, three channels needed 75 pairs in the first round and 10 
 second, and gave 39.9, 35.7 and 33.3 dB at 2.402, 2.440 and 2.480 GHz in transients, where
 the 2.44 GHz code held 12.8 dB at the edges (AC, same run). The whole bench took 3 min on
 two cores.
+
+The first cut chose the range on the map's prediction and refined in that range only. The
+first ``make channels`` run (commit d9ed9a7, extracted core, before the compression mend)
+showed where that fails: at ss_85C_1v62, ff_85C_1v98 and ss_n40C_1v62_low, 15 to 26 of the
+40 channels took the fine range with a code at +63, where the map predicted 40 to 58 dB
+against 29 to 40 dB in the coarse range. With both axes running, such a pick is off by more
+than the fine range can reach, the refine stopped at the edge of the code range, and those
+channels got 24.4 to 24.6 dB. A coarse refine at the same three channels gave 31.1, 32.6 and
+30.1 dB. The calibration now refines both ranges' picks (the channel mode runs the union of
+both ranges' windows) and keeps the range with the smaller measured residual. The
+``channels`` bench at ss_85C_1v62 then gave 37.8, 36.5 and 32.8 dB at the three channels,
+all in the coarse range (run of 2026-12-21, extracted core, before the compression mend).
+A unit test on the linear stand-in, with a cross term that only a pair of codes shows,
+keeps the choice on the refined residual.
 
 Two slips in these modes would pass unseen by the rows at 2.44 GHz with a strong leakage,
 and each is a planted fault. ``fine_range_not_confirmed`` runs the confirming transients
