@@ -53,8 +53,11 @@ cancellation.
 
 The fine range serves a weak coupling path. The `calibrate_weak` bench runs the
 calibration on `bench/fixture_weak.spice`, a leakage of about 10 % of the coarse full
-scale, whose row `cancel_weak` asks for 25 dB at every corner (aim 30 dB). There the coarse
-code step alone leaves about 23 dB.
+scale, whose row `cancel_weak` asks for 25 dB at every corner (aim 30 dB). There the
+coarse range's best pair reaches 19.9 to 26.5 dB over the corners and the fine range's 30.0
+to 36.8 dB (AC), and the calibration, in the fine range at every corner, gets 31.2 to
+36.4 dB (CI run of 2026-12-21, commit fc14c62, extracted core). On the strong bench
+leakage it stays in the coarse range and picks I +27 and Q +24 at tt_27C_1v80.
 
 `--frequency F` calibrates one channel of the band (2.400 to 2.4835 GHz), and `--channels`
 makes a code table for the 40 channel centres from 2.402 to 2.480 GHz: one AC map over every
@@ -63,8 +66,10 @@ channel in the same run, each channel's pick refined by direct AC runs, and tran
 FILE`) gives each channel's frequency, range, codes and predicted cancellation, and the
 transients' figure at the three confirmed channels. The `channels` bench runs the mode at
 those three channels on `bench/fixture_delay.spice`, a coupling path with a 1 ns line, and
-its row `cancel_channel` asks for 25 dB at each with its own code (aim 30 dB). It also prints
-`cancel_one_code_db`, what the 2.44 GHz code keeps at the two edges, about 13 dB.
+its row `cancel_channel` asks for 25 dB at each with its own code (aim 30 dB). The same run
+gives 27.6 to 35.1 dB, the aim missed only at 2.402 GHz at ss_n40C_1v62_low (see the
+design notes). It also prints `cancel_one_code_db`, what the 2.44 GHz code keeps at the two
+edges, 12.1 to 12.8 dB.
 `make channels` records the whole table at every corner with the cancellation around each
 channel centre.
 
@@ -103,7 +108,7 @@ IM3 on the model. The design notes describe the model and its first failures.
 
 ## Start-up, power-down and ready time
 
-The reference starts within 0.067 us of the supply reaching 90 % at every corner. The
+The reference starts within 0.056 us of the supply reaching 90 % at every corner. The
 DAC and cascode lines are filtered by 4 Mohm into about 150 pF (DAC lines) and 40 pF
 (cascode line), and a timer shorts the filter resistors for about 5 us after the reference
 starts. The DAC replica runs at twelve unit currents and the cascode generator at eight,
@@ -116,15 +121,16 @@ pulls every bias line to `vss`. The canceller then draws 0.034 uA at tt_27C_1v80
 measured from 90 % of the supply (`ready_us`, both ramps and the zero-current state), from
 `en` rising after a long power-down (`wake_us`) and after a 200 ns `en`-low pulse
 (`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en` rises
-(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-20, commit 5481f7d, extracted
-core):
+(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-21, commit fc14c62, extracted core).
+They grew by up to 0.2 us when the reference took its triode share (see the design notes):
 
 | Corner | ready_us | wake_us | pulse_wake_us | ramp_ready_us |
 |---|---|---|---|---|
-| tt_27C_1v80 | 0.594 | 0.553 | 0.567 | 0.306 |
-| ss_n40C_1v62 | 0.697 | 0.550 | 0.664 | 0.697 |
-| ss_85C_1v62 | 0.517 | 0.491 | 0.525 | 0.470 |
-| ff_85C_1v98 | 0.510 | 0.502 | 0.511 | 0.332 |
+| tt_27C_1v80 | 0.803 | 0.840 | 0.833 | 0.440 |
+| ss_n40C_1v62 | 0.833 | 0.721 | 0.822 | 0.833 |
+| ss_85C_1v62 | 0.812 | 0.854 | 0.857 | 0.439 |
+| ff_85C_1v98 | 0.820 | 0.821 | 0.845 | 0.355 |
+| ss_n40C_1v62_low | 0.892 | 0.661 | 0.676 | 0.892 |
 
 ## Weights that change in operation
 
@@ -134,16 +140,17 @@ charge and each DAC has its own gate line. The `settling` bench steps each axis 
 with both axes at +40, with 1 ns edges through 1 kohm. Each segment is judged against an
 operating point of its pins, so a slow tail cannot hide. `settle_us` is the worst time until
 the stepping axis stays within 0.5 LSB, and `cross_lsb` the held axis's largest excursion
-(CI run of 2026-12-20, commit 5481f7d, extracted core). A change of sign is slower, about
+(CI run of 2026-12-21, commit fc14c62, extracted core). A change of sign is slower, about
 half a microsecond, because each quad gate pair swings through its 100 kohm gate resistor
 (see the datasheet).
 
 | Corner | settle_us | cross_lsb |
 |---|---|---|
-| tt_27C_1v80 | 0.0030 | 0.234 |
-| ss_n40C_1v62 | 0.0041 | 0.230 |
-| ss_85C_1v62 | 0.0033 | 0.182 |
-| ff_85C_1v98 | 0.0025 | 0.245 |
+| tt_27C_1v80 | 0.0027 | 0.222 |
+| ss_n40C_1v62 | 0.0032 | 0.138 |
+| ss_85C_1v62 | 0.0035 | 0.208 |
+| ff_85C_1v98 | 0.0026 | 0.241 |
+| ss_n40C_1v62_low | 0.0031 | 0.146 |
 
 What is left of `cross_lsb` is the units' drain-to-gate charge: the cascode's Vgs, and so
 the units' drains, move with the current that a path carries, and the DAC line gives that
@@ -151,7 +158,7 @@ charge back through its filter over about a millisecond. The 110 pF of gate capa
 each DAC line keeps it near a fifth of an LSB.
 
 With `fine` high each DAC gives a quarter of its current. The fine full scale of the weaker
-axis is 0.178 to 0.292 mA at 0 dBm, 0.24 to 0.29 of the coarse one (linearity bench,
+axis is 0.220 to 0.378 mA at 0 dBm, 0.27 to 0.32 of the coarse one (linearity bench,
 same run). The calibration chooses the range (see above).
 
 ## Noise beside the carrier
@@ -163,16 +170,17 @@ bench gives an estimate from `.noise`: the I tail's noise current at 10 kHz, 100
 output sideband that it measures at the same corner in a transient with a 0 dBm tap and a
 small tail modulation. Every device is counted, the filter resistors too, and the bench
 prints each block's share of the tail noise. The figures are pA/rtHz of differential output
-current (estimates, CI run of 2026-12-20, commit 5481f7d, extracted core). The 10 kHz aim is 200 pA/rtHz,
+current (estimates, CI run of 2026-12-21, commit fc14c62, extracted core). The 10 kHz aim is 200 pA/rtHz,
 the offset of the receiver in "A 4.6-5.35GHz Transceiver with 38dB On-Chip
 Self-Interference Cancellation at 10kHz Offset Frequency".
 
 | Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | Conversion |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 73 | 19.8 | 9.1 | 6.2 | 0.156 |
-| ss_n40C_1v62 | 64 | 18.7 | 8.4 | 5.5 | 0.185 |
-| ss_85C_1v62 | 76 | 18.5 | 8.7 | 5.9 | 0.129 |
-| ff_85C_1v98 | 85 | 21.6 | 10.0 | 6.6 | 0.135 |
+| tt_27C_1v80 | 69 | 17.9 | 8.0 | 5.3 | 0.118 |
+| ss_n40C_1v62 | 61 | 17.1 | 7.4 | 4.7 | 0.116 |
+| ss_85C_1v62 | 77 | 17.7 | 8.0 | 5.2 | 0.122 |
+| ff_85C_1v98 | 82 | 20.4 | 9.1 | 5.7 | 0.120 |
+| ss_n40C_1v62_low | 108 | 25.0 | 10.5 | 6.3 | 0.141 |
 
 ## Output passivity
 
@@ -194,93 +202,99 @@ Three changes to the drawn core made the output passive (the design notes give t
 and the attempts): the quad fingers carry metal 1 only under their own band, which takes
 each output's coupling to each lower-pair drain from 25.5 to 11.5 fF (`make coupling`), a
 100 kohm resistor feeds each quad gate pair from its sign driver, and a damping network of
-two 50 fF caps and 300 ohm loads the outputs' common mode only. In the CI run of 2026-12-20
-(commit 5481f7d, extracted core):
+two 50 fF caps and 300 ohm loads the outputs' common mode only. In the CI run of 2026-12-21, commit fc14c62, extracted core:
 
 | Corner | g_min_us | Worst state | Common-mode resonance | Its conductance | ring_ratio | Common-mode decay |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | -0.213 | I +4, Q +4 at 10 MHz | 7.03 GHz | 3363 uS | 0.00017 | 0.34 ns |
-| ss_n40C_1v62 | -0.202 | I +4, Q +4 at 10 MHz | 6.96 GHz | 3211 uS | 0.00019 | 0.36 ns |
-| ss_85C_1v62 | -0.392 | I +4, Q +4 at 11 MHz | 6.82 GHz | 3347 uS | 0.00018 | 0.36 ns |
-| ff_85C_1v98 | -0.202 | I +1, Q +1 at 10 MHz | 7.10 GHz | 3528 uS | 0.00014 | 0.32 ns |
+| tt_27C_1v80 | -0.218 | I +4, Q +4 at 10 MHz | 7.01 GHz | 3279 uS | 0.00017 | 0.35 ns |
+| ss_n40C_1v62 | -0.209 | I +4, Q +4 at 10 MHz | 6.92 GHz | 3099 uS | 0.00019 | 0.38 ns |
+| ss_85C_1v62 | -0.388 | I +4, Q +4 at 11 MHz | 6.83 GHz | 3340 uS | 0.00018 | 0.36 ns |
+| ff_85C_1v98 | -0.201 | I +1, Q +1 at 10 MHz | 7.10 GHz | 3517 uS | 0.00014 | 0.32 ns |
+| ss_n40C_1v62_low | -0.422 | I +4, Q +4 at 13 MHz | 6.79 GHz | 3118 uS | 0.00018 | 0.39 ns |
 
 Before the change the drawn core gave -506 uS (both axes at -63, near 15 GHz) and a ring
 ratio of 17.5 at tt_27C_1v80, with the common mode growing at 7.05 GHz. The calibrate bench
 prints the common mode of its -10 dBm record at the start and the end (`cm_start_mv`,
-`cm_end_mv`): 5.96 and 5.92 mV at tt_27C_1v80 in this run, 5.85 to 5.98 mV over the
+`cm_end_mv`): 6.09 and 6.05 mV at tt_27C_1v80 in this run, 5.85 to 6.27 mV over the
 corners, where it grew from 6.04 to 17.39 mV before. The datasheet plots the output
 admittance for an integrator's own load.
 
 ## Results
 
 Every figure below is from the `signoff run signoff/canceller.toml` that `.ci/run` made on
-a clean clone on 2026-12-20 (commit 5481f7d), taken from
-`build/signoff/canceller/spec/table.md`.
+a clean clone on 2026-12-21 (commit fc14c62), taken from
+`build/signoff/canceller/spec/table.md`, at the five corners.
 Every bench there simulates the whole canceller with the extracted netlist of the drawn
 core `vm_core` and the schematics of the other four blocks, so each row is an extracted-core
 figure, and the model rows compare the Verilog-A model with it. `signoff` words the status
 of such rows as "met on the schematic", because the other blocks are schematics.
 `doc/datasheet.md` gives the figures at every corner. Both configurations ended in SIGNOFF
-PASS, with every planted fault caught.
+PASS, with every planted fault caught. One stretch row misses: the channel table's 30 dB
+aim at 2.402 GHz at ss_n40C_1v62_low (27.6 dB, see the design notes).
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, typical corner | at least 25 | 49.5 | dB | tt_27C_1v80 | extracted core |
-| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, extracted core | at least 25 | 36.5 | dB | ss_85C_1v62 | extracted core |
-| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 38.7 | dB | ss_85C_1v62 | extracted core |
-| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 25.1 | dB | ss_n40C_1v62 | extracted core |
-| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.743 | mA | ss_n40C_1v62 | extracted core |
-| Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.41 | dB | ss_n40C_1v62 | extracted core |
-| Differential output noise current at 2.44 GHz with full-scale weights, from .noise, extracted core | at most 80 | 73.6 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.176 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
-| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0669 | us | ss_85C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
-| Supply current with full-scale weights, output bias included | at most 9 | 6.53 | mA | tt_27C_1v80 | extracted core |
-| Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.302 | % | ss_n40C_1v62 | model against extracted core |
-| Two-tone IM3, -6 dBm tones at 2.43 and 2.45 GHz, on the model | at most -40 | -39.1, missed | dBc | ss_n40C_1v62 | model |
-| Cancellation of a -10 dBm leakage, extracted core, typical corner | at least 35 | 49.5 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, typical corner | at least 25 | 38.3 | dB | tt_27C_1v80 | extracted core |
+| Cancellation of a -10 dBm, 2.44 GHz leakage after calibration, extracted core | at least 25 | 31.4 | dB | ss_n40C_1v62_low | extracted core |
+| Cancellation at a -30 dBm tap with the -10 dBm code | at least 20 | 33.4 | dB | ss_n40C_1v62_low | extracted core |
+| Cancellation at a 0 dBm tap with the -10 dBm code | at least 20 | 22.2 | dB | ss_n40C_1v62_low | extracted core |
+| Full-scale output current of the weaker axis at 0 dBm, peak | at least 0.6 | 0.803 | mA | ss_85C_1v62 | extracted core |
+| Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.289 | dB | ss_n40C_1v62_low | extracted core |
+| Differential output noise current at 2.44 GHz with full-scale weights, from .noise, extracted core | at most 80 | 71.2 | pA/rtHz | ff_85C_1v98 | extracted core |
+| Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.161 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
+| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0557 | us | ss_n40C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
+| Supply current with full-scale weights, output bias included | at most 9 | 8.13 | mA | tt_27C_1v80 | extracted core |
+| Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.314 | % | ss_n40C_1v62_low | model against extracted core |
+| Two-tone IM3, -6 dBm tones at 2.43 and 2.45 GHz, on the model | at most -40 | -43.2 | dBc | ss_n40C_1v62_low | model |
+| Cancellation of a -10 dBm leakage, extracted core, typical corner | at least 35 | 38.3 | dB | tt_27C_1v80 | extracted core |
 
-The stretch row for IM3 is printed and gates nothing. It is met at the other corners
-(-45.5 to -42.9 dBc) and missed at ss_n40C_1v62 (-39.1 dBc).
+The stretch rows are printed and gate nothing. IM3 now meets its stretch goal at every
+corner, -43.2 dBc at worst, where it missed at ss_n40C_1v62 before the compression mend.
 
 Rows of our own check the bench, the sign bits, the noise beside the carrier, the weight
-steps, the fine range, the power-down and the output's passivity:
+steps, the fine range, the power-down, the output's passivity and the calibration's modes
+(the aims are stretch rows):
 
 | Row | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
 | Share of full scale that cancels the bench leakage, from the AC map | at least 65 and at most 75 | 69 | % | tt_27C_1v80 | extracted core |
-| Angle between the I and Q weights that cancel the bench leakage, from the AC map | at least 25 and at most 35 | 29.5 | deg | tt_27C_1v80 | extracted core |
-| Phase error of each negative full-scale weight against the positive one turned by 180 degrees | at most 5 | 0.0201 | deg | ss_85C_1v62 | extracted core |
-| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 10 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Output noise 100 kHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 21.6 | pA/rtHz | ff_85C_1v98 | extracted core |
-| Worst settling to 0.5 LSB of the operating point after a full-scale, major-carry or fine step, other axis at +32 | at most 1 | 0.00405 | us | ss_n40C_1v62 | extracted core |
-| Largest excursion of the held axis during a step of the other, against its operating point | at most 0.5 | 0.245 | LSB | ff_85C_1v98 | extracted core |
-| Full scale with fine high over full scale with fine low, 0 dBm, on the axis weaker in the fine range | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
-| Full scale with fine high over full scale with fine low, 0 dBm, I axis | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
-| Full scale with fine high over full scale with fine low, 0 dBm, Q axis | at least 0.2 and at most 0.4 | 0.247 |  | ss_n40C_1v62 | extracted core |
-| Supply current with en low, output bias included, from a transient | at most 1 | 0.034 | uA | tt_27C_1v80 | extracted core |
-| Ready time from en rising, after a long power-down | at most 1 | 0.553 | us | tt_27C_1v80 | extracted core |
-| Ready time from en rising at the end of a 200 ns en-low pulse | at most 1 | 0.664 | us | ss_n40C_1v62 | extracted core |
-| Ready time from 90 % of a 10 us supply ramp, with en rising during the ramp | at most 1 | 0.697 | us | ss_n40C_1v62 | extracted core |
-| Least eigenvalue of the Hermitian part of the 2 x 2 output admittance, 10 MHz to 30 GHz, over every weight state, en and fine | at least -1 | -0.392 | uS | ss_85C_1v62 | extracted core |
-| Peak-to-peak 8 to 10 ns after a 10 fC kick into outp over that in the first 2 ns, worse mode and state, on the bench load | at most 0.1 | 0.000191 |  | ss_n40C_1v62 | extracted core |
+| Angle between the I and Q weights that cancel the bench leakage, from the AC map | at least 25 and at most 35 | 29.6 | deg | tt_27C_1v80 | extracted core |
+| Phase error of each negative full-scale weight against the positive one turned by 180 degrees | at most 5 | 0.0161 | deg | ss_85C_1v62 | extracted core |
+| Output noise 1 MHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 10.5 | pA/rtHz | ss_n40C_1v62_low | extracted core |
+| Output noise 100 kHz from the carrier, 0 dBm tap, I at +63, estimated from .noise of the tail and a measured conversion | at most 80 | 25 | pA/rtHz | ss_n40C_1v62_low | extracted core |
+| Worst settling to 0.5 LSB of the operating point after a full-scale, major-carry or fine step, other axis at +32 | at most 1 | 0.00348 | us | ss_85C_1v62 | extracted core |
+| Largest excursion of the held axis during a step of the other, against its operating point | at most 0.5 | 0.241 | LSB | ff_85C_1v98 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, on the axis weaker in the fine range | at least 0.2 and at most 0.4 | 0.274 |  | ss_85C_1v62 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, I axis | at least 0.2 and at most 0.4 | 0.272 |  | ss_85C_1v62 | extracted core |
+| Full scale with fine high over full scale with fine low, 0 dBm, Q axis | at least 0.2 and at most 0.4 | 0.274 |  | ss_85C_1v62 | extracted core |
+| Supply current with en low, output bias included, from a transient | at most 1 | 0.0343 | uA | tt_27C_1v80 | extracted core |
+| Ready time from en rising, after a long power-down | at most 1 | 0.854 | us | ss_85C_1v62 | extracted core |
+| Ready time from en rising at the end of a 200 ns en-low pulse | at most 1 | 0.857 | us | ss_85C_1v62 | extracted core |
+| Ready time from 90 % of a 10 us supply ramp, with en rising during the ramp | at most 1 | 0.892 | us | ss_n40C_1v62_low | extracted core |
+| Least eigenvalue of the Hermitian part of the 2 x 2 output admittance, 10 MHz to 30 GHz, over every weight state, en and fine | at least -1 | -0.422 | uS | ss_n40C_1v62_low | extracted core |
+| Peak-to-peak 8 to 10 ns after a 10 fC kick into outp over that in the first 2 ns, worse mode and state, on the bench load | at most 0.1 | 0.000186 |  | ss_n40C_1v62 | extracted core |
+| Cancellation of the weak bench leakage (about 10 % of the coarse full scale), -10 dBm, after the calibration's choice of range | at least 25 | 31.2 | dB | ss_n40C_1v62_low | extracted core |
+| Aim for the weak bench leakage | at least 30 | 31.2 | dB | ss_n40C_1v62_low | extracted core |
+| Worst cancellation at 2.402, 2.440 and 2.480 GHz with each channel's own code, delayed leakage path, -10 dBm transients | at least 25 | 27.6 | dB | ss_n40C_1v62_low | extracted core |
+| Aim for the channel table on the delayed leakage path | at least 30 | 27.6, missed | dB | ss_n40C_1v62_low | extracted core |
 
 The full-scale current of each axis in both ranges, as the linearity bench prints it (mA
 peak at 0 dBm, same run):
 
 | Corner | I coarse | Q coarse | I fine | Q fine | fine_ratio_i | fine_ratio_q |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1.037 | 0.927 | 0.278 | 0.251 | 0.268 | 0.270 |
-| ss_n40C_1v62 | 0.743 | 0.784 | 0.184 | 0.194 | 0.247 | 0.247 |
-| ss_85C_1v62 | 1.207 | 0.912 | 0.342 | 0.261 | 0.283 | 0.286 |
-| ff_85C_1v98 | 1.367 | 1.022 | 0.393 | 0.297 | 0.287 | 0.290 |
+| tt_27C_1v80 | 1.061 | 1.060 | 0.308 | 0.308 | 0.291 | 0.291 |
+| ss_n40C_1v62 | 0.935 | 1.131 | 0.279 | 0.334 | 0.298 | 0.295 |
+| ss_85C_1v62 | 0.970 | 0.803 | 0.264 | 0.220 | 0.272 | 0.274 |
+| ff_85C_1v98 | 1.176 | 0.963 | 0.338 | 0.278 | 0.287 | 0.289 |
+| ss_n40C_1v62_low | 1.563 | 1.171 | 0.494 | 0.378 | 0.316 | 0.323 |
 
 `signoff run signoff/vm_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
 extracted netlist in the whole canceller. In the same CI run it ended in SIGNOFF PASS.
 
-`make headroom` gives a least Vds - Vdsat of 53 mV, on the I cascode at ss_85C_1v62, and the
-DAC units keep at least 68 mV with their steering switches in series (schematic, run of
-2026-12-21 on the passive output).
+`make headroom` gives a least Vds - Vdsat of 61 mV, on the I cascode at ss_85C_1v62
+(schematic, run of 2026-12-21 with the new reference; see the design notes).
 
 ## The drawn core
 
