@@ -1369,9 +1369,14 @@ matched line before the leakage network, 50 % of the weaker axis's full scale at
 blocks as schematics. Each of the 40 channels then keeps its own code while we sweep it in
 AC from 10 MHz below to 10 MHz above its centre in 1 MHz steps, against zero codes, and
 take the worst point within 1 MHz and within 10 MHz. The channel with the least predicted
-depth gets its own pair of -10 dBm transients. The run of commit d9ed9a7 took 25 minutes
-with two simulations at once and the corners one after another (3.8 to 7.5 minutes each),
-and its tables are in ``build/channels``. Every figure below is from the extracted core:
+depth gets its own pair of -10 dBm transients.
+
+The first run (commit d9ed9a7, before the compression mend) found the range choice that
+failed at three corners, described under the calibration's modes above. The run below is
+of the design with both ranges refined and the compression mend (the netlists and fixtures
+of commit e6882cd, run of 2026-12-21, 35 min with two simulations at once while other
+sweeps shared the machine, tables in ``build/channels``). Every figure is from the
+extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -1384,68 +1389,67 @@ and its tables are in ``build/channels``. Every figure below is from the extract
      - Fine channels
      - One code at the edges
    * - tt_27C_1v80
-     - 2.474 GHz, 31.5 / 30.7 dB
-     - 33.3 dB
-     - 30.0 dB
+     - 2.464 GHz, 31.6 / 32.0 dB
+     - 33.8 dB
+     - 30.2 dB
      - 21.9 dB
      - 0
-     - 12.8 dB
+     - 12.4 dB
    * - ss_n40C_1v62
-     - 2.408 GHz, 34.1 / 33.3 dB
-     - 36.4 dB
-     - 31.8 dB
-     - 22.1 dB
+     - 2.432 GHz, 32.1 / 32.1 dB
+     - 34.8 dB
+     - 30.3 dB
+     - 21.7 dB
      - 0
-     - 12.7 dB
+     - 12.1 dB
    * - ss_85C_1v62
-     - 2.452 GHz, 24.4 / 24.5 dB
-     - 31.6 dB
-     - 23.7 dB
-     - 18.7 dB
-     - 15
+     - 2.476 GHz, 33.2 / 34.0 dB
+     - 35.1 dB
+     - 31.7 dB
+     - 22.5 dB
+     - 0
      - 12.8 dB
    * - ff_85C_1v98
-     - 2.428 GHz, 24.4 / 24.5 dB
-     - 30.9 dB
-     - 23.6 dB
-     - 18.6 dB
-     - 26
-     - 13.0 dB
+     - 2.452 GHz, 31.2 / 30.6 dB
+     - 33.9 dB
+     - 30.1 dB
+     - 22.1 dB
+     - 0
+     - 12.8 dB
    * - ss_n40C_1v62_low
-     - 2.438 GHz, 24.6 / 24.9 dB
-     - 26.6 dB
-     - 23.8 dB
-     - 18.8 dB
-     - 22
-     - 11.5 dB
+     - 2.402 GHz, 28.8 / 27.6 dB
+     - 27.6 dB
+     - 28.2 dB
+     - 21.3 dB
+     - 39
+     - 12.7 dB
 
 The 10 MHz figure is set by the delay. Over 10 MHz a 1 ns path turns by 3.6 degrees
 against the canceller, which leaves about 24 dB however well the centre is cancelled, and
-the coarse channels reach 21.5 to 24.8 dB there at every corner. Within 1 MHz the turn is
-a tenth of that (about 44 dB), so the worst figure within 1 MHz lies only 0.7 to 2.3 dB
-under the worst centre. The centre point of every window reproduces the table's predicted
-figure to 0.01 dB, because both come from the same AC bench. The centre channel's code,
-held at the band edges, keeps only 11.5 to 13.0 dB.
+the channels reach 21.3 to 22.5 dB there at every corner. Within 1 MHz the turn is a tenth
+of that (about 44 dB), so the worst figure within 1 MHz lies close to the worst centre. The
+centre point of every window reproduces the table's predicted figure, because both come
+from the same AC bench. The centre channel's code, held at the band edges, keeps only 12.1
+to 12.8 dB.
 
-The worst channels at ss_85C_1v62, ff_85C_1v98 and ss_n40C_1v62_low are all in the fine
-range, with a code at +63 on one axis or both. There the leakage is close to the fine full
-scale, and the sum of the two axis maps predicts 40 to 58 dB in the fine range against 29
-to 40 dB in the coarse one, so the calibration takes the fine range. The refine then stays
-in that range and runs into +63, and the direct figure is 24.4 to 24.6 dB. In a check
-outside the target on the same commit, the calibration's refine in the coarse range,
-started from the coarse map pick, reached 31.1, 32.6 and 30.1 dB at these three channels.
-At ss_n40C_1v62_low the centre channel is also a fine channel at +63, and its confirmed
-26.6 dB is the figure that the channel row judges there.
+At ss_n40C_1v62_low the fast RC-CR arm and the larger tail current make the fine range
+strong enough for this leakage, and 39 of the 40 channels take it. At 2.402 GHz the Q code
+would need about 66 fine steps, so that channel stays in the coarse range at I +11, Q +16,
+where the leakage is about 19 coarse steps long. A grid of steps leaves at worst half a
+diagonal step, 0.71 steps, which is 28.8 dB for 19 steps, and the refine predicts 28.75 dB
+there. So the 30 dB aim of ``cancel_channel`` is missed at that one channel and corner
+(27.6 dB in the transient) by the coarse code step itself, with a fine range that just
+fails to reach. Refining both ranges (above) was the one attempt at it. A wider fine range
+(a fine ratio near 0.35 against 0.27 to 0.32 now) or a seventh bit would reach it, and
+neither was tried. The 25 dB row holds.
 
 The model was built from its block runs at each corner and compared with the transistors at
-2.402 and 2.480 GHz before its band sweep was used. Its full-scale gains agree within 0.1
-to 0.45 % on I, 0.95 to 1.03 % on Q and 0.2 to 0.7 % in the fine range, well inside the 5 %
-of the agreement row. The depth that it gives each edge channel's code, however, differs
-from the transistors' by 2.1 to 17.2 dB, and by more than our 3 dB bar at one edge or both
-at every corner. At 30 to 45 dB the residual is about 1 % of the leakage, the size of the
-model's gain error itself. The model was therefore used at no corner, and every window
-above was swept on the extracted core. The model's own sweep is kept beside it and gives
-18.2 to 19.9 dB within 10 MHz.
+2.402 and 2.480 GHz before its band sweep was used. Its full-scale gains agree within about
+1 % on both axes, well inside the 5 % of the agreement row, but the depth that it gives
+each edge channel's code differs from the transistors' by 4.3 to 10.2 dB, more than our
+3 dB bar at every corner. At 30 to 45 dB the residual is about 1 % of the leakage, the size
+of the model's gain error itself. The model was therefore used at no corner, and every
+window above was swept on the extracted core.
 
 Only the worst channel and the three channels that the calibration confirms were run as
 transients, and the windows are AC at small signal. No mismatch was run. The windows of the
