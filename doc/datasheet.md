@@ -142,9 +142,11 @@ figures, before any simulation.
 
 With `fine` high every DAC unit gives about a quarter of its current (table below), so the
 code step is four times finer. Use it for a weak coupling path. The code step sets the
-cancellation of a leakage of a few code steps: in the coarse range the bench's weak leakage,
-10 % of full scale or about six steps, got 23.1 dB at tt_27C_1v80, and 42.2 dB in the fine
-range (runs of 2026-12-21, extracted core). The calibration picks the range itself,
+cancellation of a leakage of a few code steps. For the bench's weak leakage, 10 % of full
+scale or about six coarse steps, the coarse range's best pair reaches 19.9 to 26.5 dB over
+the corners and the fine range's 30.0 to 36.8 dB (AC), and the calibration, in the fine
+range at every corner, gets 31.2 to 36.4 dB (CI run of 2026-12-21, commit fc14c62,
+extracted core). The calibration picks the range itself,
 and prints both ranges' predicted cancellation (`predicted_coarse_db`,
 `predicted_fine_db`). A leakage larger than the fine full scale stays in the coarse range.
 
@@ -179,8 +181,12 @@ weight settling above), so a new channel's code is in place well inside a channe
 From the CI run of 2026-12-21 (commit fc14c62), extracted core: `calibrate_weak` on `bench/fixture_weak.spice` and `channels` on `bench/fixture_delay.spice`, transients at -10 dBm, the held code from AC.
 <!-- end of generated block -->
 
-The whole table on the 1 ns bench path at every corner, with the cancellation around each
-channel centre, is in the design notes (`make channels`).
+The 30 dB aim is missed at 2.402 GHz at ss_n40C_1v62_low, where the leakage is just too
+large for the fine range and the coarse step leaves 27.6 dB. The whole table on the 1 ns
+bench path at every corner is in the design notes (`make channels`, extracted core, run of
+2026-12-21): the worst channel predicts 28.8 to 33.2 dB over the corners, and within
+1 MHz of each channel centre the cancellation stays above 28.2 dB, within 10 MHz above
+21.3 dB, because a 1 ns path turns by 3.6 degrees over 10 MHz.
 
 ## Electrical characteristics
 
