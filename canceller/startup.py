@@ -200,7 +200,11 @@ def read_record(path):
 
 
 def run_startup(path):
-    """Start-up and ready times of one record."""
+    """Start-up and ready times of one record.
+
+    A bias line that is not settled by the end of the record gives the time that the record
+    waited as the ready time, a lower bound that fails, as the power-down bench does.
+    """
     time, supply, current, *lines = read_record(path)
     supply_final = float(supply[-1])
     try:
@@ -208,6 +212,9 @@ def run_startup(path):
         ready = ready_time(time, supply, dict(zip(LINES, lines)), supply_final)
     except NotStarted as error:
         raise NotStarted(f"{path}: {error}", error.bound_us) from None
+    except NotReady as error:
+        print(f"startup: {path}: ready_us: {error}; at least {error.bound_us:.4g} us", file=sys.stderr)
+        ready = error.bound_us
     except StartupError as error:
         raise StartupError(f"{path}: {error}") from None
     return start, ready

@@ -139,6 +139,18 @@ def test_main_reports_the_slower_ready_run(tmp_path, capsys, ramp_delay, zero_de
     assert float(figures["ready_us"]) == pytest.approx(1.2 + SETTLE_1PCT * 1e6, abs=0.002)
 
 
+def test_lines_still_moving_give_the_wait_as_ready_time(tmp_path, capsys):
+    # the reference starts, but the lines only begin to settle 6 us into a 7 us record
+    write_run(tmp_path, "startup_ramp.txt", 0.1e-6, 6.0e-6)
+    write_run(tmp_path, "startup_zero.txt", 0.1e-6)
+    assert startup.main(tmp_path) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(figures["startup_us"]) == pytest.approx(0.19, abs=0.002)
+    assert float(figures["ready_us"]) == pytest.approx(7.0, abs=0.01)
+    assert "still moves" in captured.err and "at least 7 us" in captured.err
+
+
 def run_command(folder):
     return subprocess.run(
         [sys.executable, "-m", "canceller.startup"],
