@@ -69,6 +69,10 @@ CONFIRMED_CHANNELS = (2.402e9, 2.440e9, 2.480e9)
 CHANNEL_REACH = 2
 CHANNEL_TABLE = "channel_table.csv"
 
+# A range whose best map pair leaves more than a tenth of the leakage is not refined, unless
+# it is the better range: the refine moves a pick by a few percent of the leakage at most.
+REFINE_FLOOR_DB = 20.0
+
 
 class CalibrationError(ValueError):
     pass
@@ -394,6 +398,13 @@ def range_picks(maps, column=None):
     return picks, leakage
 
 
+def ranges_to_refine(picks, leakage):
+    """The ranges whose map picks are worth a refine: the best one, and any within REFINE_FLOOR_DB."""
+    depths = {level: rejection_db(leakage, predicted) for level, (_, predicted) in picks.items()}
+    best = max(depths, key=depths.get)
+    return [level for level in picks if level == best or depths[level] >= REFINE_FLOOR_DB]
+
+
 def window(center, reach):
     """Signed code pairs within `reach` of `center` on both axes."""
     return [
@@ -627,8 +638,12 @@ def announced(name, job):
 
 # calibration of one channel
 
-def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=None, channels=None, table=None):
-    """The calibration at one frequency (2.44 GHz unless `frequency`), or a channel table with `channels`."""
+def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=None, channels=None, table=None,
+              levels=None):
+    """The calibration at one frequency (2.44 GHz unless `frequency`), or a channel table with `channels`.
+
+    `levels` picks the confirming transients' tap levels from LEVELS_DBM; -10 dBm is always run.
+    """
     if channels is not None:
         return calibrate_channels(workdir, fixture, jobs, channels, table)
     if table is not None:
@@ -652,21 +667,26 @@ def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=Non
     # Both ranges are refined, because a map pick near full scale can predict well and still
     # sit at the edge of its range once both axes run together.
     refined = {}
+    chosen = ranges_to_refine(picks, leakage)
     for level, (pair, predicted) in picks.items():
         progress(f"{RANGES[level]} range: map pick {pair_text(pair)}, "
-                 f"predicted cancellation {rejection_db(leakage, predicted):.1f} dB")
-        refined[level] = refine(header, cells, workdir, pair, fixture=load, jobs=jobs, nodeset=nodeset, fine=level,
-                                frequency=None if frequencies is None else frequency)
+                 f"predicted cancellation {rejection_db(leakage, predicted):.1f} dB"
+                 + ("" if level in chosen else ", not refined"))
+        if level in chosen:
+            refined[level] = refine(header, cells, workdir, pair, fixture=load, jobs=jobs, nodeset=nodeset,
+                                    fine=level, frequency=None if frequencies is None else frequency)
     fine = min(refined, key=lambda level: abs(refined[level][1]))
     codes, predicted = refined[fine]
     progress(f"range {RANGES[fine]}, {pair_text(codes)}")
 
     figures = {"fine": fine, "code_i": codes[0], "code_q": codes[1], "leak_fs_pct": share, "leak_angle_deg": angle}
-    for level, (_, residual) in refined.items():
+    for level, (_, residual) in picks.items():
+        residual = refined[level][1] if level in refined else residual
         figures[f"predicted_{RANGES[level]}_db"] = rejection_db(leakage, residual)
     figures["predicted_db"] = rejection_db(leakage, predicted)
     runs = {}
-    for level, dbm in LEVELS_DBM.items():
+    levels = LEVELS_DBM if levels is None else {name: LEVELS_DBM[name] for name in levels}
+    for level, dbm in levels.items():
         for label, pair in (("zero", (0, 0)), ("code", codes)):
             name = f"tran_{label}_{level}"
             common_mode = (level, label) == (CM_LEVEL, "code")
@@ -676,8 +696,9 @@ def calibrate(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, frequency=Non
     residuals = bench.run_all(runs, workers=jobs)
     residuals[CM_LEVEL, "code"], (cm_start, cm_end) = residuals[CM_LEVEL, "code"]
     figures["cancel_db"] = rejection_db(residuals["m10", "zero"], residuals["m10", "code"])
-    figures["cancel_m30_db"] = rejection_db(residuals["m30", "zero"], residuals["m30", "code"])
-    figures["cancel_p0_db"] = rejection_db(residuals["p0", "zero"], residuals["p0", "code"])
+    for level, name in (("m30", "cancel_m30_db"), ("p0", "cancel_p0_db")):
+        if level in levels:
+            figures[name] = rejection_db(residuals[level, "zero"], residuals[level, "code"])
     figures["prediction_error_db"] = abs(figures["cancel_db"] - figures["predicted_db"])
     figures["cm_start_mv"] = cm_start
     figures["cm_end_mv"] = cm_end
@@ -739,12 +760,13 @@ def calibrate_channels(workdir, fixture=DEFAULT_FIXTURE, jobs=DEFAULT_JOBS, chan
     leakages = {}
     for column in columns:
         picks, leakages[column] = range_picks(maps, column)
-        starts.update({(column, level): pair for level, (pair, _) in picks.items()})
+        starts.update({(column, level): picks[level][0] for level in ranges_to_refine(picks, leakages[column])})
     windows, measured = refine_channels(header, cells, workdir, starts, grid, fixture=load, jobs=jobs,
                                         nodeset=nodeset)
     best = {}
     for column in columns:
-        fine = min(RANGES, key=lambda level: abs(windows[column, level][1]))
+        fine = min((level for level in RANGES if (column, level) in windows),
+                   key=lambda level: abs(windows[column, level][1]))
         best[column] = (fine, *windows[column, fine])
 
     confirmed = [column for column in columns if grid[column] in CONFIRMED_CHANNELS]
@@ -796,6 +818,21 @@ def channel_figures(rows, best, measured, leakages, grid):
     return figures
 
 
+def level_list(text):
+    """Transient levels for --levels: dBm values among LEVELS_DBM, separated by commas."""
+    names = {value: name for name, value in LEVELS_DBM.items()}
+    chosen = {"m10"}
+    for part in text.split(","):
+        try:
+            value = float(part)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{part!r} is not a level in dBm") from None
+        if value not in names:
+            raise argparse.ArgumentTypeError(f"{value:g} dBm is not one of -10, -30 and 0 dBm")
+        chosen.add(names[value])
+    return [name for name in LEVELS_DBM if name in chosen]
+
+
 def positive_jobs(text):
     try:
         jobs = int(text)
@@ -826,6 +863,10 @@ def options(parser):
         help="a channel table: every channel centre from 2.402 to 2.480 GHz, or those listed (2.402G,2.44G)",
     )
     parser.add_argument("--table", help=f"where --channels writes its table (default RUN_FOLDER/{CHANNEL_TABLE})")
+    parser.add_argument(
+        "--levels", type=level_list,
+        help="tap levels of the confirming transients, from -10, -30 and 0 dBm (default all three; -10 always runs)",
+    )
 
 
 def main(argv=None):

@@ -137,11 +137,12 @@ def titled(decks, title):
 def test_every_deck_runs_enabled_and_only_the_fine_range_sets_fine(simulated, tmp_path, capsys):
     assert calibrate.main(["--workdir", str(tmp_path), "--jobs", "1"]) == 0
     assert figures(capsys.readouterr().out)["fine"] == 0
-    # start point, map, a refine in each range, six transients
+    # start point, map, a coarse refine, six transients: the fine range cannot reach this
+    # leakage, so it is not refined
     assert len(titled(simulated, "calibration start point")) == 1
     assert len(titled(simulated, "calibration AC ac_map")) == 1
     assert len(titled(simulated, "calibration AC ac_refine_coarse_")) == 1
-    assert titled(simulated, "calibration AC ac_refine_fine_")
+    assert not titled(simulated, "calibration AC ac_refine_fine_")
     assert len(titled(simulated, "calibration transient")) == 6
     for deck in simulated:
         assert "vc_en c_en 0 dc {vdd*1}" in deck and "rc_en c_en en 1k" in deck
@@ -184,7 +185,7 @@ def test_progress_goes_to_stderr_only(simulated, tmp_path, capsys):
     assert "range coarse, I +28 Q +29" in err
     assert re.search(r"coarse refine round 1: 49 pairs around I \+28 Q \+29", err)
     assert re.search(r"coarse refine round 1: best I \+28 Q \+29, residual", err)
-    assert re.search(r"fine refine round 1: \d+ pairs around I \+63 Q \+63", err)
+    assert re.search(r"fine range: map pick I \+63 Q \+63, predicted cancellation [\d.]+ dB, not refined", err)
     for level in ("m10", "m30", "p0"):
         for label in ("zero", "code"):
             assert f"transient tran_{label}_{level}: started" in err
@@ -220,7 +221,7 @@ def test_map_sessions_start_from_the_zero_code_op(simulated, tmp_path):
     start, *ac = [deck for deck in simulated if "ac lin" in deck or "write start_op.raw" in deck]
     assert "\nop\n" in start and ".nodeset" not in start
     # three map sessions, then three sessions of each refine round
-    assert len(ac) % 3 == 0 and len(ac) >= 3 + 3 + 3
+    assert len(ac) % 3 == 0 and len(ac) >= 3 + 3
     for deck in ac:
         assert ".options reltol=1e-5" in deck
         # pins, device nodes and nets at a rail (v(tap) at 0 V here) get no nodeset
@@ -483,6 +484,27 @@ def test_the_range_is_chosen_on_the_refined_residual(simulated, tmp_path, capsys
     assert "fine range: map pick I +63 Q +63" in captured.err
     assert out["fine"] == 0 and (out["code_i"], out["code_q"]) == (19, 19)
     assert out["predicted_coarse_db"] > out["predicted_fine_db"]
+
+
+def test_levels_pick_the_confirming_transients(simulated, tmp_path, capsys):
+    assert calibrate.main(["--workdir", str(tmp_path), "--levels", "-10"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert "cancel_db" in out and "cancel_m30_db" not in out and "cancel_p0_db" not in out
+    assert len(titled(simulated, "calibration transient")) == 2
+    assert calibrate.level_list("0") == ["m10", "p0"]
+    for text in ("-20", "loud"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            calibrate.level_list(text)
+
+
+def test_a_range_far_from_the_leakage_is_not_refined():
+    picks = {0: ((28, 29), 0.001), 1: ((63, 63), 0.1)}
+    assert calibrate.ranges_to_refine(picks, 0.4) == [0]
+    picks = {0: ((28, 29), 0.01), 1: ((63, 63), 0.02)}
+    assert calibrate.ranges_to_refine(picks, 0.4) == [0, 1]
+    # the better range is refined even when both are poor
+    picks = {0: ((5, 5), 0.3), 1: ((20, 20), 0.2)}
+    assert calibrate.ranges_to_refine(picks, 0.4) == [1]
 
 
 # one channel
