@@ -1132,7 +1132,17 @@ both ranges' windows) and keeps the range with the smaller measured residual. Th
 ``channels`` bench at ss_85C_1v62 then gave 37.8, 36.5 and 32.8 dB at the three channels,
 all in the coarse range (run of 2026-12-21, extracted core, before the compression mend).
 A unit test on the linear stand-in, with a cross term that only a pair of codes shows,
-keeps the choice on the refined residual.
+keeps the choice on the refined residual. A range whose best map pair leaves more than a
+tenth of the leakage (under 20 dB) is not refined unless it is the better range, because a
+refine moves a pick by a few percent of the leakage at most. On the strong bench leakage
+the fine range predicts 5 to 20 dB over the corners (CI run of commit fc14c62), so only the
+coarse range is refined there.
+
+The three calibration benches took most of the first CI run with five corners (3193, 2928
+and 2851 s summed over the corners, against 1700 s for linearity, CI run of commit fc14c62
+on a machine shared with the recorded sweeps). The ``calibrate_weak`` bench therefore
+confirms at -10 dBm only (``--levels -10``), which is the level that its row judges. The
+user's default stays at all three levels.
 
 Two slips in these modes would pass unseen by the rows at 2.44 GHz with a strong leakage,
 and each is a planted fault. ``fine_range_not_confirmed`` runs the confirming transients
