@@ -1135,8 +1135,8 @@ A unit test on the linear stand-in, with a cross term that only a pair of codes 
 keeps the choice on the refined residual. A range whose best map pair leaves more than a
 tenth of the leakage (under 20 dB) is not refined unless it is the better range, because a
 refine moves a pick by a few percent of the leakage at most. On the strong bench leakage
-the fine range predicts 5 to 20 dB over the corners (CI run of commit fc14c62), so only the
-coarse range is refined there.
+the fine range reached only 5 to 20 dB after its refine (CI run of commit fc14c62), where
+the coarse range reached 33 to 40 dB, so the fine refine there was wasted time.
 
 The three calibration benches took most of the first CI run with five corners (3193, 2928
 and 2851 s summed over the corners, against 1700 s for linearity, CI run of commit fc14c62
