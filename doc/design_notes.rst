@@ -434,6 +434,32 @@ than its transient over these samples, and 2.2 dB at tt_27C_1v80 without mismatc
 was 0.19 dB before the mend. The transients now reach 38 to 55 dB, and at that depth the
 record's discretisation probably weighs more. No row judges the prediction.
 
+The commands of ``make mismatch`` ran again on the design with the compression mend (run of
+2026-12-21 from a script with the same commands, extracted core, 61 min on a machine shared
+with other sweeps), now with the linearity bench at the fifth corner too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Worst figures
+   * - dnl, ss_n40C_1v62, 30 samples
+     - DNL 0.189 LSB (sample 16), INL 0.322 LSB (sample 1)
+   * - dnl, ss_85C_1v62, 30 samples
+     - DNL 0.155 LSB (sample 16), INL 0.593 LSB (sample 24)
+   * - linearity, ss_n40C_1v62, 10 samples
+     - full scale 0.878 mA (sample 4), compression 0.240 to 0.295 dB (sample 8 the worst),
+       sign error 0.045 deg, fine ratio 0.290 to 0.306 on either axis
+   * - linearity, ss_n40C_1v62_low, 10 samples
+     - full scale 1.119 mA (sample 2), compression 0.272 to 0.312 dB (sample 10 the worst),
+       sign error 0.022 deg, fine ratio 0.308 to 0.332 on either axis
+   * - calibrate, ss_n40C_1v62, 3 samples
+     - cancellation 39.1 dB at -10 dBm, 42.0 dB at -30 dBm and 26.2 dB at 0 dBm
+
+Every figure holds its row's limit, and compression at the fifth corner holds the 0.4 dB aim
+in every sample. No row missed in any sweep: ``leak_share_typical``, which the slow corner's
+calibrate runs judge outside its own corner, now reads 74.4 % there.
+
 The Verilog-A model
 -------------------
 

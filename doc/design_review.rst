@@ -298,7 +298,7 @@ compression under mismatch at a crossing of the corner ranges.
        grows so that fast passives raise the I swing less (design notes).
      - The fifth corner ``ss_n40C_1v62_low`` of the canceller's configuration, where every
        row holds, and ``make mismatch`` with the linearity bench there over 10 samples. In
-       the CI run of 2026-12-21 (commit fc14c62), compression 0.289 dB at that corner, and XXMCLOW dB over the
+       the CI run of 2026-12-21 (commit fc14c62), compression 0.289 dB at that corner, and 0.272 to 0.312 dB over the
        10 samples (``make mismatch``, extracted core).
    * - R14
      - A weak leakage is limited by the code step. Held-out leakage vectors cancelled by
