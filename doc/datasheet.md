@@ -280,9 +280,9 @@ Settling, cross-talk and ready time from the CI run of 2026-12-21 (commit fc14c6
 
 ## Curves
 
-The curves are recorded sweeps of this design, with the steered DACs and the passive
-output (`make gain-sweep`, `make tap-sweep`, `make coverage`, `make ism`, runs of
-2026-12-20, extracted core and model as each plot says).
+The curves are recorded sweeps of this design (`make gain-sweep`, `make tap-sweep`,
+`make coverage`, `make ism`, runs of 2026-12-21, extracted core and model as each plot
+says). The coverage plot has the four locked corners, the others all five.
 
 Gain of each axis against its signed code (extracted core, with the model's dots):
 
