@@ -8,6 +8,8 @@ import pytest
 
 from canceller import bench, calibrate, spice
 
+import stand_in
+
 CASES = Path(__file__).parent / "cases"
 HEADER = "* no models\n.param vdd=1.8\n"
 
@@ -30,11 +32,6 @@ def residual(code_i, code_q, fine=0, frequency=bench.FREQUENCY):
     turn = np.exp(-2j * np.pi * (frequency - bench.FREQUENCY) * DELAY)
     scale = FINE_SCALE if fine else 1.0
     return LEAKAGE * turn + scale * (I_STEP * code_i + Q_STEP * code_q + CROSS * code_i * code_q)
-
-
-def signed(levels, axis):
-    magnitude = sum(levels.get(f"{axis}_mag{bit}", 0) << bit for bit in range(6))
-    return -magnitude if levels.get(f"{axis}_sign") else magnitude
 
 
 # the stand-in's output common mode: 0.9 V with a 4 mV peak-to-peak ripple during the first ns
@@ -80,39 +77,10 @@ def fake_run(decks):
         raw = re.search(r"^write (\S+) all$", deck, re.M)
         if raw:
             (Path(workdir) / raw.group(1)).write_text(OP_RAW)
-        levels = {}
-        for match in re.finditer(r"^vc_(\w+) \S+ 0 dc \{vdd\*(\d)\}$", deck, re.M):
-            levels[match.group(1)] = int(match.group(2))
-        frequencies = [bench.FREQUENCY]
-        lines = []
-        for line in deck.splitlines():
-            alter = re.match(r"alter vc_(\w+) dc = (\S+)", line)
-            if alter:
-                levels[alter.group(1)] = 1 if float(alter.group(2)) > 0 else 0
-            analysis = re.match(r"ac lin (\d+) (\S+) (\S+)$", line)
-            if analysis:
-                frequencies = np.linspace(float(analysis.group(2)), float(analysis.group(3)), int(analysis.group(1)))
-            counter = re.match(r'echo "(\d+)" >> (\S+)', line)
-            if counter:
-                with open(Path(workdir) / counter.group(2), "a") as handle:
-                    handle.write(counter.group(1) + "\n")
-            point = re.match(r"echo point (\d+) ", line)
-            if point:
-                values = [residual(signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0), frequency)
-                          for frequency in frequencies]
-                numbers = [f"{value.real:.9g}" for value in values] + [f"{value.imag:.9g}" for value in values]
-                lines.append(f"point {point.group(1)} " + " ".join(numbers))
-        source = re.search(r"^btx txsrc 0 v = (\S+?)\*.*sin\((\S+)\*time\)$", deck, re.M)
-        if source:
-            frequency = float(source.group(2)) / (2 * np.pi)
-            count = bench.PERIODS * bench.POINTS_PER_PERIOD
-            phase = 2 * np.pi * np.arange(count) / bench.POINTS_PER_PERIOD
-            value = residual(signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0), frequency)
-            wave = np.real(value * float(source.group(1)) * np.exp(1j * phase))
-            np.savetxt(Path(workdir) / f"{name}.txt", np.column_stack([np.arange(count) * 1e-12, wave]))
-            if f"wrdata {name}_cm.txt" in deck:
-                np.savetxt(Path(workdir) / f"{name}_cm.txt", common_mode_record())
-        return "\n".join(lines) + "\n"
+        log = stand_in.answer(deck, workdir, name, residual, residual)
+        if f"wrdata {name}_cm.txt" in deck:
+            np.savetxt(Path(workdir) / f"{name}_cm.txt", common_mode_record())
+        return log
 
     return run
 

@@ -9,6 +9,8 @@ import pytest
 
 from canceller import bench, calibrate, channels, model, spice, sweeps
 
+import stand_in
+
 HEADER = "* no models\n.param vdd=1.8\n"
 CELLS = "* transistor cells\n"
 MODEL_CELLS = "* model cells\n"
@@ -48,11 +50,6 @@ def residual(code_i, code_q, fine, frequency, gain=1.0):
     return leakage(frequency) + weight(code_i, code_q, fine, gain)
 
 
-def signed(levels, axis):
-    magnitude = sum(levels.get(f"{axis}_mag{bit}", 0) << bit for bit in range(6))
-    return -magnitude if levels.get(f"{axis}_sign") else magnitude
-
-
 def fake_run(decks, model_gain):
     """A spice.run that answers the AC points, full-scale gains and transients from the stand-in.
 
@@ -65,35 +62,16 @@ def fake_run(decks, model_gain):
         gain = model_gain if MODEL_CELLS in deck else 1.0
         if re.search(r"^write (\S+) all$", deck, re.M):
             (Path(workdir) / calibrate.START_RAW).write_text(OP_RAW)
-        levels = {match.group(1): int(match.group(2))
-                  for match in re.finditer(r"^vc_(\w+) \S+ 0 dc \{vdd\*(\d)\}$", deck, re.M)}
-        frequencies = [bench.FREQUENCY]
-        lines = []
-        for line in deck.splitlines():
-            alter = re.match(r"alter vc_(\w+) dc = (\S+)", line)
-            if alter:
-                levels[alter.group(1)] = 1 if float(alter.group(2)) > 0 else 0
-            analysis = re.match(r"ac lin (\d+) (\S+) (\S+)$", line)
-            if analysis:
-                frequencies = np.linspace(float(analysis.group(2)), float(analysis.group(3)), int(analysis.group(1)))
-            point = re.match(r"echo point (\d+) ", line)
-            if point:
-                codes = (signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0))
-                if "full-scale gains" in deck:
-                    values = [weight(*codes, gain) for _ in frequencies]
-                else:
-                    values = [residual(*codes, frequency, gain) for frequency in frequencies]
-                numbers = [f"{value.real:.9g}" for value in values] + [f"{value.imag:.9g}" for value in values]
-                lines.append(f"point {point.group(1)} " + " ".join(numbers))
-        source = re.search(r"^btx txsrc 0 v = (\S+?)\*.*sin\((\S+)\*time\)$", deck, re.M)
-        if source:
-            frequency = float(source.group(2)) / (2 * np.pi)
-            count = bench.PERIODS * bench.POINTS_PER_PERIOD
-            phase = 2 * np.pi * np.arange(count) / bench.POINTS_PER_PERIOD
-            value = residual(signed(levels, "i"), signed(levels, "q"), levels.get("fine", 0), frequency, gain)
-            wave = np.real(value * float(source.group(1)) * np.exp(1j * phase))
-            np.savetxt(Path(workdir) / f"{name}.txt", np.column_stack([np.arange(count) * 1e-12, wave]))
-        return "\n".join(lines) + "\n"
+
+        def point(code_i, code_q, fine, frequency):
+            if "full-scale gains" in deck:
+                return weight(code_i, code_q, fine, gain)
+            return residual(code_i, code_q, fine, frequency, gain)
+
+        def wave(code_i, code_q, fine, frequency):
+            return residual(code_i, code_q, fine, frequency, gain)
+
+        return stand_in.answer(deck, workdir, name, point, wave)
 
     return run
 
