@@ -1108,6 +1108,17 @@ ratio is 0.00014 to 0.00019. The other extremes are noise 70.4 pA/rtHz and suppl
 (ff, 85 C, 1.62 V), the weakest full scale 0.724 mA (ff, 85 C, 1.98 V, passives high),
 start-up 0.061 us, ready time 0.78 us and DNL 0.043 LSB.
 
+``make crossed`` ran again on the design with the compression mend (run of 2026-12-21,
+extracted core, other blocks schematic, 49.7 min on a machine shared with CI and other
+sweeps). The slow cold crossing with fast passives is now the configuration's fifth corner,
+so six crossings remain. Every judged figure holds (78 of 78). The closest are the weakest
+full scale, 0.702 mA at ff 85 C 1.98 V with passives high (the slow RC-CR arm takes the I
+drive), and compression 0.300 dB at ss -40 C 1.98 V with passives high. The ready time,
+which no row bounds there, reaches 0.959 us at ff 85 C 1.98 V with passives high, against
+0.83 us at most at the locked corners, so the mend's cost in ready time is largest at that
+crossing. The output is passive within 0.28 uS and the kick's ring ratio is at most
+0.00019 at every crossing, and the calibrated crossings give 41.3 and 48.6 dB at -10 dBm.
+
 The calibration's modes
 -----------------------
 
