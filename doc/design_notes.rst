@@ -1115,8 +1115,8 @@ so six crossings remain. Every judged figure holds (78 of 78). The closest are t
 full scale, 0.702 mA at ff 85 C 1.98 V with passives high (the slow RC-CR arm takes the I
 drive), and compression 0.300 dB at ss -40 C 1.98 V with passives high. The ready time,
 which no row bounds there, reaches 0.959 us at ff 85 C 1.98 V with passives high, against
-0.83 us at most at the locked corners, so the mend's cost in ready time is largest at that
-crossing. The output is passive within 0.28 uS and the kick's ring ratio is at most
+0.89 us at most at the configuration's corners, so the mend's cost in ready time is largest
+at that crossing. The output is passive within 0.28 uS and the kick's ring ratio is at most
 0.00019 at every crossing, and the calibrated crossings give 41.3 and 48.6 dB at -10 dBm.
 
 The calibration's modes
