@@ -1236,7 +1236,9 @@ These are not failures of a row, but the next passes over the blocks should know
   The ready times reach 0.89 us against the 1 us rows, where they were 0.70 us, and the
   supply with full-scale weights is 8.13 mA at tt_27C_1v80 against the 9 mA row, where it
   was 6.53 mA. The ready time during a supply ramp is the closest, at the new corner, because
-  ``vcm`` sits higher at -40 C and leaves ``xmpm`` little room while the supply rises.
+  ``vcm`` sits higher at -40 C and leaves ``xmpm`` little room while the supply rises, and
+  the start-up bench's ready time reaches 0.96 us at the crossing of fast transistors, 85 C,
+  1.98 V and slow passives, which no row bounds.
 * The model's transconductance table is linear between its codes, 1 to 3 % off the
   extracted gain between them and far off below code 4, where the gain is tiny. The
   agreement row judges full scale only.
