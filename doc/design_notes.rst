@@ -1191,6 +1191,62 @@ a patched copy at tt_27C_1v80 (extracted core, run of 2026-12-21): ``cancel_weak
 -13.2 dB, because the fine code at coarse strength overshoots the leakage, and
 ``cancel_channel`` read 13.0 dB, about what the 2.44 GHz code keeps at the edges.
 
+CI time with five corners and the calibration's modes
+-----------------------------------------------------
+
+The fifth corner and the two new calibration benches bring CI close to its 30-minute aim.
+``.ci/run`` on a clean clone with an empty HOME took 27 min 13 s on 8 cores (commit
+623b358, 2026-12-21): 1143 s of spec rows and 425 s of planted faults, both configurations
+in SIGNOFF PASS. The end of a ``make crossed`` run shared the machine for its first ten
+minutes. Summed run times of that run (``python3 -m canceller.runtimes``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Sum (s)
+     - Longest (s)
+   * - bench calibrate
+     - 5
+     - 2012
+     - 470
+   * - bench channels
+     - 5
+     - 1307
+     - 345
+   * - bench calibrate_weak
+     - 5
+     - 1223
+     - 338
+   * - bench linearity
+     - 5
+     - 1094
+     - 249
+   * - bench model
+     - 5
+     - 752
+     - 186
+   * - other benches
+     - 76
+     - 1952
+     - 133
+   * - five circuit faults
+     - 5
+     - 1468
+     - 422
+   * - two calibration faults (own tests)
+     - 2
+     - 12
+     - 6
+
+The first run with five corners (commit fc14c62) refined the fine range even where it
+could not reach the leakage and confirmed the weak leakage at three levels, and it took
+53 min on a machine that the recorded sweeps loaded with about twenty simulations at once,
+so its time says little. If CI has to shed time, the fifth corner can move to
+``make crossed`` with its mismatch run, as the corner's own design notes allow, which would
+save about a fifth of the spec rows.
+
 Release check
 -------------
 

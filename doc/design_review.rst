@@ -275,7 +275,7 @@ compression under mismatch at a crossing of the corner ranges.
        (at least 25 dB at 2.402, 2.440 and 2.480 GHz with each channel's own code, aim
        30 dB), the planted fault ``tests/faults/channel_transient_at_centre.patch``, and
        ``make channels`` for the 40-channel table at every corner (design notes). In the CI
-       run of 2026-12-21 (commit fc14c62), 27.6 dB at the worst corner (ss_n40C_1v62_low, 2.402 GHz), where the 2.44 GHz code keeps
+       run of 2026-12-21 (commit 623b358), 27.6 dB at the worst corner (ss_n40C_1v62_low, 2.402 GHz), where the 2.44 GHz code keeps
        12.1 to 12.8 dB at the edges.
    * - R10
      - Documentation errors: the current density of ``xmn1`` in ``bias.spice``, the tail
@@ -298,7 +298,7 @@ compression under mismatch at a crossing of the corner ranges.
        grows so that fast passives raise the I swing less (design notes).
      - The fifth corner ``ss_n40C_1v62_low`` of the canceller's configuration, where every
        row holds, and ``make mismatch`` with the linearity bench there over 10 samples. In
-       the CI run of 2026-12-21 (commit fc14c62), compression 0.289 dB at that corner, and 0.272 to 0.312 dB over the
+       the CI run of 2026-12-21 (commit 623b358), compression 0.289 dB at that corner, and 0.272 to 0.312 dB over the
        10 samples (``make mismatch``, extracted core).
    * - R14
      - A weak leakage is limited by the code step. Held-out leakage vectors cancelled by
@@ -313,7 +313,7 @@ compression under mismatch at a crossing of the corner ranges.
      - The ``calibrate_weak`` bench at every corner on ``bench/fixture_weak.spice`` (about
        10 % of the coarse full scale at 50 degrees) with the own row ``cancel_weak`` (at
        least 25 dB, aim 30 dB), and the planted fault
-       ``tests/faults/fine_range_not_confirmed.patch``. In the CI run of 2026-12-21 (commit fc14c62), 31.2 dB at
+       ``tests/faults/fine_range_not_confirmed.patch``. In the CI run of 2026-12-21 (commit 623b358), 31.2 dB at
        the worst corner, in the fine range at every corner.
 
 Review of the plan for weights that change in operation, the fine range, the quiet bias and power-down

@@ -56,7 +56,7 @@ calibration on `bench/fixture_weak.spice`, a leakage of about 10 % of the coarse
 scale, whose row `cancel_weak` asks for 25 dB at every corner (aim 30 dB). There the
 coarse range's best pair reaches 19.9 to 26.5 dB over the corners and the fine range's 30.0
 to 36.8 dB (AC), and the calibration, in the fine range at every corner, gets 31.2 to
-36.4 dB (CI run of 2026-12-21, commit fc14c62, extracted core). On the strong bench
+36.4 dB (CI run of 2026-12-21, commit 623b358, extracted core). On the strong bench
 leakage it stays in the coarse range and picks I +27 and Q +24 at tt_27C_1v80.
 
 `--frequency F` calibrates one channel of the band (2.400 to 2.4835 GHz), and `--channels`
@@ -121,7 +121,7 @@ pulls every bias line to `vss`. The canceller then draws 0.034 uA at tt_27C_1v80
 measured from 90 % of the supply (`ready_us`, both ramps and the zero-current state), from
 `en` rising after a long power-down (`wake_us`) and after a 200 ns `en`-low pulse
 (`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en` rises
-(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-21, commit fc14c62, extracted core).
+(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-21, commit 623b358, extracted core).
 They grew by up to 0.2 us when the reference took its triode share (see the design notes):
 
 | Corner | ready_us | wake_us | pulse_wake_us | ramp_ready_us |
@@ -140,7 +140,7 @@ charge and each DAC has its own gate line. The `settling` bench steps each axis 
 with both axes at +40, with 1 ns edges through 1 kohm. Each segment is judged against an
 operating point of its pins, so a slow tail cannot hide. `settle_us` is the worst time until
 the stepping axis stays within 0.5 LSB, and `cross_lsb` the held axis's largest excursion
-(CI run of 2026-12-21, commit fc14c62, extracted core). A change of sign is slower, about
+(CI run of 2026-12-21, commit 623b358, extracted core). A change of sign is slower, about
 half a microsecond, because each quad gate pair swings through its 100 kohm gate resistor
 (see the datasheet).
 
@@ -170,7 +170,7 @@ bench gives an estimate from `.noise`: the I tail's noise current at 10 kHz, 100
 output sideband that it measures at the same corner in a transient with a 0 dBm tap and a
 small tail modulation. Every device is counted, the filter resistors too, and the bench
 prints each block's share of the tail noise. The figures are pA/rtHz of differential output
-current (estimates, CI run of 2026-12-21, commit fc14c62, extracted core). The 10 kHz aim is 200 pA/rtHz,
+current (estimates, CI run of 2026-12-21, commit 623b358, extracted core). The 10 kHz aim is 200 pA/rtHz,
 the offset of the receiver in "A 4.6-5.35GHz Transceiver with 38dB On-Chip
 Self-Interference Cancellation at 10kHz Offset Frequency".
 
@@ -202,7 +202,7 @@ Three changes to the drawn core made the output passive (the design notes give t
 and the attempts): the quad fingers carry metal 1 only under their own band, which takes
 each output's coupling to each lower-pair drain from 25.5 to 11.5 fF (`make coupling`), a
 100 kohm resistor feeds each quad gate pair from its sign driver, and a damping network of
-two 50 fF caps and 300 ohm loads the outputs' common mode only. In the CI run of 2026-12-21, commit fc14c62, extracted core:
+two 50 fF caps and 300 ohm loads the outputs' common mode only. In the CI run of 2026-12-21, commit 623b358, extracted core:
 
 | Corner | g_min_us | Worst state | Common-mode resonance | Its conductance | ring_ratio | Common-mode decay |
 |---|---|---|---|---|---|---|
@@ -222,7 +222,7 @@ admittance for an integrator's own load.
 ## Results
 
 Every figure below is from the `signoff run signoff/canceller.toml` that `.ci/run` made on
-a clean clone on 2026-12-21 (commit fc14c62), taken from
+a clean clone on 2026-12-21 (commit 623b358), taken from
 `build/signoff/canceller/spec/table.md`, at the five corners.
 Every bench there simulates the whole canceller with the extracted netlist of the drawn
 core `vm_core` and the schematics of the other four blocks, so each row is an extracted-core
@@ -337,14 +337,13 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 16 min 44 s on a clean clone with an empty HOME (commit 5481f7d,
-2026-12-20): the canceller's spec rows 566 s and its five planted faults 372 s, and both
-configurations ended in SIGNOFF PASS with `signoff/pending` empty. The design notes give
-each bench's and fault's share. A second run on commit 15ab836, which adds docs and reuses
-one helper in the admittance script, took 20 min 49 s (797 s of spec rows, 384 s of faults)
-with the same verdicts and figures, every bench about a third slower on the same machine. `signoff run --release` on the same clone and
-commit ended in SIGNOFF PASS on both configurations with the release bars (13 min 43 s and
-17 s), with the same figures.
+On 8 cores it took 27 min 13 s on a clean clone with an empty HOME (commit 623b358,
+2026-12-21): the canceller's spec rows at five corners 1143 s and its seven planted faults
+425 s, and both configurations ended in SIGNOFF PASS with `signoff/pending` empty. For its
+first ten minutes the machine also ran the end of `make crossed` (two simulations). The
+three calibration benches take 45 % of the spec rows' simulation time, and the design
+notes give each bench's and fault's share. Before the fifth corner and the calibration's
+modes, CI took 12 to 21 minutes.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
