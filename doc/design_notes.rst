@@ -1228,7 +1228,7 @@ minutes. Summed run times of that run (``python3 -m canceller.runtimes``):
      - 752
      - 186
    * - other benches
-     - 76
+     - 71
      - 1952
      - 133
    * - five circuit faults
@@ -1244,8 +1244,8 @@ The first run with five corners (commit fc14c62) refined the fine range even whe
 could not reach the leakage and confirmed the weak leakage at three levels, and it took
 53 min on a machine that the recorded sweeps loaded with about twenty simulations at once,
 so its time says little. If CI has to shed time, the fifth corner can move to
-``make crossed`` with its mismatch run, as the corner's own design notes allow, which would
-save about a fifth of the spec rows.
+``make crossed`` with a mismatch run of the linearity bench, which would save about a fifth
+of the spec rows.
 
 Release check
 -------------
