@@ -326,9 +326,9 @@ on the terminal and leaves its run in `build/calibrate/`):
 python3 -m pip install -r requirements.txt && make calibrate
 ```
 
-On 8 cores it took 52 s on a fresh clone with an empty HOME (commit f800166, 2026-12-21,
-requirements already installed), drawing and extracting the core included, where it took
-8 min 14 s before the calibration's map started from a common operating point.
+On 8 cores it took 39 s with an empty HOME in the clone of the CI run of commit 623b358
+(2026-12-21, requirements already installed), drawing and extracting the core included.
+The map of both ranges, 512 AC points in eight sessions, took 14 s of that.
 
 The tests (it installs what it needs, builds from source, then runs `make test`, which is the
 pytest suite followed by `signoff run` on each configuration in `signoff/`):
