@@ -1194,11 +1194,13 @@ a patched copy at tt_27C_1v80 (extracted core, run of 2026-12-21): ``cancel_weak
 CI time with five corners and the calibration's modes
 -----------------------------------------------------
 
-The fifth corner and the two new calibration benches bring CI close to its 30-minute aim.
-``.ci/run`` on a clean clone with an empty HOME took 27 min 13 s on 8 cores (commit
-623b358, 2026-12-21): 1143 s of spec rows and 425 s of planted faults, both configurations
-in SIGNOFF PASS. The end of a ``make crossed`` run shared the machine for its first ten
-minutes. Summed run times of that run (``python3 -m canceller.runtimes``):
+The fifth corner and the two new calibration benches add about half to CI's simulation
+time. ``.ci/run`` on a clean clone with an empty HOME took 17 min 50 s on 8 cores with the
+machine to itself (commit 42bdbc5, 2026-12-21): 675 s of spec rows and 329 s of planted
+faults, both configurations in SIGNOFF PASS. The run of commit 623b358, with the same
+figures, took 27 min 13 s (1143 s of spec rows and 425 s of faults) while the end of a
+``make crossed`` run shared the machine for its first ten minutes. Summed run times of that
+run (``python3 -m canceller.runtimes``):
 
 .. list-table::
    :header-rows: 1

@@ -337,13 +337,13 @@ pytest suite followed by `signoff run` on each configuration in `signoff/`):
 bash .ci/run
 ```
 
-On 8 cores it took 27 min 13 s on a clean clone with an empty HOME (commit 623b358,
-2026-12-21): the canceller's spec rows at five corners 1143 s and its seven planted faults
-425 s, and both configurations ended in SIGNOFF PASS with `signoff/pending` empty. For its
-first ten minutes the machine also ran the end of `make crossed` (two simulations). The
-three calibration benches take 45 % of the spec rows' simulation time, and the design
-notes give each bench's and fault's share. Before the fifth corner and the calibration's
-modes, CI took 12 to 21 minutes.
+On 8 cores it took 17 min 50 s on a clean clone with an empty HOME (commit 42bdbc5,
+2026-12-21): the canceller's spec rows at five corners 675 s and its seven planted faults
+329 s, and both configurations ended in SIGNOFF PASS with `signoff/pending` empty and the
+same figures as the run of commit 623b358 that the tables quote. That run took 27 min 13 s
+while the end of `make crossed` shared the machine. The three calibration benches take
+45 % of the spec rows' simulation time, and the design notes give each bench's and fault's
+share.
 The extracted core has every finger as its own transistor, so its transients and operating
 points run about nine times slower than the schematic's. The model bench needs OpenVAF
 (`openvaf`) on the machine, and the plots need matplotlib from `requirements.txt`.
