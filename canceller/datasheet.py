@@ -177,7 +177,8 @@ def electrical_rows(sources, run_name, limits):
          sources.printed("carrier_noise", "noise_10mhz_pa"), max, "pA/rtHz", ci),
         ("Reference start-up", "0.1 and 10 us ramps and the zero-current state", sources.row("startup"), max, "us", ci,
          "startup"),
-        ("Ready time", "bias lines within 1 %, from 90 % of the supply",
+        ("Ready time", "bias lines within 1 %, from 90 % of the supply, 0.1 and 10 us ramps with en high "
+         "and the zero-current state (a 100 us ramp fails)",
          sources.printed("startup", "ready_us"), max, "us", ci),
         ("Weight settling", "full-scale, major-carry and fine steps, to 0.5 LSB of the operating point",
          sources.row("weight_settling"), max, "us", ci, "weight_settling"),
@@ -197,7 +198,8 @@ def electrical_rows(sources, run_name, limits):
          "wake_time"),
         ("Wake-up time", "from en rising after a 200 ns en-low pulse", sources.row("wake_after_pulse"), max, "us", ci,
          "wake_after_pulse"),
-        ("Ready time", "en rising during a 10 us supply ramp, from 90 % of the supply",
+        ("Ready time", "en rising during a 10 us supply ramp, from 90 % of the supply "
+         "(on a slower supply, raise en once the supply has settled)",
          sources.row("ready_during_ramp"), max, "us", ci, "ready_during_ramp"),
         ("Tap insertion loss", "tap across a matched 50 ohm line, full-scale weights",
          sources.measured("insertion_loss_db"), max, "dB", measured),
@@ -272,7 +274,8 @@ def corner_rows(sources, run_name):
         )
     lines.append("")
     lines.append(
-        f"Settling, cross-talk and ready time from the {run_name}, supply from `make characterise`, "
+        "Settling, cross-talk and ready time (0.1 and 10 us supply ramps with en high) "
+        f"from the {run_name}, supply from `make characterise`, "
         "all on the extracted core."
     )
     return lines

@@ -315,6 +315,12 @@ compression under mismatch at a crossing of the corner ranges.
        least 25 dB, aim 30 dB), and the planted fault
        ``tests/faults/fine_range_not_confirmed.patch``. In the CI run of 2026-12-21 (commit 623b358), 31.2 dB at
        the worst corner, in the fine range at every corner.
+   * - R15
+     - With ``en`` high on a 100 us supply ramp the timer ends before the supply is up, so
+       the lines settle over milliseconds.
+     - minor
+     - The documents give the ready times for ramps up to 10 us only.
+     - No bench.
 
 Review of the plan for weights that change in operation, the fine range, the quiet bias and power-down
 -------------------------------------------------------------------------------------------------------

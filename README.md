@@ -51,6 +51,12 @@ around each range's pick. The range with the smaller residual is kept. Transient
 The bench prints the range (`fine`, 0 or 1), the codes, and each range's predicted
 cancellation.
 
+A code holds only at the temperature and supply at which it was found, and only for that
+chip. On silicon the codes are found from the chip's own measured residual, and found again
+after a change of temperature or supply. The same holds for every row of a channel table.
+The mismatch sweep in the design notes shows the best code moving by several steps from
+sample to sample.
+
 The fine range serves a weak coupling path. The `calibrate_weak` bench runs the
 calibration on `bench/fixture_weak.spice`, a leakage of about 10 % of the coarse full
 scale, whose row `cancel_weak` asks for 25 dB at every corner (aim 30 dB). There the
@@ -108,21 +114,23 @@ IM3 on the model. The design notes describe the model and its first failures.
 
 ## Start-up, power-down and ready time
 
-The reference starts within 0.056 us of the supply reaching 90 % at every corner. The
-DAC and cascode lines are filtered by 4 Mohm into about 150 pF (DAC lines) and 40 pF
-(cascode line), and a timer shorts the filter resistors for about 5 us after the reference
-starts. The DAC replica runs at twelve unit currents and the cascode generator at eight,
-so the lines charge in a few hundred nanoseconds with no switched source. The canceller is
-ready when `vcm`, `vcasc`, `vbn_i` and `vbn_q` are all within 1 % of their settled values.
+The reference starts within 0.056 us of the supply reaching 90 % at every corner, after
+0.1 and 10 us supply ramps. The DAC and cascode lines are filtered by 4 Mohm into about
+150 pF (DAC lines) and 40 pF (cascode line), and a timer shorts the filter resistors for
+about 5 us after the reference starts. The DAC replica runs at twelve unit currents and
+the cascode generator at eight, so the lines charge in a few hundred nanoseconds with no
+switched source. The canceller is ready when `vcm`, `vcasc`, `vbn_i` and `vbn_q` are all
+within 1 % of their settled values.
 
 `en` low gates the start-up pull-up off, holds the reference off, resets the timer and
 pulls every bias line to `vss`. The canceller then draws 0.034 uA at tt_27C_1v80 and at most
 4.40 uA (ff_85C_1v98), all of it leakage, output bias included. The ready time is
-measured from 90 % of the supply (`ready_us`, both ramps and the zero-current state), from
-`en` rising after a long power-down (`wake_us`) and after a 200 ns `en`-low pulse
-(`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en` rises
-(`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-21, commit 623b358, extracted core).
-They grew by up to 0.2 us when the reference took its triode share (see the design notes):
+measured from 90 % of the supply (`ready_us`, 0.1 and 10 us ramps with `en` high and the
+zero-current state), from `en` rising after a long power-down (`wake_us`) and after a 200 ns
+`en`-low pulse (`pulse_wake_us`), and from 90 % of a 10 us supply ramp during which `en`
+rises (`ramp_ready_us`). Every one is under 1 us at every corner (CI run of 2026-12-21,
+commit 623b358, extracted core). They grew by up to 0.2 us when the reference took its
+triode share (see the design notes):
 
 | Corner | ready_us | wake_us | pulse_wake_us | ramp_ready_us |
 |---|---|---|---|---|
@@ -131,6 +139,12 @@ They grew by up to 0.2 us when the reference took its triode share (see the desi
 | ss_85C_1v62 | 0.812 | 0.854 | 0.857 | 0.439 |
 | ff_85C_1v98 | 0.820 | 0.821 | 0.845 | 0.355 |
 | ss_n40C_1v62_low | 0.892 | 0.661 | 0.676 | 0.892 |
+
+These ready times hold for supply ramps of up to 10 us. A 100 us ramp with `en` high fails,
+because the timer starts with the reference early in the ramp and runs out before the
+supply is up, and the lines then settle through their filters over milliseconds. With a
+slower supply, hold `en` low until the supply has settled, and the wake-up time (`wake_us`)
+then applies.
 
 ## Weights that change in operation
 
@@ -242,7 +256,7 @@ aim at 2.402 GHz at ss_n40C_1v62_low (27.6 dB, see the design notes).
 | Gain compression at 0 dBm with full-scale weights, extracted core | at most 0.5 | 0.289 | dB | ss_n40C_1v62_low | extracted core |
 | Differential output noise current at 2.44 GHz with full-scale weights, from .noise, extracted core | at most 80 | 71.2 | pA/rtHz | ff_85C_1v98 | extracted core |
 | Weight DAC DNL under mismatch, schematic, untrimmed | at most 0.5 | 0.161 | LSB | tt_27C_1v80 sample 16 | DAC schematic, through the extracted cascodes |
-| Reference start-up after fast and slow supply ramps and from its zero-current state | at most 1 | 0.0557 | us | ss_n40C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
+| Reference start-up after 0.1 and 10 us supply ramps and from its zero-current state | at most 1 | 0.0557 | us | ss_n40C_1v62 ramp_us=0.1 | bias schematic, extracted core as its load |
 | Supply current with full-scale weights, output bias included | at most 9 | 8.13 | mA | tt_27C_1v80 | extracted core |
 | Error vector of the model's full-scale I and Q gains against the transistors | at most 5 | 0.314 | % | ss_n40C_1v62_low | model against extracted core |
 | Two-tone IM3, -6 dBm tones at 2.43 and 2.45 GHz, on the model | at most -40 | -43.2 | dBc | ss_n40C_1v62_low | model |
@@ -292,6 +306,10 @@ peak at 0 dBm, same run):
 `signoff run signoff/vm_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck
 and in Magic, LVS against `netlist/vm_core.spice`, and the noise row with the core's
 extracted netlist in the whole canceller. In the same CI run it ended in SIGNOFF PASS.
+
+`signoff/weight_dac.limits.toml` holds the locked DNL row of the drawn weight DAC, judged on
+its extracted netlist under mismatch. The drawn DAC and its configuration are not built
+yet, so that row stands in `signoff/pending` and is not run.
 
 `make headroom` gives a least Vds - Vdsat of 61 mV, on the I cascode at ss_85C_1v62
 (schematic, run of 2026-12-21 with the new reference; see the design notes).

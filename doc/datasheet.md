@@ -39,7 +39,7 @@ connections.
 A weight is a signed code from -63 to +63: the sign pin high makes it negative, and the
 magnitude pins give its size. Code 0 steers the axis's whole DAC current to the dump, so its
 tail carries none. With `fine` high the same codes give about a quarter of the current
-(0.24 to 0.29 of full scale over the corners), and the phase of each axis turns a little,
+(0.272 to 0.323 of full scale over the corners), and the phase of each axis turns a little,
 because the lower pairs run closer to weak inversion. Code, mode and enable pins are static
 CMOS inputs with no DC load.
 
@@ -69,7 +69,10 @@ once `en` rises. Its start-up time is a row of the specification. A timer then s
 hundred nanoseconds, and the block is ready when `vcm`, `vcasc`, `vbn_i` and `vbn_q` are
 within 1 % of their settled values. Codes can be applied before that, and the weights
 follow the bias lines. The ready times from the supply, from `en` and after a short
-`en`-low pulse are all under 1 us at every corner (table below).
+`en`-low pulse are all under 1 us at every corner for supply ramps of up to 10 us (table
+below). A 100 us ramp with `en` high fails, because the timer runs out before the supply is
+up and the lines then settle through their filters over milliseconds. With a slower
+supply, hold `en` low until the supply has settled, and the wake-up time then applies.
 
 ### Power-down
 
@@ -123,6 +126,12 @@ refines that pick by direct AC runs of the neighbouring pairs and confirms it wi
 transients at -10, -30 and 0 dBm. It prints its progress on stderr and its figures on
 stdout: the range (`fine`, 0 or 1), the signed codes `code_i` and `code_q` to set on the
 pins with `en` high, and the cancellation at each level.
+
+A code holds only at the temperature and supply at which it was found, and only for that
+chip. On silicon the codes are found from the chip's own measured residual, and found again
+after a change of temperature or supply. The same holds for every row of a channel table.
+The mismatch sweep in the design notes shows the best code moving by several steps from
+sample to sample.
 
 | Option | Meaning |
 |---|---|
@@ -217,7 +226,7 @@ the specification binds at one corner only is still given at all five.
 | Output noise current | 1 MHz from the carrier, 0 dBm, I at +63 (estimate) | 7.39 | 7.98 | 10.5 | pA/rtHz | <= 80 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Output noise current | 10 MHz from the carrier, 0 dBm, I at +63 (estimate) | 4.68 | 5.3 | 6.32 | pA/rtHz |  | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Reference start-up | 0.1 and 10 us ramps and the zero-current state | 0.0308 | 0.0331 | 0.0557 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
-| Ready time | bias lines within 1 %, from 90 % of the supply | 0.803 | 0.803 | 0.892 | us |  | extracted core, CI run of 2026-12-21 (commit 623b358) |
+| Ready time | bias lines within 1 %, from 90 % of the supply, 0.1 and 10 us ramps with en high and the zero-current state (a 100 us ramp fails) | 0.803 | 0.803 | 0.892 | us |  | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Weight settling | full-scale, major-carry and fine steps, to 0.5 LSB of the operating point | 0.00257 | 0.0027 | 0.00348 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Weight cross-talk | held axis during a step of the other | 0.138 | 0.222 | 0.241 | LSB | <= 0.5 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Output passivity | least eigenvalue of the Hermitian part of the output admittance, 10 MHz to 30 GHz, every weight state, en and fine | -0.422 | -0.218 | -0.201 | uS | >= -1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
@@ -227,7 +236,7 @@ the specification binds at one corner only is still given at all five.
 | Supply current, powered down | en low, output bias included, bound at typical only | 0.0115 | 0.0343 | 4.4 | uA | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Wake-up time | from en rising to ready, after a long power-down | 0.661 | 0.84 | 0.854 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Wake-up time | from en rising after a 200 ns en-low pulse | 0.676 | 0.833 | 0.857 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
-| Ready time | en rising during a 10 us supply ramp, from 90 % of the supply | 0.354 | 0.44 | 0.892 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
+| Ready time | en rising during a 10 us supply ramp, from 90 % of the supply (on a slower supply, raise en once the supply has settled) | 0.354 | 0.44 | 0.892 | us | <= 1 | extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Tap insertion loss | tap across a matched 50 ohm line, full-scale weights | 0.6 | 0.652 | 0.764 | dB |  | extracted core, make characterise |
 | Model error vector | full-scale I and Q gains at 0 dBm against the transistors | 0.153 | 0.186 | 0.314 | % | <= 5 | model against extracted core, CI run of 2026-12-21 (commit 623b358) |
 | Model error vector, fine range | fine full-scale gains at 0 dBm against the transistors | 0.0564 | 0.0564 | 0.316 | % |  | model against extracted core, CI run of 2026-12-21 (commit 623b358) |
@@ -275,7 +284,7 @@ current with full-scale weights at 0 dBm, at each corner.
 | ff_85C_1v98 | 0.003 | 0.241 | 0.820 | 9.10 |
 | ss_n40C_1v62_low | 0.003 | 0.146 | 0.892 | 9.01 |
 
-Settling, cross-talk and ready time from the CI run of 2026-12-21 (commit 623b358), supply from `make characterise`, all on the extracted core.
+Settling, cross-talk and ready time (0.1 and 10 us supply ramps with en high) from the CI run of 2026-12-21 (commit 623b358), supply from `make characterise`, all on the extracted core.
 <!-- end of generated block -->
 
 ## Curves
