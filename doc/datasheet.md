@@ -39,9 +39,9 @@ connections.
 A weight is a signed code from -63 to +63: the sign pin high makes it negative, and the
 magnitude pins give its size. Code 0 steers the axis's whole DAC current to the dump, so its
 tail carries none. With `fine` high the same codes give about a quarter of the current
-(0.272 to 0.323 of full scale over the corners), and the phase of each axis turns a little,
-because the lower pairs run closer to weak inversion. Code, mode and enable pins are static
-CMOS inputs with no DC load.
+(0.272 to 0.323 of full scale over the corners, extracted core, CI run of 2026-12-21, commit
+623b358), and the phase of each axis turns a little, because the lower pairs run closer to
+weak inversion. Code, mode and enable pins are static CMOS inputs with no DC load.
 
 ## Operating conditions
 
